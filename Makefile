@@ -19,7 +19,9 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # Committed generated files, remade on request only
 generate:
 	$(TCLSH) scripts/gen_array.tcl > spice/array.spice
-	$(TCLSH) scripts/gen_ic.tcl xarr 0x5555 0xaaaa 0x3c3c > benches/ic/startup.spice
+	$(TCLSH) scripts/gen_ic.tcl xlow 0x5555 0xaaaa 0x3c3c > benches/ic/startup.spice
+	$(TCLSH) scripts/gen_ic.tcl xhigh 0x5555 0xaaaa 0x3c3c >> benches/ic/startup.spice
+	$(TCLSH) scripts/gen_stimulus.tcl benches/macro.pattern > benches/stimulus/macro.spice
 
 test:
 	$(TCLSH) tests/run.tcl

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Writes the .ic lines that start every array cell in a known state.
+# Writes the .nodeset and .ic lines that start every array cell in a known
+# state, for the operating point and for the transient.
 # Usage: tclsh scripts/gen_ic.tcl PREFIX WORD0 WORD15 OTHER
 #   PREFIX  hierarchical path of the array instance, for example xdut.xarray
 #   WORD0, WORD15, OTHER  16-bit start values of word 0, word 15 and the rest
@@ -16,6 +17,7 @@ for {set r 0} {$r < 16} {incr r} {
         set bit [expr {($word >> $c) & 1}]
         set q [expr {$bit ? "{vdd}" : "0"}]
         set qb [expr {$bit ? "0" : "{vdd}"}]
+        puts ".nodeset v($prefix.xr${r}c${c}.q)=$q v($prefix.xr${r}c${c}.qb)=$qb"
         puts ".ic v($prefix.xr${r}c${c}.q)=$q v($prefix.xr${r}c${c}.qb)=$qb"
     }
 }

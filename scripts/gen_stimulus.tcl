@@ -79,6 +79,7 @@ puts "* start values of the words that the pattern reads"
 dict for {word data} $words {
     for {set b 0} {$b < 16} {incr b} {
         set bit [expr {($data >> $b) & 1}]
+        puts ".nodeset v(xdut.xarray.xr${word}c${b}.q)=[expr {$bit ? "{vdd}" : 0}] v(xdut.xarray.xr${word}c${b}.qb)=[expr {$bit ? 0 : "{vdd}"}]"
         puts ".ic v(xdut.xarray.xr${word}c${b}.q)=[expr {$bit ? "{vdd}" : 0}] v(xdut.xarray.xr${word}c${b}.qb)=[expr {$bit ? 0 : "{vdd}"}]"
     }
 }

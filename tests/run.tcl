@@ -49,7 +49,7 @@ proc figures {result} {
     }
     set figures [dict create]
     foreach line [split [dict get $result stdout] \n] {
-        if {![regexp {^([a-z_]+) = (-?[0-9]+(?:\.[0-9]+)?)$} $line -> name value]} {
+        if {![regexp {^([a-z_0-9]+) = (-?[0-9]+(?:\.[0-9]+)?)$} $line -> name value]} {
             return -code error "not a figure: '$line'"
         }
         dict set figures $name $value
