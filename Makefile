@@ -7,7 +7,7 @@ CONFIG = signoff/woonap.toml
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist generate test macro sim signoff pending clean
+.PHONY: all netlist generate test macro sim signoff pending clean cell-study
 
 all: netlist
 
@@ -21,7 +21,8 @@ generate:
 	$(TCLSH) scripts/gen_array.tcl > spice/array.spice
 	$(TCLSH) scripts/gen_ic.tcl xlow 0x5555 0xaaaa 0x3c3c > benches/ic/startup.spice
 	$(TCLSH) scripts/gen_ic.tcl xhigh 0x5555 0xaaaa 0x3c3c >> benches/ic/startup.spice
-	$(TCLSH) scripts/gen_stimulus.tcl benches/macro.pattern > benches/stimulus/macro.spice
+	$(TCLSH) scripts/gen_ic.tcl xarray 0x5555 0xaaaa 0x3c3c > benches/ic/retention.spice
+	for bench in macro energy standby; do $(TCLSH) scripts/gen_stimulus.tcl benches/$$bench.pattern > benches/stimulus/$$bench.spice; done
 
 test:
 	$(TCLSH) tests/run.tcl
@@ -44,3 +45,5 @@ pending:
 
 clean:
 	rm -rf build
+cell-study: netlist
+	$(TCLSH) scripts/cell_study.tcl

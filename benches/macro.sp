@@ -4,97 +4,32 @@ macro: whole macro writes and reads its pattern
 .include ../spice/row_decoder.spice
 .include ../spice/column.spice
 .include ../spice/array.spice
+.include harness.spice
 .include stimulus/macro.spice
 
 * SUPPLIES
-* The macro's rails are apart from the bench's own flip-flops and clock buffer.
+* The macro's rails are apart from the bench's flip-flops and clock buffer.
 vddl vddl 0 {vdd}
 vddh vddh 0 {vddh}
 vddh_bench vddh_bench 0 {vddh}
 vss vss 0 0
 
-* CLOCK
-xclkbuf clk_src vss vss vddh_bench vddh_bench clk sky130_fd_sc_hd__clkbuf_4
-xclkinv clk vss vss vddh_bench vddh_bench clk_ff sky130_fd_sc_hd__inv_2
-xclkload clk vss vss vddh_bench vddh_bench clk_buf sky130_fd_sc_hd__buf_2
-
-* INPUT FLIP-FLOPS, launched on the falling edge of CLK
-xff_ce clk_ff ce_in vss vss vddh_bench vddh_bench ce sky130_fd_sc_hd__dfxtp_1
-xff_we clk_ff we_in vss vss vddh_bench vddh_bench we sky130_fd_sc_hd__dfxtp_1
-xff_a0 clk_ff a0_in vss vss vddh_bench vddh_bench a0 sky130_fd_sc_hd__dfxtp_1
-xff_a1 clk_ff a1_in vss vss vddh_bench vddh_bench a1 sky130_fd_sc_hd__dfxtp_1
-xff_a2 clk_ff a2_in vss vss vddh_bench vddh_bench a2 sky130_fd_sc_hd__dfxtp_1
-xff_a3 clk_ff a3_in vss vss vddh_bench vddh_bench a3 sky130_fd_sc_hd__dfxtp_1
-xff_d0 clk_ff d0_in vss vss vddh_bench vddh_bench d0 sky130_fd_sc_hd__dfxtp_1
-xff_d1 clk_ff d1_in vss vss vddh_bench vddh_bench d1 sky130_fd_sc_hd__dfxtp_1
-xff_d2 clk_ff d2_in vss vss vddh_bench vddh_bench d2 sky130_fd_sc_hd__dfxtp_1
-xff_d3 clk_ff d3_in vss vss vddh_bench vddh_bench d3 sky130_fd_sc_hd__dfxtp_1
-xff_d4 clk_ff d4_in vss vss vddh_bench vddh_bench d4 sky130_fd_sc_hd__dfxtp_1
-xff_d5 clk_ff d5_in vss vss vddh_bench vddh_bench d5 sky130_fd_sc_hd__dfxtp_1
-xff_d6 clk_ff d6_in vss vss vddh_bench vddh_bench d6 sky130_fd_sc_hd__dfxtp_1
-xff_d7 clk_ff d7_in vss vss vddh_bench vddh_bench d7 sky130_fd_sc_hd__dfxtp_1
-xff_d8 clk_ff d8_in vss vss vddh_bench vddh_bench d8 sky130_fd_sc_hd__dfxtp_1
-xff_d9 clk_ff d9_in vss vss vddh_bench vddh_bench d9 sky130_fd_sc_hd__dfxtp_1
-xff_d10 clk_ff d10_in vss vss vddh_bench vddh_bench d10 sky130_fd_sc_hd__dfxtp_1
-xff_d11 clk_ff d11_in vss vss vddh_bench vddh_bench d11 sky130_fd_sc_hd__dfxtp_1
-xff_d12 clk_ff d12_in vss vss vddh_bench vddh_bench d12 sky130_fd_sc_hd__dfxtp_1
-xff_d13 clk_ff d13_in vss vss vddh_bench vddh_bench d13 sky130_fd_sc_hd__dfxtp_1
-xff_d14 clk_ff d14_in vss vss vddh_bench vddh_bench d14 sky130_fd_sc_hd__dfxtp_1
-xff_d15 clk_ff d15_in vss vss vddh_bench vddh_bench d15 sky130_fd_sc_hd__dfxtp_1
-.ic v(xff_ce.a_891_413#)=0
-.ic v(xff_we.a_891_413#)=0
-.ic v(xff_a0.a_891_413#)=0
-.ic v(xff_a1.a_891_413#)=0
-.ic v(xff_a2.a_891_413#)=0
-.ic v(xff_a3.a_891_413#)=0
-.ic v(xff_d0.a_891_413#)=0
-.ic v(xff_d1.a_891_413#)=0
-.ic v(xff_d2.a_891_413#)=0
-.ic v(xff_d3.a_891_413#)=0
-.ic v(xff_d4.a_891_413#)=0
-.ic v(xff_d5.a_891_413#)=0
-.ic v(xff_d6.a_891_413#)=0
-.ic v(xff_d7.a_891_413#)=0
-.ic v(xff_d8.a_891_413#)=0
-.ic v(xff_d9.a_891_413#)=0
-.ic v(xff_d10.a_891_413#)=0
-.ic v(xff_d11.a_891_413#)=0
-.ic v(xff_d12.a_891_413#)=0
-.ic v(xff_d13.a_891_413#)=0
-.ic v(xff_d14.a_891_413#)=0
-.ic v(xff_d15.a_891_413#)=0
-
-* MACRO
+xbench clk_src ce_in we_in a0_in a1_in a2_in a3_in d0_in d1_in d2_in d3_in d4_in d5_in d6_in d7_in d8_in d9_in d10_in d11_in d12_in d13_in d14_in d15_in
++ clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddh_bench vss harness
 xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl vddh vss woonap
-
-* OUTPUT LOADS, one flip-flop D pin each
-xload0 clk_buf q0 vss vss vddh_bench vddh_bench qload0 sky130_fd_sc_hd__dfxtp_1
-xload1 clk_buf q1 vss vss vddh_bench vddh_bench qload1 sky130_fd_sc_hd__dfxtp_1
-xload2 clk_buf q2 vss vss vddh_bench vddh_bench qload2 sky130_fd_sc_hd__dfxtp_1
-xload3 clk_buf q3 vss vss vddh_bench vddh_bench qload3 sky130_fd_sc_hd__dfxtp_1
-xload4 clk_buf q4 vss vss vddh_bench vddh_bench qload4 sky130_fd_sc_hd__dfxtp_1
-xload5 clk_buf q5 vss vss vddh_bench vddh_bench qload5 sky130_fd_sc_hd__dfxtp_1
-xload6 clk_buf q6 vss vss vddh_bench vddh_bench qload6 sky130_fd_sc_hd__dfxtp_1
-xload7 clk_buf q7 vss vss vddh_bench vddh_bench qload7 sky130_fd_sc_hd__dfxtp_1
-xload8 clk_buf q8 vss vss vddh_bench vddh_bench qload8 sky130_fd_sc_hd__dfxtp_1
-xload9 clk_buf q9 vss vss vddh_bench vddh_bench qload9 sky130_fd_sc_hd__dfxtp_1
-xload10 clk_buf q10 vss vss vddh_bench vddh_bench qload10 sky130_fd_sc_hd__dfxtp_1
-xload11 clk_buf q11 vss vss vddh_bench vddh_bench qload11 sky130_fd_sc_hd__dfxtp_1
-xload12 clk_buf q12 vss vss vddh_bench vddh_bench qload12 sky130_fd_sc_hd__dfxtp_1
-xload13 clk_buf q13 vss vss vddh_bench vddh_bench qload13 sky130_fd_sc_hd__dfxtp_1
-xload14 clk_buf q14 vss vss vddh_bench vddh_bench qload14 sky130_fd_sc_hd__dfxtp_1
-xload15 clk_buf q15 vss vss vddh_bench vddh_bench qload15 sky130_fd_sc_hd__dfxtp_1
 
 .csparam vdd={vdd}
 .csparam vddh={vddh}
 
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl15) v(xdut.xarray.xr0c0.q) v(xdut.xarray.xr0c1.q) v(xdut.xarray.xr0c2.q) v(xdut.xarray.xr0c3.q) v(xdut.xarray.xr0c4.q) v(xdut.xarray.xr0c5.q) v(xdut.xarray.xr0c6.q) v(xdut.xarray.xr0c7.q) v(xdut.xarray.xr0c8.q) v(xdut.xarray.xr0c9.q) v(xdut.xarray.xr0c10.q) v(xdut.xarray.xr0c11.q) v(xdut.xarray.xr0c12.q) v(xdut.xarray.xr0c13.q) v(xdut.xarray.xr0c14.q) v(xdut.xarray.xr0c15.q) v(xdut.xarray.xr15c0.q) v(xdut.xarray.xr15c1.q) v(xdut.xarray.xr15c2.q) v(xdut.xarray.xr15c3.q) v(xdut.xarray.xr15c4.q) v(xdut.xarray.xr15c5.q) v(xdut.xarray.xr15c6.q) v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c10.q) v(xdut.xarray.xr15c11.q) v(xdut.xarray.xr15c12.q) v(xdut.xarray.xr15c13.q) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c15.q)
-tran 1n 20100n
+tran 5n 22100n 0 20n
 linearize
 let clk = v(clk)
 let wl0 = v(xdut.wl0)

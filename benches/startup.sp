@@ -53,6 +53,7 @@ xpre_high_replica high_rbl high_rblb vss vddl precharge
 
 .ic v(xlow.vb)=0 v(xhigh.vb)={vdd}
 
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

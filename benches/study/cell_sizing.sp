@@ -37,11 +37,12 @@ xn13 bl blb vss vddl vss vb cell_sized
 xn14 bl blb vss vddl vss vb cell_sized
 xn15 bl blb vss vddl vss vb cell_sized
 
-* WELL BIAS, a fixed source or the generator (from sizes.spice)
+* WELL BIAS, a fixed source, the generator or neither (from sizes.spice)
 vbias vbias 0 {vbfix}
 rbias vbias vb {rbias}
-xgn vb vss vss vb sky130_fd_pr__nfet_01v8_lvt l=0.15 w={gnw} nf=8 as={0.29*gnw*5/8} ad={0.29*gnw/2} ps={2*5*(gnw/8+0.29)} pd={2*4*(gnw/8+0.29)}
-xgp vb vddl vddl vb sky130_fd_pr__pfet_01v8_lvt l=0.35 w={gpw} as={0.29*gpw} ad={0.29*gpw} ps={2*(gpw+0.29)} pd={2*(gpw+0.29)}
+xgn vbgen vss vss vbgen sky130_fd_pr__nfet_01v8_lvt l=0.15 w={gnw} nf=8 as={0.29*gnw*5/8} ad={0.29*gnw/2} ps={2*5*(gnw/8+0.29)} pd={2*4*(gnw/8+0.29)}
+xgp vbgen vddl vddl vbgen sky130_fd_pr__pfet_01v8_lvt l=0.35 w={gpw} as={0.29*gpw} ad={0.29*gpw} ps={2*(gpw+0.29)} pd={2*(gpw+0.29)}
+rgen vbgen vb {rgen}
 xdnw vss vb sky130_fd_pr__model__parasitic__diode_ps2dn area=350 perim=19
 
 * BUTTERFLY FORCING

@@ -1,0 +1,143 @@
+column: one column with replica timing reads a 1 and a 0, then again with the cell 4 sigma weak and the sense offset against it
+* Reads 0 and 1 are plain. For reads 2 and 3 the read cell's wordline is driven
+* 87 mV low, which stands for a 4 sigma pass-gate threshold (21.7 mV sigma for
+* 0.42 by 0.15 um), and the bitline that must stay high is precharged 50 mV
+* low, which stands for a sense offset of 50 mV against the read.
+
+* SUPPLIES
+vddl vddl 0 {vdd}
+vddh_bench vddh_bench 0 {vddh}
+vss vss 0 0
+vwl_read vwl_read 0 {vdd}
+vwl_weak vwl_weak 0 {vdd - 0.087}
+vpre_bl vpre_bl 0 pwl(0 {vdd} 4100n {vdd} 4101n {vdd - 0.05} 6100n {vdd - 0.05} 6101n {vdd})
+vpre_blb vpre_blb 0 pwl(0 {vdd} 6100n {vdd} 6101n {vdd - 0.05})
+
+* DATA COLUMN
+xr0 bl blb wl0 vddl vss vb bitcell
+xr1 bl blb wl1 vddl vss vb bitcell
+xr2 bl blb wl2 vddl vss vb bitcell
+xr3 bl blb wl3 vddl vss vb bitcell
+xr4 bl blb vss vddl vss vb bitcell
+xr5 bl blb vss vddl vss vb bitcell
+xr6 bl blb vss vddl vss vb bitcell
+xr7 bl blb vss vddl vss vb bitcell
+xr8 bl blb vss vddl vss vb bitcell
+xr9 bl blb vss vddl vss vb bitcell
+xr10 bl blb vss vddl vss vb bitcell
+xr11 bl blb vss vddl vss vb bitcell
+xr12 bl blb vss vddl vss vb bitcell
+xr13 bl blb vss vddl vss vb bitcell
+xr14 bl blb vss vddl vss vb bitcell
+xr15 bl blb vss vddl vss vb bitcell
+cbl bl vss 8f
+cblb blb vss 8f
+
+* REPLICA COLUMN
+xrep0 rbl rblb rwl vddl vss vb replica_cell
+xrep1 rbl rblb rwl vddl vss vb replica_cell
+xrep2 rbl rblb vss vddl vss vb replica_cell
+xrep3 rbl rblb vss vddl vss vb replica_cell
+xrep4 rbl rblb vss vddl vss vb replica_cell
+xrep5 rbl rblb vss vddl vss vb replica_cell
+xrep6 rbl rblb vss vddl vss vb replica_cell
+xrep7 rbl rblb vss vddl vss vb replica_cell
+xrep8 rbl rblb vss vddl vss vb replica_cell
+xrep9 rbl rblb vss vddl vss vb replica_cell
+xrep10 rbl rblb vss vddl vss vb replica_cell
+xrep11 rbl rblb vss vddl vss vb replica_cell
+xrep12 rbl rblb vss vddl vss vb replica_cell
+xrep13 rbl rblb vss vddl vss vb replica_cell
+xrep14 rbl rblb vss vddl vss vb replica_cell
+xrep15 rbl rblb vss vddl vss vb replica_cell
+crbl rbl vss 8f
+crblb rblb vss 8f
+crwl rwl vss 10f
+
+* WELLS, one generator for each column and its share of the deep n-well
+xgen0 vb vddl vss fbb_gen
+xgen1 vb vddl vss fbb_gen
+xdnw vss vb sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=38
+
+* COLUMN CIRCUITS
+* The bitlines have a precharge device each, so that their levels can differ.
+xpre_bl bl spare_bl pch vpre_bl precharge
+xpre_blb spare_blb blb pch vpre_blb precharge
+xpre_replica rbl rblb pch vddl precharge
+xwrite bl blb vss vss vss vss write_driver
+xsense bl blb sae dl dlb vddl vss sense_amp
+xshift dl dlb q vddl vddh_bench vss level_shifter
+xqload vss q vss vss vddh_bench vddh_bench qload sky130_fd_sc_hd__dfxtp_1
+xsae rbl rden sae vddl vss sae_gate
+
+* CONTROL, through kit drivers with real edges
+vpch_src pch_src 0 pwl(0 0 1000n 0 1001n {vddh} 2010n {vddh} 2011n 0 3000n 0 3001n {vddh} 4010n {vddh} 4011n 0 5000n 0 5001n {vddh} 6010n {vddh} 6011n 0 7000n 0 7001n {vddh} 8010n {vddh} 8011n 0)
+xpchbuf pch_src vss vss vddh_bench vddh_bench pch sky130_fd_sc_hd__buf_2
+vrden_src rden_src 0 pwl(0 0 1010n 0 1011n {vddh} 1990n {vddh} 1991n 0 3010n 0 3011n {vddh} 3990n {vddh} 3991n 0 5010n 0 5011n {vddh} 5990n {vddh} 5991n 0 7010n 0 7011n {vddh} 7990n {vddh} 7991n 0)
+xrdenbuf rden_src vss vss vddh_bench vddh_bench rden sky130_fd_sc_hd__buf_2
+xrwlinv rden vss vss vddh_bench vddh_bench rwl_in sky130_fd_sc_hd__inv_2
+xrwl rwl_in rwl vwl_read vss wl_driver
+vwl0_src wl0_src 0 pwl(0 0 1010n 0 1011n {vddh} 2000n {vddh} 2001n 0)
+xwlinv0 wl0_src vss vss vddh_bench vddh_bench wl0_in sky130_fd_sc_hd__inv_2
+xwl0 wl0_in wl0 vwl_read vss wl_driver
+vwl1_src wl1_src 0 pwl(0 0 3010n 0 3011n {vddh} 4000n {vddh} 4001n 0)
+xwlinv1 wl1_src vss vss vddh_bench vddh_bench wl1_in sky130_fd_sc_hd__inv_2
+xwl1 wl1_in wl1 vwl_read vss wl_driver
+vwl2_src wl2_src 0 pwl(0 0 5010n 0 5011n {vddh} 6000n {vddh} 6001n 0)
+xwlinv2 wl2_src vss vss vddh_bench vddh_bench wl2_in sky130_fd_sc_hd__inv_2
+xwl2 wl2_in wl2 vwl_weak vss wl_driver
+vwl3_src wl3_src 0 pwl(0 0 7010n 0 7011n {vddh} 8000n {vddh} 8001n 0)
+xwlinv3 wl3_src vss vss vddh_bench vddh_bench wl3_in sky130_fd_sc_hd__inv_2
+xwl3 wl3_in wl3 vwl_weak vss wl_driver
+
+* START
+.nodeset v(xr0.q)={vdd} v(xr0.qb)=0
+.ic v(xr0.q)={vdd} v(xr0.qb)=0
+.nodeset v(xr1.q)=0 v(xr1.qb)={vdd}
+.ic v(xr1.q)=0 v(xr1.qb)={vdd}
+.nodeset v(xr2.q)={vdd} v(xr2.qb)=0
+.ic v(xr2.q)={vdd} v(xr2.qb)=0
+.nodeset v(xr3.q)=0 v(xr3.qb)={vdd}
+.ic v(xr3.q)=0 v(xr3.qb)={vdd}
+.nodeset v(xr4.q)={vdd} v(xr4.qb)=0
+.ic v(xr4.q)={vdd} v(xr4.qb)=0
+.nodeset v(xr5.q)=0 v(xr5.qb)={vdd}
+.ic v(xr5.q)=0 v(xr5.qb)={vdd}
+.nodeset v(xr6.q)={vdd} v(xr6.qb)=0
+.ic v(xr6.q)={vdd} v(xr6.qb)=0
+.nodeset v(xr7.q)=0 v(xr7.qb)={vdd}
+.ic v(xr7.q)=0 v(xr7.qb)={vdd}
+.nodeset v(xr8.q)={vdd} v(xr8.qb)=0
+.ic v(xr8.q)={vdd} v(xr8.qb)=0
+.nodeset v(xr9.q)=0 v(xr9.qb)={vdd}
+.ic v(xr9.q)=0 v(xr9.qb)={vdd}
+.nodeset v(xr10.q)={vdd} v(xr10.qb)=0
+.ic v(xr10.q)={vdd} v(xr10.qb)=0
+.nodeset v(xr11.q)=0 v(xr11.qb)={vdd}
+.ic v(xr11.q)=0 v(xr11.qb)={vdd}
+.nodeset v(xr12.q)={vdd} v(xr12.qb)=0
+.ic v(xr12.q)={vdd} v(xr12.qb)=0
+.nodeset v(xr13.q)=0 v(xr13.qb)={vdd}
+.ic v(xr13.q)=0 v(xr13.qb)={vdd}
+.nodeset v(xr14.q)={vdd} v(xr14.qb)=0
+.ic v(xr14.q)={vdd} v(xr14.qb)=0
+.nodeset v(xr15.q)=0 v(xr15.qb)={vdd}
+.ic v(xr15.q)=0 v(xr15.qb)={vdd}
+.nodeset v(dl)=0 v(dlb)={vdd}
+.ic v(dl)=0 v(dlb)={vdd}
+
+.option klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(sae) v(bl) v(blb) v(dl) v(q) v(vb)
+tran 2n 8500n 0 10n
+linearize
+let sae = v(sae)
+let bl = v(bl)
+let blb = v(blb)
+let dl = v(dl)
+wrdata column.dat sae bl blb dl
+.endc
+.end

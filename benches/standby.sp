@@ -1,0 +1,54 @@
+standby: idle current with CLK parked low and high, a read after each
+.include ../spice/woonap.spice
+.include ../spice/control.spice
+.include ../spice/row_decoder.spice
+.include ../spice/column.spice
+.include ../spice/array.spice
+.include harness.spice
+.include stimulus/standby.spice
+
+* SUPPLIES
+* The macro's rails are apart from the bench's flip-flops and clock buffer.
+vddl vddl 0 {vdd}
+vddh vddh 0 {vddh}
+vddh_bench vddh_bench 0 {vddh}
+vss vss 0 0
+
+xbench clk_src ce_in we_in a0_in a1_in a2_in a3_in d0_in d1_in d2_in d3_in d4_in d5_in d6_in d7_in d8_in d9_in d10_in d11_in d12_in d13_in d14_in d15_in
++ clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddh_bench vss harness
+xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl vddh vss woonap
+
+.csparam vdd={vdd}
+.csparam vddh={vddh}
+
+.option klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vddl) i(vddh) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+tran 10n 56100n 0 50n
+linearize
+let i_vddl = -i(vddl)
+let i_vddh = -i(vddh)
+let q0 = v(q0)
+let q1 = v(q1)
+let q2 = v(q2)
+let q3 = v(q3)
+let q4 = v(q4)
+let q5 = v(q5)
+let q6 = v(q6)
+let q7 = v(q7)
+let q8 = v(q8)
+let q9 = v(q9)
+let q10 = v(q10)
+let q11 = v(q11)
+let q12 = v(q12)
+let q13 = v(q13)
+let q14 = v(q14)
+let q15 = v(q15)
+wrdata standby.dat i_vddl i_vddh q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+.endc
+.end

@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# One-column DC sizing study of the bitcell and generator, outside signoff.
+# Prints read SNM, VB and the column's hold current for each size set and
+# corner. Usage: tclsh scripts/cell_study.tcl ?JOBS?
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set jobs [expr {[llength $argv] ? [lindex $argv 0] : 4}]
+set work [file join $root build study]
+file mkdir $work
+
+# CORNERS, at 0.5 V except tt
+set corners {
+    sf0  sf 0  0.5  1.62
+    sf70 sf 70 0.5  1.62
+    fs0  fs 0  0.5  1.98
+    fs70 fs 70 0.5  1.98
+    ss0  ss 0  0.5  1.62
+    ff70 ff 70 0.5  1.98
+    tt   tt 27 0.55 1.8
+}
+
+# SIZE SETS
+# Well bias forced (rbias small, vbfix), left to the generator (rgen small,
+# gnw and gpw its widths) or left to the junctions alone (both open).
+set fixed {vbfix=0.25 rbias=1 rgen=1e15 gnw=40 gpw=1}
+set open_gen {vbfix=0 rbias=1e15 rgen=1e-3}
+set no_gen {vbfix=0 rbias=1e15 rgen=1e15 gnw=40 gpw=1}
+set cells {pdw=1.68 pdl=0.15 pgw=0.42 pgl=0.15 puw=0.42}
+set sets [list \
+    pu_l0.35_vb0.25 "$cells pul=0.35 $fixed" \
+    pu_l0.6_vb0.25  "$cells pul=0.6 $fixed" \
+    pu_l1.0_vb0.25  "$cells pul=1.0 $fixed" \
+    pu_l0.6_gen40   "$cells pul=0.6 $open_gen gnw=40 gpw=1" \
+    pu_l0.6_gen100  "$cells pul=0.6 $open_gen gnw=100 gpw=2.5" \
+    pu_l0.6_nogen   "$cells pul=0.6 $no_gen" \
+]
+
+proc run_point {name sizes corner} {
+    global root work
+    lassign $corner label process temp vdd vddh
+    set dir [file join $work $name $label]
+    file mkdir $dir
+    exec tclsh [file join $root scripts header.tcl] $process $temp $vdd $vddh > [file join $dir hdr.spice]
+    set fh [open [file join $dir sizes.spice] w]
+    puts $fh ".include hdr.spice\n.param [join $sizes]"
+    close $fh
+    file copy -force [file join $root benches study cell_sizing.sp] [file join $dir deck.sp]
+    return [list sh -c "cd $dir && ngspice -b deck.sp > deck.log 2>&1"]
+}
+
+# RUN, a few points at a time
+set pending {}
+foreach {name sizes} $sets {
+    foreach {label process temp vdd vddh} $corners {
+        lappend pending [list $name $label [run_point $name $sizes [list $label $process $temp $vdd $vddh]]]
+    }
+}
+set running {}
+while {[llength $pending] || [llength $running]} {
+    while {[llength $running] < $jobs && [llength $pending]} {
+        set pending [lassign $pending point]
+        lappend running [open "|[lindex $point 2] 2>@1" r]
+    }
+    set channel [lindex $running 0]
+    read $channel
+    catch {close $channel}
+    set running [lrange $running 1 end]
+}
+
+# TABLE
+puts [format "%-18s %-5s %8s %8s %10s" set corner snm_mv vb_mv column_na]
+foreach {name sizes} $sets {
+    foreach {label process temp vdd vddh} $corners {
+        set dir [file join $work $name $label]
+        set snm [catch {exec tclsh [file join $root scripts measure butterfly.tcl] --data [file join $dir cell_read.dat]} out]
+        set snm [expr {$snm ? "fail" : [lindex $out end]}]
+        set log [read [set fh [open [file join $dir deck.log]]]]
+        close $fh
+        set vb [expr {[regexp {vb_mv = (\S+)} $log -> v] ? [format %.0f $v] : "-"}]
+        set current [expr {[regexp {column_na = (\S+)} $log -> c] ? [format %.2f $c] : "-"}]
+        puts [format "%-18s %-5s %8s %8s %10s" $name $label $snm $vb $current]
+    }
+}

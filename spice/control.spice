@@ -1,0 +1,49 @@
+.subckt control CLK CE WE A0 A1 A2 A3 RBL LOPEN WLEN PCH WEN RDEN WRITE
++ A0T A0C A1T A1C A2T A2C A3T A3C SAE VDDL VDDH VSS
+
+* CLOCK BUFFER AND DELAY LINE
+XCLK1 CLK CLKB VDDH VSS inv_h
+XCLK2 CLKB CLKI VDDH VSS inv_h
+XDEL1 CLKI CLKD1 VDDH VSS delay_h
+XDEL2 CLKD1 CLKD2 VDDH VSS delay_h
+
+* INPUT LATCHES
+XLCE CE LOPEN CEL CELB VDDH VSS input_latch
+XLWE WE LOPEN WEL WELB VDDH VSS input_latch
+XLA0 A0 LOPEN A0T A0C VDDH VSS input_latch
+XLA1 A1 LOPEN A1T A1C VDDH VSS input_latch
+XLA2 A2 LOPEN A2T A2C VDDH VSS input_latch
+XLA3 A3 LOPEN A3T A3C VDDH VSS input_latch
+
+* LATCH OPENING
+* The latches reopen only after CLKD2 falls, so new inputs reach the decoder
+* after the wordline is off and precharge has started.
+XLOP1 CLKI CLKD2 LOPENI VDDH VSS nor2_h
+XLOP2 LOPENI LOPENB VDDH VSS inv_h
+XLOP3 LOPENB LOPEN VDDH VSS inv4_h
+
+* WORDLINE ENABLE
+XWLE1 CLKD1 CLKI CEL WLENB VDDH VSS nand3_h
+XWLE2 WLENB WLEN VDDH VSS inv_h
+
+* PRECHARGE
+* PCH stays low in a cycle with CE low, so the bitlines and RBL never float.
+XPCH1 CLKI CLKD1 CLKNOR VDDH VSS nor2_h
+XPCH2 CLKNOR CELB PCHI VDDH VSS nor2_h
+XPCH3 PCHI PCHB VDDH VSS inv_h
+XPCH4 PCHB PCH VDDH VSS inv4_h
+
+* WRITE AND READ ENABLES
+* WRITE follows PCH rather than the latched WE alone, so VWL is at VDDH only
+* during a write access. Unselected drivers' lvt PMOS leak at VGS = 0 while it is.
+XWR1 PCH WEL WRITEB VDDH VSS nand2_h
+XWR2 WRITEB WRITE VDDH VSS inv_h
+XWEN1 WLEN WEL WENB VDDH VSS nand2_h
+XWEN2 WENB WEN VDDH VSS inv4_h
+XRD1 WLEN WELB RDENB VDDH VSS nand2_h
+XRD2 RDENB RDEN VDDH VSS inv_h
+
+* SENSE ENABLE
+XSAE RBL RDEN SAE VDDL VSS sae_gate
+
+.ends control

@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 30 0 0 {name=p_IN lab=IN}
+C {opin.sym} -300 60 0 0 {name=p_WL lab=WL}
+C {iopin.sym} -300 90 0 0 {name=p_VWL lab=VWL}
+C {iopin.sym} -300 120 0 0 {name=p_VSS lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VWL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=WL}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VWL}
+T {lvt for drive at VWL 0.5 V, cut off by a VDDH gate level when idle} 70 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=WL}
+C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {minimum, its VDDH gate discharges the wordline in well under 1 ns} 470 -10 0 0 0.2 0.2 {}

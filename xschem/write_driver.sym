@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 60 -40 80 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 60 -20 80 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=BL dir=inout}
+B 5 77.5 -42.5 82.5 -37.5 {name=BLB dir=inout}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=WEN dir=in}
+B 5 77.5 -22.5 82.5 -17.5 {name=D dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=DB dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=VSS dir=inout}
+T {@symname} -30 -55 0 0 0.2 0.2 {}
+T {@name} -30 65 0 0 0.2 0.2 {}
+T {BL} -55 -45 0 0 0.15 0.15 {}
+T {BLB} 55 -45 0 1 0.15 0.15 {}
+T {WEN} -55 -25 0 0 0.15 0.15 {}
+T {D} 55 -25 0 1 0.15 0.15 {}
+T {DB} -55 -5 0 0 0.15 0.15 {}
+T {VSS} 55 -5 0 1 0.15 0.15 {}
