@@ -67,8 +67,11 @@ proc macro_run {{settings {}}} {
         lassign $cycle kind word value
         set start $rise($k)
         if {$kind eq "W"} {
+            # The write wordline passes VDDL/2 at 'opened' and goes on to VDDH
+            # 5 ns later, so a reference at VDDH/2 would read 5 ns short.
             set opened [expr {$start + 50}]
-            lappend events(wl$word) [list $opened 1.8 1] [list [expr {$start + 1000}] 0.0 1]
+            lappend events(wl$word) [list $opened 0.5 1] [list [expr {$opened + 5}] 1.8 1] \
+                [list [expr {$start + 1000}] 0.0 1]
             for {set b 0} {$b < 16} {incr b} {
                 set old [expr {($contents($word) >> $b) & 1}]
                 set new [expr {($value >> $b) & 1}]

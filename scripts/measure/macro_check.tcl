@@ -23,7 +23,7 @@ Each cycle starts at the CLK rise nearest its nominal time and is judged
 1 ns before the next rise, so the data must reach past the rise after the
 last cycle. errors counts the wrong Q bits over all cycles. access_ns is the
 longest time from CLK to a Q bit that a read changes, and write_ns the
-longest time from the rise of the wordline to a cell flip. Either one is
+longest time from the wordline's rise through VDDL/2 to a cell flip. Either one is
 left out, with a note on stderr and exit status 0, when a transition that
 it needs is missing, a flipped cell has not kept its value at the end of the
 cycle, or the pattern has no such transition at all.}
@@ -200,8 +200,7 @@ proc check {wave pattern vdd vddh} {
 
         if {$kind eq "W"} {
             set changed [expr {$value ^ [dict get $contents $word]}]
-            set half_wordline [expr {[window_maximum $times $wordline($word) $start $stop] / 2.0}]
-            set opened [wave::first_crossing $times $wordline($word) $half_wordline rise $start $stop]
+            set opened [wave::first_crossing $times $wordline($word) [expr {$vdd / 2.0}] rise $start $stop]
             for {set b 0} {$b < $bits} {incr b} {
                 if {![bit $changed $b]} {
                     continue

@@ -1,0 +1,94 @@
+# Design notes
+
+These notes keep the sizing studies and every design failure met so far, with its cause and fix. Figures name the run that made them. All of them come from the schematic, with junction areas on every device and estimated wire loads, since nothing is drawn yet.
+
+## Bitcell and generator sizing
+
+We sized the 6T cell on one column of 16 cells with its generator and its share of the deep n-well junction, in DC, with each storage node of the cell under test forced in turn for the butterfly. The deck is `benches/study/cell_sizing.sp` and `make cell-study` (scripts/cell_study.tcl) reruns every point below. PD and PG are nfet_01v8_lvt 1.68/0.15 and 0.42/0.15 throughout, and the PU is pfet_01v8_lvt 0.42 um wide.
+
+### Pull-up length at a fixed well bias
+
+With VB forced to 0.25 V the pull-up length trades the cold sf read against the fs hold. A short lvt pull-up is far stronger than the slow NMOS at fs, so both inverters switch close to VDDL and the lobes collapse.
+
+| PU length | sf 0 C | sf 70 C | fs 0 C | fs 70 C | ss 0 C | ff 70 C | tt 27 C |
+|---|---|---|---|---|---|---|---|
+| 0.35 um | 99.1 | 108.6 | 13.1 | 13.3 | 143.6 | 88.8 | 132.0 |
+| 0.6 um | 71.6 | 79.6 | 71.4 | 67.8 | 155.6 | 128.3 | 164.5 |
+| 1.0 um | 63.7 | 70.2 | 98.1 | 95.0 | 145.5 | 131.8 | 161.5 |
+
+Read SNM in mV, wordline at VDDL, 0.5 V (tt at 0.55 V), `make cell-study`.
+
+The first cut (L 0.35 um) failed the fs read outright. L 0.6 um balances the two ends at about 70 mV, which is short of the 110 mV mean that the budget asks for.
+
+### Well bias
+
+The read SNM moves by about 35 mV for every 0.15 V of VB, in opposite directions at the two skewed corners (PU L 0.6 um, VB forced, same deck):
+
+| VB | 0 V | 0.1 V | 0.25 V | 0.4 V | 0.5 V |
+|---|---|---|---|---|---|
+| sf 0 C | 111.4 | 95.7 | 71.6 | 45.1 | 24.5 |
+| fs 70 C | 17.7 | 36.9 | 67.8 | 100.5 | 120.4 |
+
+This is the direction in which the generator pulls. At sf its fast NMOS leaks more and pulls VB down, which strengthens the pull-ups, and at fs its fast PMOS pulls VB up, which strengthens the NMOS. The junction divider of the array works against it and holds VB near VDDL/2.
+
+### Generator sizing
+
+| Generator per column | sf 0 C | sf 70 C | fs 0 C | fs 70 C | ss 0 C | ff 70 C | tt 27 C |
+|---|---|---|---|---|---|---|---|
+| none (junctions only) | see below | | | | | | |
+| nfet_01v8_lvt 40 um, pfet_01v8_lvt 1/0.35 | 145 mV, 88.4 | 165, 92.4 | 447, 120.4 | 369, 93.8 | 266, 153.3 | 337, 130.3 | 332, 159.8 |
+| nfet_01v8_lvt 100 um, pfet_01v8_lvt 2.5/0.35 | 160, 86.1 | 165, 92.4 | 451, 121.3 | 377, 95.6 | 294, 149.1 | 345, 130.3 | 349, 158.2 |
+
+Each entry is VB, then read SNM, both in mV, from `make cell-study`. The row without generators is printed by the same run as `pu_l0.6_nogen`. In an earlier run of the same deck it gave VB of 248 mV at sf 0 C, 188 mV at fs 70 C and 221 mV at tt, so the junctions alone move VB the wrong way at fs 70 C, and the fs 70 C read falls to 55 mV.
+
+- A generator of 1 um devices (nfet_01v8_lvt and pfet_01v8, tried first) barely moved VB, because the lvt NMOS leaks 0.65 pA/um at tt against nanoamps of junction current.
+- With pfet_01v8 as the generator PMOS, VB could not rise at fs (230 mV at fs 70 C). The pfet_01v8_lvt leaks about 40 times the lvt NMOS per um, so 1 um of it balances 40 um of NMOS near VDDL/2.
+- We kept 40 um and 1 um. The larger pair gains nothing on the worst corner and draws more (8.3 nA against 4.9 nA a column at tt).
+
+With the chosen sizes the worst nominal read SNM is 88 mV at sf 0 C. The 4 sigma goal then needs a sigma below 16 mV at that corner. The cell bench at tt gives a mean of 135.6 mV and a sigma of 8.0 mV at 0 C over 100 samples (`signoff sim signoff/woonap.toml cell --corner tt`, schematic).
+
+### Write with the assisted wordline
+
+With the wordline at VDDH the pass gates outpull the cell, so both storage nodes sit within millivolts of VDDL while both bitlines are at VDDL. The cell then holds no state against the wordline, and any bitline split writes it. The bitline write margin (the highest BL voltage at which Q is at or below QB) is therefore within a few millivolts of VDDL at every corner, 499.4 mV mean at tt and 0.5 V over 100 samples. The write assist carries every write, as planned.
+
+### Hold current
+
+One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (`make cell-study`). The whole array with 16 generators and its bitlines precharged drew 82 nA at tt in a DC operating point.
+
+## Failures and fixes
+
+### Bitcell and array
+
+- **Metastable cells in a DC operating point.** The first one-column study drew 400 nA from VDDL. The neighbour cells had no start value and the operating point left them at their metastable point, where each draws crowbar current and biases the wells. Every cell now gets a `.nodeset` for the operating point and an `.ic` for the transient, written by scripts/gen_ic.tcl.
+- **fs read with a short lvt pull-up.** Read SNM of 5 mV at fs 0 C and 9 mV at fs 70 C with L 0.35 um, from inverters switching near VDDL. Fixed by L 0.6 um and the generator above.
+- **Write margin undefined with the assisted wordline.** The first rule (the first crossing of Q below QB) found no crossing when Q started a few microvolts below QB. The measurement now takes the first BL voltage at which Q is at or below QB, which is the physical write margin of a cell that holds no state against the wordline.
+
+### Column circuits
+
+- Kit inverters cannot drive SAE at 0.5 V, since the hd cells use pfet_01v8_hvt (an inv_16 on VDDL never lifted SAE at ss 0 C). SAE is driven from stacked lvt PMOS (W 2, L 0.5) and an lvt NMOS (W 4). A single lvt PMOS at L 0.35 cannot hold SAE low at fs 0 C, because its leakage beats the NMOS.
+- The first level shifter drew 2.5 nA at tt from the mirror PMOS leaking at 1.8 V across it. A stacked PMOS (MPCUT) now cuts the mirror once the output is high. Lengthening the mirror to L 1 um instead left the internal node 0.7 V low and drew 0.7 uA, so that was reverted.
+- The shifter's first inverter spent about 50 fC an edge while its input settled (0.2 pJ a bit). A long pfet_01v8_hvt (0.42/1) fixed it.
+- pfet_01v8_hvt 0.42/0.5 fails the model's parameter check at ss, and 0.55/0.5 fails the operating point at ff 70 C. 0.42/1 works at every corner.
+- An input-gated (StrongARM) sense amplifier took 590 to 820 ns at ss 0 C, since both outputs droop together before the latch regenerates. It was replaced by a latch that samples the bitlines through pass gates.
+- A plain NAND SR latch followed the sampled bitline levels before SAE at fs 70 C. The latch is now two AOI21 gates enabled by SAE.
+- During writes at fs 70 C, set-path leakage lifted the held-low latch output to 0.3 V. The hold NMOS were widened to 2 um (0.03 V).
+- Standard-threshold sense pass gates failed a read right after another read at sf 0 C, since the low latch node recovered only to 0.34 to 0.44 V in one precharge. The pass gates are back to pfet_01v8_lvt, which leaves finding 2 of the design review open for them (doc/design_review.rst).
+- With latch PMOS of 0.84/0.5, 3 of 20 mismatch seeds at fs 70 C had more than 25 mV of offset. 1/1 removed them.
+- `.ic` on a subcircuit port given by its inner name (`xcol.xsense.dl`) is a syntax error in ngspice. The parent's net name (`xcol.dl`) works.
+
+### Control and decoder
+
+- The input latch's static keeper beat the input buffer and drew 170 uA from VDDH. The keeper is now clocked off while the latch is open.
+- A current-starved delay stage gave almost no delay, since its long fixed-gate devices dumped channel charge onto the output. The delay stage switches long devices instead.
+- The delay line cost 440 fJ a cycle with 1.8 V devices. It now uses thick-oxide long devices (about 225 fJ with the clock buffer), which the layout must draw with the thick-oxide layer.
+- SAE at ss 0 C fired only once RBL was near 0 V, because the static PMOS of the RBL NAND fought the weak NMOS. SAEB is now a dynamic node, preset by RDEN low. Its worst leakage drift is about 10 mV/us at ff 70 C.
+- WRITE is gated by PCH, so VWL sits at VDDH only during a write access. With the plain latched WE it would sit at VDDH whenever WE is high, and 17 lvt driver PMOS would leak at zero gate drive.
+
+## Open items
+
+- At ss 0 C the sense amplifier and SR latch take about 420 ns against the 100 ns budget, and SAE to Q is about 535 ns. SAE must stay high about 450 ns at ss.
+- SAE rises about 210 ns after RBL crosses VDDL/2 at ss and sf 0 C, and this delay does not track the cells.
+- The column bench with the read cell 4 sigma weak and 50 mV of sense offset against it gives a split of 17 mV at tt (schematic, `signoff sim signoff/woonap.toml column --corner tt --samples 0`), against the 100 mV of the budget. The replica fires too early for a weak cell, since two replica cells discharge RBL.
+- At fs the replica fires after a split of only 39 mV on a nominal cell. The RBL detector trips near VDDL at fs, where its lvt PMOS is strong.
+- Read energy of the control alone is about 0.6 to 0.75 pJ at tt against 0.5 pJ.
+- In a write cycle at fs 70 C, 16 unselected wordline drivers' lvt PMOS draw about 8.6 uA with VWL at VDDH.
