@@ -8,14 +8,18 @@ set jobs [expr {[llength $argv] ? [lindex $argv 0] : 4}]
 set work [file join $root build study]
 file mkdir $work
 
-# CORNERS, at 0.5 V except tt
+# CORNERS, at 0.5 V and both temperature ends, and tt at its own supply
 set corners {
     sf0  sf 0  0.5  1.62
     sf70 sf 70 0.5  1.62
     fs0  fs 0  0.5  1.98
     fs70 fs 70 0.5  1.98
     ss0  ss 0  0.5  1.62
+    ss70 ss 70 0.5  1.62
+    ff0  ff 0  0.5  1.98
     ff70 ff 70 0.5  1.98
+    tt0  tt 0  0.5  1.8
+    tt70 tt 70 0.5  1.8
     tt   tt 27 0.55 1.8
 }
 
@@ -68,16 +72,18 @@ while {[llength $pending] || [llength $running]} {
 }
 
 # TABLE
-puts [format "%-18s %-5s %8s %8s %10s" set corner snm_mv vb_mv column_na]
+puts [format "%-18s %-5s %8s %8s %8s %10s" set corner snm_mv wm_mv vb_mv column_na]
 foreach {name sizes} $sets {
     foreach {label process temp vdd vddh} $corners {
         set dir [file join $work $name $label]
         set snm [catch {exec tclsh [file join $root scripts measure butterfly.tcl] --data [file join $dir cell_read.dat]} out]
         set snm [expr {$snm ? "fail" : [lindex $out end]}]
+        set wm [catch {exec tclsh [file join $root scripts measure write_margin.tcl] --vdd $vdd --data [file join $dir cell_write.dat]} out]
+        set wm [expr {$wm ? "fail" : [lindex $out end]}]
         set log [read [set fh [open [file join $dir deck.log]]]]
         close $fh
         set vb [expr {[regexp {vb_mv = (\S+)} $log -> v] ? [format %.0f $v] : "-"}]
         set current [expr {[regexp {column_na = (\S+)} $log -> c] ? [format %.2f $c] : "-"}]
-        puts [format "%-18s %-5s %8s %8s %10s" $name $label $snm $vb $current]
+        puts [format "%-18s %-5s %8s %8s %8s %10s" $name $label $snm $wm $vb $current]
     }
 }

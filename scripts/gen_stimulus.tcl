@@ -111,22 +111,22 @@ puts "* input flip-flops start at 0"
 foreach signal $signals {
     puts ".ic v(xbench.xff_$signal.a_891_413#)=0"
 }
-puts "* start values of the words that the pattern reads"
+# Start value of a storage node pair, for the operating point and the transient
+proc hold {node node_bar bit} {
+    set high [expr {$bit ? "{vdd}" : 0}]
+    set low [expr {$bit ? 0 : "{vdd}"}]
+    puts ".nodeset v($node)=$high v($node_bar)=$low"
+    puts ".ic v($node)=$high v($node_bar)=$low"
+}
+
+puts "* start values of every word"
 dict for {word data} $words {
     for {set b 0} {$b < 16} {incr b} {
-        set bit [expr {($data >> $b) & 1}]
-        set q [expr {$bit ? "{vdd}" : 0}]
-        set qb [expr {$bit ? 0 : "{vdd}"}]
-        puts ".nodeset v(xdut.xarray.xr${word}c${b}.q)=$q v(xdut.xarray.xr${word}c${b}.qb)=$qb"
-        puts ".ic v(xdut.xarray.xr${word}c${b}.q)=$q v(xdut.xarray.xr${word}c${b}.qb)=$qb"
+        hold xdut.xarray.xr${word}c${b}.q xdut.xarray.xr${word}c${b}.qb [expr {($data >> $b) & 1}]
     }
 }
 puts "* read data held in the sense latches before the first read"
 for {set b 0} {$b < 16} {incr b} {
-    set bit [expr {($q_init >> $b) & 1}]
-    set dl [expr {$bit ? "{vdd}" : 0}]
-    set dlb [expr {$bit ? 0 : "{vdd}"}]
-    puts ".nodeset v(xdut.xcolumn$b.dl)=$dl v(xdut.xcolumn$b.dlb)=$dlb"
-    puts ".ic v(xdut.xcolumn$b.dl)=$dl v(xdut.xcolumn$b.dlb)=$dlb"
+    hold xdut.xcolumn$b.dl xdut.xcolumn$b.dlb [expr {($q_init >> $b) & 1}]
 }
 puts "* end of stimulus at [format %gn [expr {[lindex $rises end] + 100.0}]]"

@@ -36,13 +36,21 @@ The generator is the direct body-bias circuit after Bryant et al., as described 
 - Because of that divider, the generator must be far larger than a minimum pair to move VB. The pfet_01v8_lvt leaks about 40 times the lvt NMOS per um, so 1 um of PMOS balances 40 um of NMOS near VDDL/2 at tt.
 - The generator is repeated once per column, on the one VB node, so that the well is fed evenly and its strength scales with the array.
 
-| Corner, temperature | VB with generators | VB without generators |
-|---|---|---|
-| sf, 0 C, 0.5 V | 145 mV | 248 mV |
-| fs, 70 C, 0.5 V | 369 mV | 188 mV |
-| tt, 27 C, 0.55 V | 332 mV | 221 mV |
+| Corner, temperature | VB with generators | VB without generators | Read SNM with | Read SNM without |
+|---|---|---|---|---|
+| sf, 0 C, 0.5 V | 145 mV | 247 mV | 88.4 mV | 71.8 mV |
+| sf, 70 C, 0.5 V | 165 mV | 186 mV | 92.4 mV | 89.3 mV |
+| fs, 0 C, 0.5 V | 447 mV | 248 mV | 120.4 mV | 71.2 mV |
+| fs, 70 C, 0.5 V | 369 mV | 188 mV | 93.8 mV | 54.8 mV |
+| ss, 0 C, 0.5 V | 266 mV | 247 mV | 153.2 mV | 155.7 mV |
+| ss, 70 C, 0.5 V | 217 mV | 186 mV | 157.4 mV | 157.6 mV |
+| ff, 0 C, 0.5 V | 406 mV | 247 mV | 134.5 mV | 138.6 mV |
+| ff, 70 C, 0.5 V | 337 mV | 186 mV | 130.3 mV | 123.8 mV |
+| tt, 0 C, 0.5 V | 337 mV | 247 mV | 144.4 mV | 150.8 mV |
+| tt, 70 C, 0.5 V | 279 mV | 186 mV | 145.0 mV | 141.3 mV |
+| tt, 27 C, 0.55 V | 332 mV | 221 mV | 159.8 mV | 164.4 mV |
 
-One-column DC study (`make cell-study`, schematic). The rows without generators come from an earlier run of the same deck, described in doc/design_notes.md.
+One-column DC study (`make cell-study`, schematic), described in doc/design_notes.md.
 
 Writes cannot rest on body bias, since the NMOS to PMOS strength ratio spans about three decades between sf at 0 C and fs at 70 C. The written row's wordline is driven to VDDH instead, which costs nothing in stability because no cell is half-selected.
 

@@ -33,13 +33,15 @@ This is the direction in which the generator pulls. At sf its fast NMOS leaks mo
 
 ### Generator sizing
 
+VB and read SNM at every corner and both temperature ends, with the chosen generator and without any, are tabulated in doc/datasheet.md from the same run. The table below compares generator sizes.
+
 | Generator per column | sf 0 C | sf 70 C | fs 0 C | fs 70 C | ss 0 C | ff 70 C | tt 27 C |
 |---|---|---|---|---|---|---|---|
-| none (junctions only) | see below | | | | | | |
+| none (junctions only) | 247 mV, 71.8 | 186, 89.3 | 248, 71.2 | 188, 54.8 | 247, 155.7 | 186, 123.8 | 221, 164.4 |
 | nfet_01v8_lvt 40 um, pfet_01v8_lvt 1/0.35 | 145 mV, 88.4 | 165, 92.4 | 447, 120.4 | 369, 93.8 | 266, 153.3 | 337, 130.3 | 332, 159.8 |
 | nfet_01v8_lvt 100 um, pfet_01v8_lvt 2.5/0.35 | 160, 86.1 | 165, 92.4 | 451, 121.3 | 377, 95.6 | 294, 149.1 | 345, 130.3 | 349, 158.2 |
 
-Each entry is VB, then read SNM, both in mV, from `make cell-study`. The row without generators is printed by the same run as `pu_l0.6_nogen`. In an earlier run of the same deck it gave VB of 248 mV at sf 0 C, 188 mV at fs 70 C and 221 mV at tt, so the junctions alone move VB the wrong way at fs 70 C, and the fs 70 C read falls to 55 mV.
+Each entry is VB, then read SNM, both in mV, from `make cell-study` (PU L 0.6 um). Without generators the junctions alone hold VB near VDDL/2 and even move it the wrong way at fs 70 C, where the read falls to 55 mV.
 
 - A generator of 1 um devices (nfet_01v8_lvt and pfet_01v8, tried first) barely moved VB, because the lvt NMOS leaks 0.65 pA/um at tt against nanoamps of junction current.
 - With pfet_01v8 as the generator PMOS, VB could not rise at fs (230 mV at fs 70 C). The pfet_01v8_lvt leaks about 40 times the lvt NMOS per um, so 1 um of it balances 40 um of NMOS near VDDL/2.
@@ -49,7 +51,7 @@ With the chosen sizes the worst nominal read SNM is 88 mV at sf 0 C. The 4 sigma
 
 ### Write with the assisted wordline
 
-With the wordline at VDDH the pass gates outpull the cell, so both storage nodes sit within millivolts of VDDL while both bitlines are at VDDL. The cell then holds no state against the wordline, and any bitline split writes it. The bitline write margin (the highest BL voltage at which Q is at or below QB) is therefore within a few millivolts of VDDL at every corner, 499.4 mV mean at tt and 0.5 V over 100 samples. The write assist carries every write, as planned.
+With the wordline at VDDH the pass gates outpull the cell, so both storage nodes sit within millivolts of VDDL while both bitlines are at VDDL. The cell then holds no state against the wordline, and any bitline split writes it. The bitline write margin (the highest BL voltage at which Q is at or below QB) is therefore VDDL at every corner and temperature of the study, 500 mV at 0.5 V and 550 mV at tt (`make cell-study`), and 498.7 mV at the worst mean over 100 samples (sf 70 C, whole sign-off run). The write assist carries every write, as planned.
 
 ### Hold current
 
@@ -90,5 +92,5 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 - SAE rises about 210 ns after RBL crosses VDDL/2 at ss and sf 0 C, and this delay does not track the cells.
 - The column bench with the read cell 4 sigma weak and 50 mV of sense offset against it gives a split of 17 mV at tt (schematic, `signoff sim signoff/woonap.toml column --corner tt --samples 0`), against the 100 mV of the budget. The replica fires too early for a weak cell, since two replica cells discharge RBL.
 - At fs the replica fires after a split of only 39 mV on a nominal cell. The RBL detector trips near VDDL at fs, where its lvt PMOS is strong.
-- Read energy of the control alone is about 0.6 to 0.75 pJ at tt against 0.5 pJ.
+- Read energy is 5.56 pJ at tt against 4 pJ. A copy of the energy bench with a supply for each block (run once, not committed) split it per read as follows: from VDDH, the address and control latches 1.03 pJ, the LOPEN driver 0.73 pJ, WLEN 0.31 pJ, the clock buffer and delay line 0.28 pJ, PCH 0.15 pJ, the enables 0.15 pJ, the 16 data latches 0.25 pJ, the decoder 0.20 pJ and the 16 level shifters 1.96 pJ. From VDDL, the columns 0.72 pJ, the array 0.08 pJ, the SAE gate 0.06 pJ and the wordlines 0.04 pJ. Most of the latch share flows at the falling edge of CLK, when the latches open, with a peak of 43 uA, which points at contention inside the latch rather than at its load.
 - In a write cycle at fs 70 C, 16 unselected wordline drivers' lvt PMOS draw about 8.6 uA with VWL at VDDH.
