@@ -13,6 +13,7 @@ set wordline_ff 10
 set bitline_ff 8
 set well_area_um2 5600   ;# deep n-well under the array and generators
 set well_perim_um 300
+set well_strap_ff 30     ;# VB straps to the well taps, about 160 um of metal
 
 set ports {}
 for {set c 0} {$c < $columns} {incr c} {lappend ports BL$c}
@@ -54,4 +55,5 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 puts "crbl RBL VSS ${bitline_ff}f"
 puts "crblb RBLB VSS ${bitline_ff}f"
+puts "cvb VB VSS ${well_strap_ff}f"
 puts ".ends array"
