@@ -86,6 +86,12 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 - SAE at ss 0 C fired only once RBL was near 0 V, because the static PMOS of the RBL NAND fought the weak NMOS. SAEB is now a dynamic node, preset by RDEN low. Its worst leakage drift is about 10 mV/us at ff 70 C.
 - WRITE is gated by PCH, so VWL sits at VDDH only during a write access. With the plain latched WE it would sit at VDDH whenever WE is high, and 17 lvt driver PMOS would leak at zero gate drive.
 
+### Benches
+
+- The first macro run had not finished after 23 minutes, since a print step of 1 ns also capped ngspice's internal step at 1 ns over 22 us. The transient benches now print at 5 to 10 ns with a step cap of 20 to 50 ns and use KLU, and a macro run takes about 3 minutes.
+- The write time first came out at -0.03 ns at tt, 70 C. It was taken from the wordline's crossing of half its maximum (VDDH/2), but the cell flips while the assisted wordline is still on its way there. The wordline's rise is now taken at VDDL/2, the cell's own half supply.
+- The second read of word 0 in the sequence returns the same word as the read before it, so Q does not change and a read that did nothing would pass. One more read of word 0 after the CE-low cycle makes every read of the sequence change Q.
+
 ## Open items
 
 - At ss 0 C the sense amplifier and SR latch take about 420 ns against the 100 ns budget, and SAE to Q is about 535 ns. SAE must stay high about 450 ns at ss.
