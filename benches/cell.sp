@@ -68,18 +68,18 @@ print vb_mv
 * read butterfly, wordline at VDDL
 alter vwl dc=$&vdd
 alter rforce_qb 1e-3
-dc vforce_qb 0 $&vdd 0.005
+dc vforce_qb 0 $&vdd 0.01
 let fa = v(xcut.q)
 alter rforce_qb 1e15
 alter rforce_q 1e-3
-dc vforce_q 0 $&vdd 0.005
+dc vforce_q 0 $&vdd 0.01
 let fb = v(xcut.qb)
 wrdata cell_read.dat dc1.fa dc2.fb
 
 * write, wordline at VDDH, BL swept down
 alter rforce_q 1e15
 alter vwl dc=$&vddh
-dc vbl $&vdd 0 -0.005
+dc vbl $&vdd 0 -0.01
 let q = v(xcut.q)
 let qb = v(xcut.qb)
 wrdata cell_write.dat q qb

@@ -111,11 +111,11 @@ puts "* input flip-flops start at 0"
 foreach signal $signals {
     puts ".ic v(xbench.xff_$signal.a_891_413#)=0"
 }
-# Start value of a storage node pair, for the operating point and the transient
+# Start value of a storage node pair for the transient, whose operating point
+# holds every .ic node
 proc hold {node node_bar bit} {
     set high [expr {$bit ? "{vdd}" : 0}]
     set low [expr {$bit ? 0 : "{vdd}"}]
-    puts ".nodeset v($node)=$high v($node_bar)=$low"
     puts ".ic v($node)=$high v($node_bar)=$low"
 }
 
