@@ -47,7 +47,7 @@ Each entry is VB, then read SNM, both in mV, from `make cell-study` (PU L 0.6 um
 - With pfet_01v8 as the generator PMOS, VB could not rise at fs (230 mV at fs 70 C). The pfet_01v8_lvt leaks about 40 times the lvt NMOS per um, so 1 um of it balances 40 um of NMOS near VDDL/2.
 - We kept 40 um and 1 um. The larger pair gains nothing on the worst corner and draws more (8.3 nA against 4.9 nA a column at tt).
 
-With the chosen sizes the worst nominal read SNM is 88 mV at sf 0 C. The 4 sigma goal then needs a sigma below 16 mV at that corner. The cell bench at tt gives a mean of 135.6 mV and a sigma of 8.0 mV at 0 C over 100 samples (`signoff sim signoff/woonap.toml cell --corner tt`, schematic).
+With the chosen sizes the worst nominal read SNM is 88 mV at sf 0 C. The 4 sigma goal then needs a sigma below 16 mV at that corner. Over 100 mismatch samples the cell bench's worst mean is 76.3 mV, at sf 0 C, with a sigma of 8.7 mV, so mean - 4 sigma is 41.6 mV (whole sign-off run, schematic). The mean falls below the nominal 88 mV because each sample keeps the smaller of its two lobes.
 
 ### Write with the assisted wordline
 
@@ -98,5 +98,5 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 - SAE rises about 210 ns after RBL crosses VDDL/2 at ss and sf 0 C, and this delay does not track the cells.
 - The column bench with the read cell 4 sigma weak and 50 mV of sense offset against it gives a split of 17 mV at tt (schematic, `signoff sim signoff/woonap.toml column --corner tt --samples 0`), against the 100 mV of the budget. The replica fires too early for a weak cell, since two replica cells discharge RBL.
 - At fs the replica fires after a split of only 39 mV on a nominal cell. The RBL detector trips near VDDL at fs, where its lvt PMOS is strong.
-- Read energy is 5.56 pJ at tt against 4 pJ. A copy of the energy bench with a supply for each block (run once, not committed) split it per read as follows: from VDDH, the address and control latches 1.03 pJ, the LOPEN driver 0.73 pJ, WLEN 0.31 pJ, the clock buffer and delay line 0.28 pJ, PCH 0.15 pJ, the enables 0.15 pJ, the 16 data latches 0.25 pJ, the decoder 0.20 pJ and the 16 level shifters 1.96 pJ. From VDDL, the columns 0.72 pJ, the array 0.08 pJ, the SAE gate 0.06 pJ and the wordlines 0.04 pJ. Most of the latch share flows at the falling edge of CLK, when the latches open, with a peak of 43 uA, which points at contention inside the latch rather than at its load.
+- Read energy is 5.57 pJ at tt against 4 pJ (whole sign-off run). A copy of the energy bench with a supply for each block (run once, not committed) split it per read as follows: from VDDH, the address and control latches 1.03 pJ, the LOPEN driver 0.73 pJ, WLEN 0.31 pJ, the clock buffer and delay line 0.28 pJ, PCH 0.15 pJ, the enables 0.15 pJ, the 16 data latches 0.25 pJ, the decoder 0.20 pJ and the 16 level shifters 1.96 pJ. From VDDL, the columns 0.72 pJ, the array 0.08 pJ, the SAE gate 0.06 pJ and the wordlines 0.04 pJ. Most of the latch share flows at the falling edge of CLK, when the latches open, with a peak of 43 uA, which points at contention inside the latch rather than at its load.
 - In a write cycle at fs 70 C, 16 unselected wordline drivers' lvt PMOS draw about 8.6 uA with VWL at VDDH.
