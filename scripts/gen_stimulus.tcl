@@ -74,6 +74,9 @@ foreach rise $rises fall $falls {
 
 # INPUT WAVEFORMS
 # Each cycle's inputs change 500 ns before the falling edge that launches them.
+# The rise that judges the last cycle is launched with CE low, so it starts no
+# access of its own.
+lappend cycles N
 set signals [list ce we a0 a1 a2 a3]
 for {set b 0} {$b < 16} {incr b} {lappend signals d$b}
 foreach signal $signals {set level($signal) 0; set points($signal) [list 0 0]}
