@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vddl) i(vddh)
-tran 5n 14100n 0 20n
+tran 5n 18100n 0 20n
 linearize
 let i_vddl = -i(vddl)
 let i_vddh = -i(vddh)

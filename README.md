@@ -36,7 +36,7 @@ Figures from the whole sign-off run that `.ci/run` made on a clean clone of this
 | 4. Read SNM, mean - 4 sigma, 100 samples | 25 mV | 41.6 mV | mean 76.3 mV at sf 0 C, sigma 8.7 mV | met (schematic) |
 | 5. Bitline write margin, mean - 4 sigma | 50 mV | 490.0 mV | mean 498.6 mV at sf 70 C, sigma 2.2 mV | met (schematic), see below |
 | 6. Standby current, tt, 0.55 V | 0.5 uA | 0.092 uA | CLK parked low | met (schematic) |
-| 7. Read energy, tt, 0.55 V | 4 pJ | 5.57 pJ | 4.47 pJ from VDDH | missed (schematic) |
+| 7. Read energy, tt, 0.55 V | 4 pJ | 5.57 pJ | 4.48 pJ from VDDH | missed (schematic) |
 | Function at tt | 0 bits | 0 bits | tt, 27 C, 0.55 V | met (schematic) |
 | Function at every corner | 0 bits | 0 bits | five corners at their own supply and temperature | met (schematic) |
 | Well bias start-up | 2000 us | 703 us | ss, 0 C | met (schematic) |
@@ -63,14 +63,14 @@ make test     # the tests of the measurement scripts
 
 ## Benches
 
-Times are from the same whole run on 8 cores with up to 8 simulations at once, so each run's wall time includes sharing the machine. The same run on an earlier commit took up to 1.6 times as long a run on a busier host.
+Times are from one whole run of `.ci/run` on a clean clone, on 8 cores with up to 8 simulations at once, so each run's wall time includes sharing the machine. That run had six reads in the energy bench, whose eight-read version took 215 s run alone. Other whole runs took up to 1.6 times as long a run on a busier host.
 
 | Bench | Circuit and stimulus | Prints | Runs | Wall time a run |
 |---|---|---|---|---|
 | cell | one column of 16 cells with its generator, butterfly with the wordline at VDDL, BL sweep with it at VDDH | read_snm_mv, write_margin_mv | 1000 (100 samples at 10 conditions) | 2.6 s |
 | column | one column with its replica column, reads of a 1 and a 0, then again with the wordline 87 mV low and 50 mV of sense offset against the read | errors, split_mv | 60 (20 samples at 3 corners) | 3.0 s |
 | macro | whole macro, inputs from dfxtp_1 flip-flops on the falling edge, W0 = C, W15 = ~C, R0, R15, W0 = ~C, W15 = C, R0, R15, a CE-low cycle and R0, Q checked at every rising edge | errors, access_ns, write_ns | 15 | 240 s (312 s at most) |
-| energy | whole macro reading words 0 and 15 alternately at a 2 us period, the last four reads measured | read_pj | 1 | 211 s |
+| energy | whole macro reading words 0 and 15 alternately at a 2 us period, eight reads, of which the fourth to the seventh are measured | read_pj | 1 | 211 s (six reads) |
 | standby | whole macro with CLK parked low, then high, each followed by a read whose Q is checked | idd_ua, errors | 2 | 181 s (231 s at most) |
 | startup | two copies of the array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 39 s |
 | retention | array with its generators at 0.4 V for 10 us | errors | 5 | 11 s |

@@ -90,6 +90,7 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 
 - The first macro run had not finished after 23 minutes, since a print step of 1 ns also capped ngspice's internal step at 1 ns over 22 us. The transient benches now print at 5 to 10 ns with a step cap of 20 to 50 ns and use KLU, and a macro run takes about 3 minutes.
 - The write time first came out at -0.03 ns at tt, 70 C. It was taken from the wordline's crossing of half its maximum (VDDH/2), but the cell flips while the assisted wordline is still on its way there. The wordline's rise is now taken at VDDL/2, the cell's own half supply.
+- The energy bench first measured the last four of six reads. The first two reads draw about 1 pJ less than later ones while the macro settles, and the last read's window took in the launch of the CE-low rise that ends the run (5.63 pJ against 5.48 to 5.69 pJ for single steady cycles). The bench now runs eight reads and measures the fourth to the seventh.
 - The second read of word 0 in the sequence returns the same word as the read before it, so Q does not change and a read that did nothing would pass. One more read of word 0 after the CE-low cycle makes every read of the sequence change Q.
 
 ## Open items
