@@ -33,11 +33,8 @@ set bits 16
 # PATTERN
 
 proc pattern_integer {text what limit} {
-    if {[regexp {^0[xX][0-9a-fA-F]+$} $text]} {
-        scan $text %x value
-    } elseif {[regexp {^[0-9]+$} $text]} {
-        scan $text %d value
-    } else {
+    set value [wave::integer $text]
+    if {$value eq ""} {
         wave::fail "pattern: $what '$text' is not an integer"
     }
     if {$value > $limit} {

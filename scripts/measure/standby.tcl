@@ -48,11 +48,8 @@ proc checks {options} {
             wave::fail "--check '$text' is not 'T_NS VALUE'"
         }
         lassign $fields time word
-        if {[regexp {^0[xX][0-9a-fA-F]+$} $word]} {
-            scan $word %x value
-        } elseif {[regexp {^[0-9]+$} $word]} {
-            scan $word %d value
-        } else {
+        set value [wave::integer $word]
+        if {$value eq ""} {
             wave::fail "--check value '$word' is not a decimal or 0x number"
         }
         if {$value >= (1 << $bits)} {

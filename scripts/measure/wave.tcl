@@ -84,6 +84,19 @@ proc wave::nanoseconds {text what} {
     return [expr {[scan $text %e] / 1e9}]
 }
 
+# Decimal or 0x hexadecimal, read with scan so that a leading zero is not octal.
+# Returns the empty string for anything else.
+proc wave::integer {text} {
+    if {[regexp {^0[xX][0-9a-fA-F]+$} $text]} {
+        scan $text %x value
+    } elseif {[regexp {^[0-9]+$} $text]} {
+        scan $text %d value
+    } else {
+        return ""
+    }
+    return $value
+}
+
 proc wave::figure {name value {format %.3f}} {
     puts "$name = [format $format $value]"
 }
