@@ -39,7 +39,7 @@ shown to hold at every corner.
    * - 5
      - With a 100 mV nominal split and the read current's spread, the failing point is only 3.8 sigma away, and 20 samples see only failure rates above 5 %.
      - Medium
-     - The split budget is held with the read cell 4 sigma weak. Open: at tt the split at SAE with the cell 4 sigma weak and 50 mV of offset against it is 17 mV, so the replica timing is still too early.
+     - The split budget is held with the read cell 4 sigma weak. Open: at tt the split at SAE with the cell 4 sigma weak and 50 mV of offset against it is 17 mV (column bench at tt without mismatch, schematic), so the replica timing is still too early.
      - column bench, which also reads with the wordline 87 mV low (4 sigma of the pass gate) and the sense offset set against the read
    * - 6
      - A background equal to the written data hides a failed write, a failed measure keeps a stale write time, and Q was checked only after reads.
@@ -69,7 +69,7 @@ shown to hold at every corner.
    * - 11
      - Low-threshold PMOS that are off in standby break the standby budgets.
      - Medium
-     - Precharge and wordline driver PMOS have VDDH gate levels when off. The cell pull-up is an lvt device of L 0.6 um, and the column leaks 5 nA at tt.
+     - Precharge and wordline driver PMOS have VDDH gate levels when off. The cell pull-up is an lvt device of L 0.6 um, and a column of 16 cells with its generator leaks 4.9 nA at tt (``make cell-study``, schematic).
      - standby row, standby_ff_hot stretch row
    * - 12
      - The junction divider alone may draw about 4 uA at ff, 70 C, 0.6 V, so the stretch standby row may be out of reach.
@@ -89,5 +89,5 @@ shown to hold at every corner.
    * - 15
      - About 770 forward-biased junctions a side hold VB near VDDL/2 unless the generators are large.
      - Medium
-     - Each column's generator is an nfet_01v8_lvt of 40 um and a pfet_01v8_lvt of 1 um, which moves VB from 0.14 V at sf 0 C to 0.37 V at fs 70 C. The study gives VB with and without the generators.
+     - Each column's generator is an nfet_01v8_lvt of 40 um and a pfet_01v8_lvt of 1 um, which moves VB from 0.145 V at sf 0 C to 0.369 V at fs 70 C (``make cell-study``, schematic). The study gives VB with and without the generators.
      - startup bench (prints VB), one-column study
