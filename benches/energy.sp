@@ -4,6 +4,7 @@ energy: read energy per access, a word and its inverse read alternately
 .include ../spice/row_decoder.spice
 .include ../spice/column.spice
 .include ../spice/array.spice
+.include ../spice/well_junction.spice
 .include harness.spice
 .include stimulus/energy.spice
 

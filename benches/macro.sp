@@ -4,6 +4,7 @@ macro: whole macro writes and reads its pattern
 .include ../spice/row_decoder.spice
 .include ../spice/column.spice
 .include ../spice/array.spice
+.include ../spice/well_junction.spice
 .include harness.spice
 .include stimulus/macro.spice
 
@@ -28,7 +29,7 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl15) v(xdut.xarray.xr0c0.q) v(xdut.xarray.xr0c1.q) v(xdut.xarray.xr0c2.q) v(xdut.xarray.xr0c3.q) v(xdut.xarray.xr0c4.q) v(xdut.xarray.xr0c5.q) v(xdut.xarray.xr0c6.q) v(xdut.xarray.xr0c7.q) v(xdut.xarray.xr0c8.q) v(xdut.xarray.xr0c9.q) v(xdut.xarray.xr0c10.q) v(xdut.xarray.xr0c11.q) v(xdut.xarray.xr0c12.q) v(xdut.xarray.xr0c13.q) v(xdut.xarray.xr0c14.q) v(xdut.xarray.xr0c15.q) v(xdut.xarray.xr15c0.q) v(xdut.xarray.xr15c1.q) v(xdut.xarray.xr15c2.q) v(xdut.xarray.xr15c3.q) v(xdut.xarray.xr15c4.q) v(xdut.xarray.xr15c5.q) v(xdut.xarray.xr15c6.q) v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c10.q) v(xdut.xarray.xr15c11.q) v(xdut.xarray.xr15c12.q) v(xdut.xarray.xr15c13.q) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c15.q)
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl15)
 tran 5n 22100n 0 20n
 linearize
 let clk = v(clk)
@@ -50,38 +51,9 @@ let q12 = v(q12)
 let q13 = v(q13)
 let q14 = v(q14)
 let q15 = v(q15)
-let n0_0 = v(xdut.xarray.xr0c0.q)
-let n0_1 = v(xdut.xarray.xr0c1.q)
-let n0_2 = v(xdut.xarray.xr0c2.q)
-let n0_3 = v(xdut.xarray.xr0c3.q)
-let n0_4 = v(xdut.xarray.xr0c4.q)
-let n0_5 = v(xdut.xarray.xr0c5.q)
-let n0_6 = v(xdut.xarray.xr0c6.q)
-let n0_7 = v(xdut.xarray.xr0c7.q)
-let n0_8 = v(xdut.xarray.xr0c8.q)
-let n0_9 = v(xdut.xarray.xr0c9.q)
-let n0_10 = v(xdut.xarray.xr0c10.q)
-let n0_11 = v(xdut.xarray.xr0c11.q)
-let n0_12 = v(xdut.xarray.xr0c12.q)
-let n0_13 = v(xdut.xarray.xr0c13.q)
-let n0_14 = v(xdut.xarray.xr0c14.q)
-let n0_15 = v(xdut.xarray.xr0c15.q)
-let n15_0 = v(xdut.xarray.xr15c0.q)
-let n15_1 = v(xdut.xarray.xr15c1.q)
-let n15_2 = v(xdut.xarray.xr15c2.q)
-let n15_3 = v(xdut.xarray.xr15c3.q)
-let n15_4 = v(xdut.xarray.xr15c4.q)
-let n15_5 = v(xdut.xarray.xr15c5.q)
-let n15_6 = v(xdut.xarray.xr15c6.q)
-let n15_7 = v(xdut.xarray.xr15c7.q)
-let n15_8 = v(xdut.xarray.xr15c8.q)
-let n15_9 = v(xdut.xarray.xr15c9.q)
-let n15_10 = v(xdut.xarray.xr15c10.q)
-let n15_11 = v(xdut.xarray.xr15c11.q)
-let n15_12 = v(xdut.xarray.xr15c12.q)
-let n15_13 = v(xdut.xarray.xr15c13.q)
-let n15_14 = v(xdut.xarray.xr15c14.q)
-let n15_15 = v(xdut.xarray.xr15c15.q)
+.endc
+.include probes/macro.spice
+.control
 wrdata macro.dat clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 wl0 wl15 n0_0 n0_1 n0_2 n0_3 n0_4 n0_5 n0_6 n0_7 n0_8 n0_9 n0_10 n0_11 n0_12 n0_13 n0_14 n0_15 n15_0 n15_1 n15_2 n15_3 n15_4 n15_5 n15_6 n15_7 n15_8 n15_9 n15_10 n15_11 n15_12 n15_13 n15_14 n15_15
 .endc
 .end

@@ -2,6 +2,7 @@ retention: array with its generators holds its data at 0.4 V
 * Every cell starts from a known state, the bitlines are held by precharge and
 * the wordlines are low for the whole hold.
 .include ../spice/array.spice
+.include ../spice/well_junction.spice
 .include ic/retention.spice
 
 vddl vddl 0 {vdd}
@@ -9,7 +10,8 @@ vss vss 0 0
 
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rbl rblb vddl vss array
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rbl rblb vddl vss vb array
+xwell vb vss well_junction
 xpre0 bl0 blb0 vss vddl precharge
 xpre1 bl1 blb1 vss vddl precharge
 xpre2 bl2 blb2 vss vddl precharge
@@ -35,521 +37,11 @@ xpre_replica rbl rblb vss vddl precharge
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb) v(xarray.xr0c2.q) v(xarray.xr0c2.qb) v(xarray.xr0c3.q) v(xarray.xr0c3.qb) v(xarray.xr0c4.q) v(xarray.xr0c4.qb) v(xarray.xr0c5.q) v(xarray.xr0c5.qb) v(xarray.xr0c6.q) v(xarray.xr0c6.qb) v(xarray.xr0c7.q) v(xarray.xr0c7.qb) v(xarray.xr0c8.q) v(xarray.xr0c8.qb) v(xarray.xr0c9.q) v(xarray.xr0c9.qb) v(xarray.xr0c10.q) v(xarray.xr0c10.qb) v(xarray.xr0c11.q) v(xarray.xr0c11.qb) v(xarray.xr0c12.q) v(xarray.xr0c12.qb) v(xarray.xr0c13.q) v(xarray.xr0c13.qb) v(xarray.xr0c14.q) v(xarray.xr0c14.qb) v(xarray.xr0c15.q) v(xarray.xr0c15.qb) v(xarray.xr1c0.q) v(xarray.xr1c0.qb) v(xarray.xr1c1.q) v(xarray.xr1c1.qb) v(xarray.xr1c2.q) v(xarray.xr1c2.qb) v(xarray.xr1c3.q) v(xarray.xr1c3.qb) v(xarray.xr1c4.q) v(xarray.xr1c4.qb) v(xarray.xr1c5.q) v(xarray.xr1c5.qb) v(xarray.xr1c6.q) v(xarray.xr1c6.qb) v(xarray.xr1c7.q) v(xarray.xr1c7.qb) v(xarray.xr1c8.q) v(xarray.xr1c8.qb) v(xarray.xr1c9.q) v(xarray.xr1c9.qb) v(xarray.xr1c10.q) v(xarray.xr1c10.qb) v(xarray.xr1c11.q) v(xarray.xr1c11.qb) v(xarray.xr1c12.q) v(xarray.xr1c12.qb) v(xarray.xr1c13.q) v(xarray.xr1c13.qb) v(xarray.xr1c14.q) v(xarray.xr1c14.qb) v(xarray.xr1c15.q) v(xarray.xr1c15.qb) v(xarray.xr2c0.q) v(xarray.xr2c0.qb) v(xarray.xr2c1.q) v(xarray.xr2c1.qb) v(xarray.xr2c2.q) v(xarray.xr2c2.qb) v(xarray.xr2c3.q) v(xarray.xr2c3.qb) v(xarray.xr2c4.q) v(xarray.xr2c4.qb) v(xarray.xr2c5.q) v(xarray.xr2c5.qb) v(xarray.xr2c6.q) v(xarray.xr2c6.qb) v(xarray.xr2c7.q) v(xarray.xr2c7.qb) v(xarray.xr2c8.q) v(xarray.xr2c8.qb) v(xarray.xr2c9.q) v(xarray.xr2c9.qb) v(xarray.xr2c10.q) v(xarray.xr2c10.qb) v(xarray.xr2c11.q) v(xarray.xr2c11.qb) v(xarray.xr2c12.q) v(xarray.xr2c12.qb) v(xarray.xr2c13.q) v(xarray.xr2c13.qb) v(xarray.xr2c14.q) v(xarray.xr2c14.qb) v(xarray.xr2c15.q) v(xarray.xr2c15.qb) v(xarray.xr3c0.q) v(xarray.xr3c0.qb) v(xarray.xr3c1.q) v(xarray.xr3c1.qb) v(xarray.xr3c2.q) v(xarray.xr3c2.qb) v(xarray.xr3c3.q) v(xarray.xr3c3.qb) v(xarray.xr3c4.q) v(xarray.xr3c4.qb) v(xarray.xr3c5.q) v(xarray.xr3c5.qb) v(xarray.xr3c6.q) v(xarray.xr3c6.qb) v(xarray.xr3c7.q) v(xarray.xr3c7.qb) v(xarray.xr3c8.q) v(xarray.xr3c8.qb) v(xarray.xr3c9.q) v(xarray.xr3c9.qb) v(xarray.xr3c10.q) v(xarray.xr3c10.qb) v(xarray.xr3c11.q) v(xarray.xr3c11.qb) v(xarray.xr3c12.q) v(xarray.xr3c12.qb) v(xarray.xr3c13.q) v(xarray.xr3c13.qb) v(xarray.xr3c14.q) v(xarray.xr3c14.qb) v(xarray.xr3c15.q) v(xarray.xr3c15.qb) v(xarray.xr4c0.q) v(xarray.xr4c0.qb) v(xarray.xr4c1.q) v(xarray.xr4c1.qb) v(xarray.xr4c2.q) v(xarray.xr4c2.qb) v(xarray.xr4c3.q) v(xarray.xr4c3.qb) v(xarray.xr4c4.q) v(xarray.xr4c4.qb) v(xarray.xr4c5.q) v(xarray.xr4c5.qb) v(xarray.xr4c6.q) v(xarray.xr4c6.qb) v(xarray.xr4c7.q) v(xarray.xr4c7.qb) v(xarray.xr4c8.q) v(xarray.xr4c8.qb) v(xarray.xr4c9.q) v(xarray.xr4c9.qb) v(xarray.xr4c10.q) v(xarray.xr4c10.qb) v(xarray.xr4c11.q) v(xarray.xr4c11.qb) v(xarray.xr4c12.q) v(xarray.xr4c12.qb) v(xarray.xr4c13.q) v(xarray.xr4c13.qb) v(xarray.xr4c14.q) v(xarray.xr4c14.qb) v(xarray.xr4c15.q) v(xarray.xr4c15.qb) v(xarray.xr5c0.q) v(xarray.xr5c0.qb) v(xarray.xr5c1.q) v(xarray.xr5c1.qb) v(xarray.xr5c2.q) v(xarray.xr5c2.qb) v(xarray.xr5c3.q) v(xarray.xr5c3.qb) v(xarray.xr5c4.q) v(xarray.xr5c4.qb) v(xarray.xr5c5.q) v(xarray.xr5c5.qb) v(xarray.xr5c6.q) v(xarray.xr5c6.qb) v(xarray.xr5c7.q) v(xarray.xr5c7.qb) v(xarray.xr5c8.q) v(xarray.xr5c8.qb) v(xarray.xr5c9.q) v(xarray.xr5c9.qb) v(xarray.xr5c10.q) v(xarray.xr5c10.qb) v(xarray.xr5c11.q) v(xarray.xr5c11.qb) v(xarray.xr5c12.q) v(xarray.xr5c12.qb) v(xarray.xr5c13.q) v(xarray.xr5c13.qb) v(xarray.xr5c14.q) v(xarray.xr5c14.qb) v(xarray.xr5c15.q) v(xarray.xr5c15.qb) v(xarray.xr6c0.q) v(xarray.xr6c0.qb) v(xarray.xr6c1.q) v(xarray.xr6c1.qb) v(xarray.xr6c2.q) v(xarray.xr6c2.qb) v(xarray.xr6c3.q) v(xarray.xr6c3.qb) v(xarray.xr6c4.q) v(xarray.xr6c4.qb) v(xarray.xr6c5.q) v(xarray.xr6c5.qb) v(xarray.xr6c6.q) v(xarray.xr6c6.qb) v(xarray.xr6c7.q) v(xarray.xr6c7.qb) v(xarray.xr6c8.q) v(xarray.xr6c8.qb) v(xarray.xr6c9.q) v(xarray.xr6c9.qb) v(xarray.xr6c10.q) v(xarray.xr6c10.qb) v(xarray.xr6c11.q) v(xarray.xr6c11.qb) v(xarray.xr6c12.q) v(xarray.xr6c12.qb) v(xarray.xr6c13.q) v(xarray.xr6c13.qb) v(xarray.xr6c14.q) v(xarray.xr6c14.qb) v(xarray.xr6c15.q) v(xarray.xr6c15.qb) v(xarray.xr7c0.q) v(xarray.xr7c0.qb) v(xarray.xr7c1.q) v(xarray.xr7c1.qb) v(xarray.xr7c2.q) v(xarray.xr7c2.qb) v(xarray.xr7c3.q) v(xarray.xr7c3.qb) v(xarray.xr7c4.q) v(xarray.xr7c4.qb) v(xarray.xr7c5.q) v(xarray.xr7c5.qb) v(xarray.xr7c6.q) v(xarray.xr7c6.qb) v(xarray.xr7c7.q) v(xarray.xr7c7.qb) v(xarray.xr7c8.q) v(xarray.xr7c8.qb) v(xarray.xr7c9.q) v(xarray.xr7c9.qb) v(xarray.xr7c10.q) v(xarray.xr7c10.qb) v(xarray.xr7c11.q) v(xarray.xr7c11.qb) v(xarray.xr7c12.q) v(xarray.xr7c12.qb) v(xarray.xr7c13.q) v(xarray.xr7c13.qb) v(xarray.xr7c14.q) v(xarray.xr7c14.qb) v(xarray.xr7c15.q) v(xarray.xr7c15.qb) v(xarray.xr8c0.q) v(xarray.xr8c0.qb) v(xarray.xr8c1.q) v(xarray.xr8c1.qb) v(xarray.xr8c2.q) v(xarray.xr8c2.qb) v(xarray.xr8c3.q) v(xarray.xr8c3.qb) v(xarray.xr8c4.q) v(xarray.xr8c4.qb) v(xarray.xr8c5.q) v(xarray.xr8c5.qb) v(xarray.xr8c6.q) v(xarray.xr8c6.qb) v(xarray.xr8c7.q) v(xarray.xr8c7.qb) v(xarray.xr8c8.q) v(xarray.xr8c8.qb) v(xarray.xr8c9.q) v(xarray.xr8c9.qb) v(xarray.xr8c10.q) v(xarray.xr8c10.qb) v(xarray.xr8c11.q) v(xarray.xr8c11.qb) v(xarray.xr8c12.q) v(xarray.xr8c12.qb) v(xarray.xr8c13.q) v(xarray.xr8c13.qb) v(xarray.xr8c14.q) v(xarray.xr8c14.qb) v(xarray.xr8c15.q) v(xarray.xr8c15.qb) v(xarray.xr9c0.q) v(xarray.xr9c0.qb) v(xarray.xr9c1.q) v(xarray.xr9c1.qb) v(xarray.xr9c2.q) v(xarray.xr9c2.qb) v(xarray.xr9c3.q) v(xarray.xr9c3.qb) v(xarray.xr9c4.q) v(xarray.xr9c4.qb) v(xarray.xr9c5.q) v(xarray.xr9c5.qb) v(xarray.xr9c6.q) v(xarray.xr9c6.qb) v(xarray.xr9c7.q) v(xarray.xr9c7.qb) v(xarray.xr9c8.q) v(xarray.xr9c8.qb) v(xarray.xr9c9.q) v(xarray.xr9c9.qb) v(xarray.xr9c10.q) v(xarray.xr9c10.qb) v(xarray.xr9c11.q) v(xarray.xr9c11.qb) v(xarray.xr9c12.q) v(xarray.xr9c12.qb) v(xarray.xr9c13.q) v(xarray.xr9c13.qb) v(xarray.xr9c14.q) v(xarray.xr9c14.qb) v(xarray.xr9c15.q) v(xarray.xr9c15.qb) v(xarray.xr10c0.q) v(xarray.xr10c0.qb) v(xarray.xr10c1.q) v(xarray.xr10c1.qb) v(xarray.xr10c2.q) v(xarray.xr10c2.qb) v(xarray.xr10c3.q) v(xarray.xr10c3.qb) v(xarray.xr10c4.q) v(xarray.xr10c4.qb) v(xarray.xr10c5.q) v(xarray.xr10c5.qb) v(xarray.xr10c6.q) v(xarray.xr10c6.qb) v(xarray.xr10c7.q) v(xarray.xr10c7.qb) v(xarray.xr10c8.q) v(xarray.xr10c8.qb) v(xarray.xr10c9.q) v(xarray.xr10c9.qb) v(xarray.xr10c10.q) v(xarray.xr10c10.qb) v(xarray.xr10c11.q) v(xarray.xr10c11.qb) v(xarray.xr10c12.q) v(xarray.xr10c12.qb) v(xarray.xr10c13.q) v(xarray.xr10c13.qb) v(xarray.xr10c14.q) v(xarray.xr10c14.qb) v(xarray.xr10c15.q) v(xarray.xr10c15.qb) v(xarray.xr11c0.q) v(xarray.xr11c0.qb) v(xarray.xr11c1.q) v(xarray.xr11c1.qb) v(xarray.xr11c2.q) v(xarray.xr11c2.qb) v(xarray.xr11c3.q) v(xarray.xr11c3.qb) v(xarray.xr11c4.q) v(xarray.xr11c4.qb) v(xarray.xr11c5.q) v(xarray.xr11c5.qb) v(xarray.xr11c6.q) v(xarray.xr11c6.qb) v(xarray.xr11c7.q) v(xarray.xr11c7.qb) v(xarray.xr11c8.q) v(xarray.xr11c8.qb) v(xarray.xr11c9.q) v(xarray.xr11c9.qb) v(xarray.xr11c10.q) v(xarray.xr11c10.qb) v(xarray.xr11c11.q) v(xarray.xr11c11.qb) v(xarray.xr11c12.q) v(xarray.xr11c12.qb) v(xarray.xr11c13.q) v(xarray.xr11c13.qb) v(xarray.xr11c14.q) v(xarray.xr11c14.qb) v(xarray.xr11c15.q) v(xarray.xr11c15.qb) v(xarray.xr12c0.q) v(xarray.xr12c0.qb) v(xarray.xr12c1.q) v(xarray.xr12c1.qb) v(xarray.xr12c2.q) v(xarray.xr12c2.qb) v(xarray.xr12c3.q) v(xarray.xr12c3.qb) v(xarray.xr12c4.q) v(xarray.xr12c4.qb) v(xarray.xr12c5.q) v(xarray.xr12c5.qb) v(xarray.xr12c6.q) v(xarray.xr12c6.qb) v(xarray.xr12c7.q) v(xarray.xr12c7.qb) v(xarray.xr12c8.q) v(xarray.xr12c8.qb) v(xarray.xr12c9.q) v(xarray.xr12c9.qb) v(xarray.xr12c10.q) v(xarray.xr12c10.qb) v(xarray.xr12c11.q) v(xarray.xr12c11.qb) v(xarray.xr12c12.q) v(xarray.xr12c12.qb) v(xarray.xr12c13.q) v(xarray.xr12c13.qb) v(xarray.xr12c14.q) v(xarray.xr12c14.qb) v(xarray.xr12c15.q) v(xarray.xr12c15.qb) v(xarray.xr13c0.q) v(xarray.xr13c0.qb) v(xarray.xr13c1.q) v(xarray.xr13c1.qb) v(xarray.xr13c2.q) v(xarray.xr13c2.qb) v(xarray.xr13c3.q) v(xarray.xr13c3.qb) v(xarray.xr13c4.q) v(xarray.xr13c4.qb) v(xarray.xr13c5.q) v(xarray.xr13c5.qb) v(xarray.xr13c6.q) v(xarray.xr13c6.qb) v(xarray.xr13c7.q) v(xarray.xr13c7.qb) v(xarray.xr13c8.q) v(xarray.xr13c8.qb) v(xarray.xr13c9.q) v(xarray.xr13c9.qb) v(xarray.xr13c10.q) v(xarray.xr13c10.qb) v(xarray.xr13c11.q) v(xarray.xr13c11.qb) v(xarray.xr13c12.q) v(xarray.xr13c12.qb) v(xarray.xr13c13.q) v(xarray.xr13c13.qb) v(xarray.xr13c14.q) v(xarray.xr13c14.qb) v(xarray.xr13c15.q) v(xarray.xr13c15.qb) v(xarray.xr14c0.q) v(xarray.xr14c0.qb) v(xarray.xr14c1.q) v(xarray.xr14c1.qb) v(xarray.xr14c2.q) v(xarray.xr14c2.qb) v(xarray.xr14c3.q) v(xarray.xr14c3.qb) v(xarray.xr14c4.q) v(xarray.xr14c4.qb) v(xarray.xr14c5.q) v(xarray.xr14c5.qb) v(xarray.xr14c6.q) v(xarray.xr14c6.qb) v(xarray.xr14c7.q) v(xarray.xr14c7.qb) v(xarray.xr14c8.q) v(xarray.xr14c8.qb) v(xarray.xr14c9.q) v(xarray.xr14c9.qb) v(xarray.xr14c10.q) v(xarray.xr14c10.qb) v(xarray.xr14c11.q) v(xarray.xr14c11.qb) v(xarray.xr14c12.q) v(xarray.xr14c12.qb) v(xarray.xr14c13.q) v(xarray.xr14c13.qb) v(xarray.xr14c14.q) v(xarray.xr14c14.qb) v(xarray.xr14c15.q) v(xarray.xr14c15.qb) v(xarray.xr15c0.q) v(xarray.xr15c0.qb) v(xarray.xr15c1.q) v(xarray.xr15c1.qb) v(xarray.xr15c2.q) v(xarray.xr15c2.qb) v(xarray.xr15c3.q) v(xarray.xr15c3.qb) v(xarray.xr15c4.q) v(xarray.xr15c4.qb) v(xarray.xr15c5.q) v(xarray.xr15c5.qb) v(xarray.xr15c6.q) v(xarray.xr15c6.qb) v(xarray.xr15c7.q) v(xarray.xr15c7.qb) v(xarray.xr15c8.q) v(xarray.xr15c8.qb) v(xarray.xr15c9.q) v(xarray.xr15c9.qb) v(xarray.xr15c10.q) v(xarray.xr15c10.qb) v(xarray.xr15c11.q) v(xarray.xr15c11.qb) v(xarray.xr15c12.q) v(xarray.xr15c12.qb) v(xarray.xr15c13.q) v(xarray.xr15c13.qb) v(xarray.xr15c14.q) v(xarray.xr15c14.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
 tran 100n 10u
 linearize
-let q0_0 = v(xarray.xr0c0.q)
-let qb0_0 = v(xarray.xr0c0.qb)
-let q0_1 = v(xarray.xr0c1.q)
-let qb0_1 = v(xarray.xr0c1.qb)
-let q0_2 = v(xarray.xr0c2.q)
-let qb0_2 = v(xarray.xr0c2.qb)
-let q0_3 = v(xarray.xr0c3.q)
-let qb0_3 = v(xarray.xr0c3.qb)
-let q0_4 = v(xarray.xr0c4.q)
-let qb0_4 = v(xarray.xr0c4.qb)
-let q0_5 = v(xarray.xr0c5.q)
-let qb0_5 = v(xarray.xr0c5.qb)
-let q0_6 = v(xarray.xr0c6.q)
-let qb0_6 = v(xarray.xr0c6.qb)
-let q0_7 = v(xarray.xr0c7.q)
-let qb0_7 = v(xarray.xr0c7.qb)
-let q0_8 = v(xarray.xr0c8.q)
-let qb0_8 = v(xarray.xr0c8.qb)
-let q0_9 = v(xarray.xr0c9.q)
-let qb0_9 = v(xarray.xr0c9.qb)
-let q0_10 = v(xarray.xr0c10.q)
-let qb0_10 = v(xarray.xr0c10.qb)
-let q0_11 = v(xarray.xr0c11.q)
-let qb0_11 = v(xarray.xr0c11.qb)
-let q0_12 = v(xarray.xr0c12.q)
-let qb0_12 = v(xarray.xr0c12.qb)
-let q0_13 = v(xarray.xr0c13.q)
-let qb0_13 = v(xarray.xr0c13.qb)
-let q0_14 = v(xarray.xr0c14.q)
-let qb0_14 = v(xarray.xr0c14.qb)
-let q0_15 = v(xarray.xr0c15.q)
-let qb0_15 = v(xarray.xr0c15.qb)
-let q1_0 = v(xarray.xr1c0.q)
-let qb1_0 = v(xarray.xr1c0.qb)
-let q1_1 = v(xarray.xr1c1.q)
-let qb1_1 = v(xarray.xr1c1.qb)
-let q1_2 = v(xarray.xr1c2.q)
-let qb1_2 = v(xarray.xr1c2.qb)
-let q1_3 = v(xarray.xr1c3.q)
-let qb1_3 = v(xarray.xr1c3.qb)
-let q1_4 = v(xarray.xr1c4.q)
-let qb1_4 = v(xarray.xr1c4.qb)
-let q1_5 = v(xarray.xr1c5.q)
-let qb1_5 = v(xarray.xr1c5.qb)
-let q1_6 = v(xarray.xr1c6.q)
-let qb1_6 = v(xarray.xr1c6.qb)
-let q1_7 = v(xarray.xr1c7.q)
-let qb1_7 = v(xarray.xr1c7.qb)
-let q1_8 = v(xarray.xr1c8.q)
-let qb1_8 = v(xarray.xr1c8.qb)
-let q1_9 = v(xarray.xr1c9.q)
-let qb1_9 = v(xarray.xr1c9.qb)
-let q1_10 = v(xarray.xr1c10.q)
-let qb1_10 = v(xarray.xr1c10.qb)
-let q1_11 = v(xarray.xr1c11.q)
-let qb1_11 = v(xarray.xr1c11.qb)
-let q1_12 = v(xarray.xr1c12.q)
-let qb1_12 = v(xarray.xr1c12.qb)
-let q1_13 = v(xarray.xr1c13.q)
-let qb1_13 = v(xarray.xr1c13.qb)
-let q1_14 = v(xarray.xr1c14.q)
-let qb1_14 = v(xarray.xr1c14.qb)
-let q1_15 = v(xarray.xr1c15.q)
-let qb1_15 = v(xarray.xr1c15.qb)
-let q2_0 = v(xarray.xr2c0.q)
-let qb2_0 = v(xarray.xr2c0.qb)
-let q2_1 = v(xarray.xr2c1.q)
-let qb2_1 = v(xarray.xr2c1.qb)
-let q2_2 = v(xarray.xr2c2.q)
-let qb2_2 = v(xarray.xr2c2.qb)
-let q2_3 = v(xarray.xr2c3.q)
-let qb2_3 = v(xarray.xr2c3.qb)
-let q2_4 = v(xarray.xr2c4.q)
-let qb2_4 = v(xarray.xr2c4.qb)
-let q2_5 = v(xarray.xr2c5.q)
-let qb2_5 = v(xarray.xr2c5.qb)
-let q2_6 = v(xarray.xr2c6.q)
-let qb2_6 = v(xarray.xr2c6.qb)
-let q2_7 = v(xarray.xr2c7.q)
-let qb2_7 = v(xarray.xr2c7.qb)
-let q2_8 = v(xarray.xr2c8.q)
-let qb2_8 = v(xarray.xr2c8.qb)
-let q2_9 = v(xarray.xr2c9.q)
-let qb2_9 = v(xarray.xr2c9.qb)
-let q2_10 = v(xarray.xr2c10.q)
-let qb2_10 = v(xarray.xr2c10.qb)
-let q2_11 = v(xarray.xr2c11.q)
-let qb2_11 = v(xarray.xr2c11.qb)
-let q2_12 = v(xarray.xr2c12.q)
-let qb2_12 = v(xarray.xr2c12.qb)
-let q2_13 = v(xarray.xr2c13.q)
-let qb2_13 = v(xarray.xr2c13.qb)
-let q2_14 = v(xarray.xr2c14.q)
-let qb2_14 = v(xarray.xr2c14.qb)
-let q2_15 = v(xarray.xr2c15.q)
-let qb2_15 = v(xarray.xr2c15.qb)
-let q3_0 = v(xarray.xr3c0.q)
-let qb3_0 = v(xarray.xr3c0.qb)
-let q3_1 = v(xarray.xr3c1.q)
-let qb3_1 = v(xarray.xr3c1.qb)
-let q3_2 = v(xarray.xr3c2.q)
-let qb3_2 = v(xarray.xr3c2.qb)
-let q3_3 = v(xarray.xr3c3.q)
-let qb3_3 = v(xarray.xr3c3.qb)
-let q3_4 = v(xarray.xr3c4.q)
-let qb3_4 = v(xarray.xr3c4.qb)
-let q3_5 = v(xarray.xr3c5.q)
-let qb3_5 = v(xarray.xr3c5.qb)
-let q3_6 = v(xarray.xr3c6.q)
-let qb3_6 = v(xarray.xr3c6.qb)
-let q3_7 = v(xarray.xr3c7.q)
-let qb3_7 = v(xarray.xr3c7.qb)
-let q3_8 = v(xarray.xr3c8.q)
-let qb3_8 = v(xarray.xr3c8.qb)
-let q3_9 = v(xarray.xr3c9.q)
-let qb3_9 = v(xarray.xr3c9.qb)
-let q3_10 = v(xarray.xr3c10.q)
-let qb3_10 = v(xarray.xr3c10.qb)
-let q3_11 = v(xarray.xr3c11.q)
-let qb3_11 = v(xarray.xr3c11.qb)
-let q3_12 = v(xarray.xr3c12.q)
-let qb3_12 = v(xarray.xr3c12.qb)
-let q3_13 = v(xarray.xr3c13.q)
-let qb3_13 = v(xarray.xr3c13.qb)
-let q3_14 = v(xarray.xr3c14.q)
-let qb3_14 = v(xarray.xr3c14.qb)
-let q3_15 = v(xarray.xr3c15.q)
-let qb3_15 = v(xarray.xr3c15.qb)
-let q4_0 = v(xarray.xr4c0.q)
-let qb4_0 = v(xarray.xr4c0.qb)
-let q4_1 = v(xarray.xr4c1.q)
-let qb4_1 = v(xarray.xr4c1.qb)
-let q4_2 = v(xarray.xr4c2.q)
-let qb4_2 = v(xarray.xr4c2.qb)
-let q4_3 = v(xarray.xr4c3.q)
-let qb4_3 = v(xarray.xr4c3.qb)
-let q4_4 = v(xarray.xr4c4.q)
-let qb4_4 = v(xarray.xr4c4.qb)
-let q4_5 = v(xarray.xr4c5.q)
-let qb4_5 = v(xarray.xr4c5.qb)
-let q4_6 = v(xarray.xr4c6.q)
-let qb4_6 = v(xarray.xr4c6.qb)
-let q4_7 = v(xarray.xr4c7.q)
-let qb4_7 = v(xarray.xr4c7.qb)
-let q4_8 = v(xarray.xr4c8.q)
-let qb4_8 = v(xarray.xr4c8.qb)
-let q4_9 = v(xarray.xr4c9.q)
-let qb4_9 = v(xarray.xr4c9.qb)
-let q4_10 = v(xarray.xr4c10.q)
-let qb4_10 = v(xarray.xr4c10.qb)
-let q4_11 = v(xarray.xr4c11.q)
-let qb4_11 = v(xarray.xr4c11.qb)
-let q4_12 = v(xarray.xr4c12.q)
-let qb4_12 = v(xarray.xr4c12.qb)
-let q4_13 = v(xarray.xr4c13.q)
-let qb4_13 = v(xarray.xr4c13.qb)
-let q4_14 = v(xarray.xr4c14.q)
-let qb4_14 = v(xarray.xr4c14.qb)
-let q4_15 = v(xarray.xr4c15.q)
-let qb4_15 = v(xarray.xr4c15.qb)
-let q5_0 = v(xarray.xr5c0.q)
-let qb5_0 = v(xarray.xr5c0.qb)
-let q5_1 = v(xarray.xr5c1.q)
-let qb5_1 = v(xarray.xr5c1.qb)
-let q5_2 = v(xarray.xr5c2.q)
-let qb5_2 = v(xarray.xr5c2.qb)
-let q5_3 = v(xarray.xr5c3.q)
-let qb5_3 = v(xarray.xr5c3.qb)
-let q5_4 = v(xarray.xr5c4.q)
-let qb5_4 = v(xarray.xr5c4.qb)
-let q5_5 = v(xarray.xr5c5.q)
-let qb5_5 = v(xarray.xr5c5.qb)
-let q5_6 = v(xarray.xr5c6.q)
-let qb5_6 = v(xarray.xr5c6.qb)
-let q5_7 = v(xarray.xr5c7.q)
-let qb5_7 = v(xarray.xr5c7.qb)
-let q5_8 = v(xarray.xr5c8.q)
-let qb5_8 = v(xarray.xr5c8.qb)
-let q5_9 = v(xarray.xr5c9.q)
-let qb5_9 = v(xarray.xr5c9.qb)
-let q5_10 = v(xarray.xr5c10.q)
-let qb5_10 = v(xarray.xr5c10.qb)
-let q5_11 = v(xarray.xr5c11.q)
-let qb5_11 = v(xarray.xr5c11.qb)
-let q5_12 = v(xarray.xr5c12.q)
-let qb5_12 = v(xarray.xr5c12.qb)
-let q5_13 = v(xarray.xr5c13.q)
-let qb5_13 = v(xarray.xr5c13.qb)
-let q5_14 = v(xarray.xr5c14.q)
-let qb5_14 = v(xarray.xr5c14.qb)
-let q5_15 = v(xarray.xr5c15.q)
-let qb5_15 = v(xarray.xr5c15.qb)
-let q6_0 = v(xarray.xr6c0.q)
-let qb6_0 = v(xarray.xr6c0.qb)
-let q6_1 = v(xarray.xr6c1.q)
-let qb6_1 = v(xarray.xr6c1.qb)
-let q6_2 = v(xarray.xr6c2.q)
-let qb6_2 = v(xarray.xr6c2.qb)
-let q6_3 = v(xarray.xr6c3.q)
-let qb6_3 = v(xarray.xr6c3.qb)
-let q6_4 = v(xarray.xr6c4.q)
-let qb6_4 = v(xarray.xr6c4.qb)
-let q6_5 = v(xarray.xr6c5.q)
-let qb6_5 = v(xarray.xr6c5.qb)
-let q6_6 = v(xarray.xr6c6.q)
-let qb6_6 = v(xarray.xr6c6.qb)
-let q6_7 = v(xarray.xr6c7.q)
-let qb6_7 = v(xarray.xr6c7.qb)
-let q6_8 = v(xarray.xr6c8.q)
-let qb6_8 = v(xarray.xr6c8.qb)
-let q6_9 = v(xarray.xr6c9.q)
-let qb6_9 = v(xarray.xr6c9.qb)
-let q6_10 = v(xarray.xr6c10.q)
-let qb6_10 = v(xarray.xr6c10.qb)
-let q6_11 = v(xarray.xr6c11.q)
-let qb6_11 = v(xarray.xr6c11.qb)
-let q6_12 = v(xarray.xr6c12.q)
-let qb6_12 = v(xarray.xr6c12.qb)
-let q6_13 = v(xarray.xr6c13.q)
-let qb6_13 = v(xarray.xr6c13.qb)
-let q6_14 = v(xarray.xr6c14.q)
-let qb6_14 = v(xarray.xr6c14.qb)
-let q6_15 = v(xarray.xr6c15.q)
-let qb6_15 = v(xarray.xr6c15.qb)
-let q7_0 = v(xarray.xr7c0.q)
-let qb7_0 = v(xarray.xr7c0.qb)
-let q7_1 = v(xarray.xr7c1.q)
-let qb7_1 = v(xarray.xr7c1.qb)
-let q7_2 = v(xarray.xr7c2.q)
-let qb7_2 = v(xarray.xr7c2.qb)
-let q7_3 = v(xarray.xr7c3.q)
-let qb7_3 = v(xarray.xr7c3.qb)
-let q7_4 = v(xarray.xr7c4.q)
-let qb7_4 = v(xarray.xr7c4.qb)
-let q7_5 = v(xarray.xr7c5.q)
-let qb7_5 = v(xarray.xr7c5.qb)
-let q7_6 = v(xarray.xr7c6.q)
-let qb7_6 = v(xarray.xr7c6.qb)
-let q7_7 = v(xarray.xr7c7.q)
-let qb7_7 = v(xarray.xr7c7.qb)
-let q7_8 = v(xarray.xr7c8.q)
-let qb7_8 = v(xarray.xr7c8.qb)
-let q7_9 = v(xarray.xr7c9.q)
-let qb7_9 = v(xarray.xr7c9.qb)
-let q7_10 = v(xarray.xr7c10.q)
-let qb7_10 = v(xarray.xr7c10.qb)
-let q7_11 = v(xarray.xr7c11.q)
-let qb7_11 = v(xarray.xr7c11.qb)
-let q7_12 = v(xarray.xr7c12.q)
-let qb7_12 = v(xarray.xr7c12.qb)
-let q7_13 = v(xarray.xr7c13.q)
-let qb7_13 = v(xarray.xr7c13.qb)
-let q7_14 = v(xarray.xr7c14.q)
-let qb7_14 = v(xarray.xr7c14.qb)
-let q7_15 = v(xarray.xr7c15.q)
-let qb7_15 = v(xarray.xr7c15.qb)
-let q8_0 = v(xarray.xr8c0.q)
-let qb8_0 = v(xarray.xr8c0.qb)
-let q8_1 = v(xarray.xr8c1.q)
-let qb8_1 = v(xarray.xr8c1.qb)
-let q8_2 = v(xarray.xr8c2.q)
-let qb8_2 = v(xarray.xr8c2.qb)
-let q8_3 = v(xarray.xr8c3.q)
-let qb8_3 = v(xarray.xr8c3.qb)
-let q8_4 = v(xarray.xr8c4.q)
-let qb8_4 = v(xarray.xr8c4.qb)
-let q8_5 = v(xarray.xr8c5.q)
-let qb8_5 = v(xarray.xr8c5.qb)
-let q8_6 = v(xarray.xr8c6.q)
-let qb8_6 = v(xarray.xr8c6.qb)
-let q8_7 = v(xarray.xr8c7.q)
-let qb8_7 = v(xarray.xr8c7.qb)
-let q8_8 = v(xarray.xr8c8.q)
-let qb8_8 = v(xarray.xr8c8.qb)
-let q8_9 = v(xarray.xr8c9.q)
-let qb8_9 = v(xarray.xr8c9.qb)
-let q8_10 = v(xarray.xr8c10.q)
-let qb8_10 = v(xarray.xr8c10.qb)
-let q8_11 = v(xarray.xr8c11.q)
-let qb8_11 = v(xarray.xr8c11.qb)
-let q8_12 = v(xarray.xr8c12.q)
-let qb8_12 = v(xarray.xr8c12.qb)
-let q8_13 = v(xarray.xr8c13.q)
-let qb8_13 = v(xarray.xr8c13.qb)
-let q8_14 = v(xarray.xr8c14.q)
-let qb8_14 = v(xarray.xr8c14.qb)
-let q8_15 = v(xarray.xr8c15.q)
-let qb8_15 = v(xarray.xr8c15.qb)
-let q9_0 = v(xarray.xr9c0.q)
-let qb9_0 = v(xarray.xr9c0.qb)
-let q9_1 = v(xarray.xr9c1.q)
-let qb9_1 = v(xarray.xr9c1.qb)
-let q9_2 = v(xarray.xr9c2.q)
-let qb9_2 = v(xarray.xr9c2.qb)
-let q9_3 = v(xarray.xr9c3.q)
-let qb9_3 = v(xarray.xr9c3.qb)
-let q9_4 = v(xarray.xr9c4.q)
-let qb9_4 = v(xarray.xr9c4.qb)
-let q9_5 = v(xarray.xr9c5.q)
-let qb9_5 = v(xarray.xr9c5.qb)
-let q9_6 = v(xarray.xr9c6.q)
-let qb9_6 = v(xarray.xr9c6.qb)
-let q9_7 = v(xarray.xr9c7.q)
-let qb9_7 = v(xarray.xr9c7.qb)
-let q9_8 = v(xarray.xr9c8.q)
-let qb9_8 = v(xarray.xr9c8.qb)
-let q9_9 = v(xarray.xr9c9.q)
-let qb9_9 = v(xarray.xr9c9.qb)
-let q9_10 = v(xarray.xr9c10.q)
-let qb9_10 = v(xarray.xr9c10.qb)
-let q9_11 = v(xarray.xr9c11.q)
-let qb9_11 = v(xarray.xr9c11.qb)
-let q9_12 = v(xarray.xr9c12.q)
-let qb9_12 = v(xarray.xr9c12.qb)
-let q9_13 = v(xarray.xr9c13.q)
-let qb9_13 = v(xarray.xr9c13.qb)
-let q9_14 = v(xarray.xr9c14.q)
-let qb9_14 = v(xarray.xr9c14.qb)
-let q9_15 = v(xarray.xr9c15.q)
-let qb9_15 = v(xarray.xr9c15.qb)
-let q10_0 = v(xarray.xr10c0.q)
-let qb10_0 = v(xarray.xr10c0.qb)
-let q10_1 = v(xarray.xr10c1.q)
-let qb10_1 = v(xarray.xr10c1.qb)
-let q10_2 = v(xarray.xr10c2.q)
-let qb10_2 = v(xarray.xr10c2.qb)
-let q10_3 = v(xarray.xr10c3.q)
-let qb10_3 = v(xarray.xr10c3.qb)
-let q10_4 = v(xarray.xr10c4.q)
-let qb10_4 = v(xarray.xr10c4.qb)
-let q10_5 = v(xarray.xr10c5.q)
-let qb10_5 = v(xarray.xr10c5.qb)
-let q10_6 = v(xarray.xr10c6.q)
-let qb10_6 = v(xarray.xr10c6.qb)
-let q10_7 = v(xarray.xr10c7.q)
-let qb10_7 = v(xarray.xr10c7.qb)
-let q10_8 = v(xarray.xr10c8.q)
-let qb10_8 = v(xarray.xr10c8.qb)
-let q10_9 = v(xarray.xr10c9.q)
-let qb10_9 = v(xarray.xr10c9.qb)
-let q10_10 = v(xarray.xr10c10.q)
-let qb10_10 = v(xarray.xr10c10.qb)
-let q10_11 = v(xarray.xr10c11.q)
-let qb10_11 = v(xarray.xr10c11.qb)
-let q10_12 = v(xarray.xr10c12.q)
-let qb10_12 = v(xarray.xr10c12.qb)
-let q10_13 = v(xarray.xr10c13.q)
-let qb10_13 = v(xarray.xr10c13.qb)
-let q10_14 = v(xarray.xr10c14.q)
-let qb10_14 = v(xarray.xr10c14.qb)
-let q10_15 = v(xarray.xr10c15.q)
-let qb10_15 = v(xarray.xr10c15.qb)
-let q11_0 = v(xarray.xr11c0.q)
-let qb11_0 = v(xarray.xr11c0.qb)
-let q11_1 = v(xarray.xr11c1.q)
-let qb11_1 = v(xarray.xr11c1.qb)
-let q11_2 = v(xarray.xr11c2.q)
-let qb11_2 = v(xarray.xr11c2.qb)
-let q11_3 = v(xarray.xr11c3.q)
-let qb11_3 = v(xarray.xr11c3.qb)
-let q11_4 = v(xarray.xr11c4.q)
-let qb11_4 = v(xarray.xr11c4.qb)
-let q11_5 = v(xarray.xr11c5.q)
-let qb11_5 = v(xarray.xr11c5.qb)
-let q11_6 = v(xarray.xr11c6.q)
-let qb11_6 = v(xarray.xr11c6.qb)
-let q11_7 = v(xarray.xr11c7.q)
-let qb11_7 = v(xarray.xr11c7.qb)
-let q11_8 = v(xarray.xr11c8.q)
-let qb11_8 = v(xarray.xr11c8.qb)
-let q11_9 = v(xarray.xr11c9.q)
-let qb11_9 = v(xarray.xr11c9.qb)
-let q11_10 = v(xarray.xr11c10.q)
-let qb11_10 = v(xarray.xr11c10.qb)
-let q11_11 = v(xarray.xr11c11.q)
-let qb11_11 = v(xarray.xr11c11.qb)
-let q11_12 = v(xarray.xr11c12.q)
-let qb11_12 = v(xarray.xr11c12.qb)
-let q11_13 = v(xarray.xr11c13.q)
-let qb11_13 = v(xarray.xr11c13.qb)
-let q11_14 = v(xarray.xr11c14.q)
-let qb11_14 = v(xarray.xr11c14.qb)
-let q11_15 = v(xarray.xr11c15.q)
-let qb11_15 = v(xarray.xr11c15.qb)
-let q12_0 = v(xarray.xr12c0.q)
-let qb12_0 = v(xarray.xr12c0.qb)
-let q12_1 = v(xarray.xr12c1.q)
-let qb12_1 = v(xarray.xr12c1.qb)
-let q12_2 = v(xarray.xr12c2.q)
-let qb12_2 = v(xarray.xr12c2.qb)
-let q12_3 = v(xarray.xr12c3.q)
-let qb12_3 = v(xarray.xr12c3.qb)
-let q12_4 = v(xarray.xr12c4.q)
-let qb12_4 = v(xarray.xr12c4.qb)
-let q12_5 = v(xarray.xr12c5.q)
-let qb12_5 = v(xarray.xr12c5.qb)
-let q12_6 = v(xarray.xr12c6.q)
-let qb12_6 = v(xarray.xr12c6.qb)
-let q12_7 = v(xarray.xr12c7.q)
-let qb12_7 = v(xarray.xr12c7.qb)
-let q12_8 = v(xarray.xr12c8.q)
-let qb12_8 = v(xarray.xr12c8.qb)
-let q12_9 = v(xarray.xr12c9.q)
-let qb12_9 = v(xarray.xr12c9.qb)
-let q12_10 = v(xarray.xr12c10.q)
-let qb12_10 = v(xarray.xr12c10.qb)
-let q12_11 = v(xarray.xr12c11.q)
-let qb12_11 = v(xarray.xr12c11.qb)
-let q12_12 = v(xarray.xr12c12.q)
-let qb12_12 = v(xarray.xr12c12.qb)
-let q12_13 = v(xarray.xr12c13.q)
-let qb12_13 = v(xarray.xr12c13.qb)
-let q12_14 = v(xarray.xr12c14.q)
-let qb12_14 = v(xarray.xr12c14.qb)
-let q12_15 = v(xarray.xr12c15.q)
-let qb12_15 = v(xarray.xr12c15.qb)
-let q13_0 = v(xarray.xr13c0.q)
-let qb13_0 = v(xarray.xr13c0.qb)
-let q13_1 = v(xarray.xr13c1.q)
-let qb13_1 = v(xarray.xr13c1.qb)
-let q13_2 = v(xarray.xr13c2.q)
-let qb13_2 = v(xarray.xr13c2.qb)
-let q13_3 = v(xarray.xr13c3.q)
-let qb13_3 = v(xarray.xr13c3.qb)
-let q13_4 = v(xarray.xr13c4.q)
-let qb13_4 = v(xarray.xr13c4.qb)
-let q13_5 = v(xarray.xr13c5.q)
-let qb13_5 = v(xarray.xr13c5.qb)
-let q13_6 = v(xarray.xr13c6.q)
-let qb13_6 = v(xarray.xr13c6.qb)
-let q13_7 = v(xarray.xr13c7.q)
-let qb13_7 = v(xarray.xr13c7.qb)
-let q13_8 = v(xarray.xr13c8.q)
-let qb13_8 = v(xarray.xr13c8.qb)
-let q13_9 = v(xarray.xr13c9.q)
-let qb13_9 = v(xarray.xr13c9.qb)
-let q13_10 = v(xarray.xr13c10.q)
-let qb13_10 = v(xarray.xr13c10.qb)
-let q13_11 = v(xarray.xr13c11.q)
-let qb13_11 = v(xarray.xr13c11.qb)
-let q13_12 = v(xarray.xr13c12.q)
-let qb13_12 = v(xarray.xr13c12.qb)
-let q13_13 = v(xarray.xr13c13.q)
-let qb13_13 = v(xarray.xr13c13.qb)
-let q13_14 = v(xarray.xr13c14.q)
-let qb13_14 = v(xarray.xr13c14.qb)
-let q13_15 = v(xarray.xr13c15.q)
-let qb13_15 = v(xarray.xr13c15.qb)
-let q14_0 = v(xarray.xr14c0.q)
-let qb14_0 = v(xarray.xr14c0.qb)
-let q14_1 = v(xarray.xr14c1.q)
-let qb14_1 = v(xarray.xr14c1.qb)
-let q14_2 = v(xarray.xr14c2.q)
-let qb14_2 = v(xarray.xr14c2.qb)
-let q14_3 = v(xarray.xr14c3.q)
-let qb14_3 = v(xarray.xr14c3.qb)
-let q14_4 = v(xarray.xr14c4.q)
-let qb14_4 = v(xarray.xr14c4.qb)
-let q14_5 = v(xarray.xr14c5.q)
-let qb14_5 = v(xarray.xr14c5.qb)
-let q14_6 = v(xarray.xr14c6.q)
-let qb14_6 = v(xarray.xr14c6.qb)
-let q14_7 = v(xarray.xr14c7.q)
-let qb14_7 = v(xarray.xr14c7.qb)
-let q14_8 = v(xarray.xr14c8.q)
-let qb14_8 = v(xarray.xr14c8.qb)
-let q14_9 = v(xarray.xr14c9.q)
-let qb14_9 = v(xarray.xr14c9.qb)
-let q14_10 = v(xarray.xr14c10.q)
-let qb14_10 = v(xarray.xr14c10.qb)
-let q14_11 = v(xarray.xr14c11.q)
-let qb14_11 = v(xarray.xr14c11.qb)
-let q14_12 = v(xarray.xr14c12.q)
-let qb14_12 = v(xarray.xr14c12.qb)
-let q14_13 = v(xarray.xr14c13.q)
-let qb14_13 = v(xarray.xr14c13.qb)
-let q14_14 = v(xarray.xr14c14.q)
-let qb14_14 = v(xarray.xr14c14.qb)
-let q14_15 = v(xarray.xr14c15.q)
-let qb14_15 = v(xarray.xr14c15.qb)
-let q15_0 = v(xarray.xr15c0.q)
-let qb15_0 = v(xarray.xr15c0.qb)
-let q15_1 = v(xarray.xr15c1.q)
-let qb15_1 = v(xarray.xr15c1.qb)
-let q15_2 = v(xarray.xr15c2.q)
-let qb15_2 = v(xarray.xr15c2.qb)
-let q15_3 = v(xarray.xr15c3.q)
-let qb15_3 = v(xarray.xr15c3.qb)
-let q15_4 = v(xarray.xr15c4.q)
-let qb15_4 = v(xarray.xr15c4.qb)
-let q15_5 = v(xarray.xr15c5.q)
-let qb15_5 = v(xarray.xr15c5.qb)
-let q15_6 = v(xarray.xr15c6.q)
-let qb15_6 = v(xarray.xr15c6.qb)
-let q15_7 = v(xarray.xr15c7.q)
-let qb15_7 = v(xarray.xr15c7.qb)
-let q15_8 = v(xarray.xr15c8.q)
-let qb15_8 = v(xarray.xr15c8.qb)
-let q15_9 = v(xarray.xr15c9.q)
-let qb15_9 = v(xarray.xr15c9.qb)
-let q15_10 = v(xarray.xr15c10.q)
-let qb15_10 = v(xarray.xr15c10.qb)
-let q15_11 = v(xarray.xr15c11.q)
-let qb15_11 = v(xarray.xr15c11.qb)
-let q15_12 = v(xarray.xr15c12.q)
-let qb15_12 = v(xarray.xr15c12.qb)
-let q15_13 = v(xarray.xr15c13.q)
-let qb15_13 = v(xarray.xr15c13.qb)
-let q15_14 = v(xarray.xr15c14.q)
-let qb15_14 = v(xarray.xr15c14.qb)
-let q15_15 = v(xarray.xr15c15.q)
-let qb15_15 = v(xarray.xr15c15.qb)
+.endc
+.include probes/retention.spice
+.control
 wrdata retention.dat q0_0 qb0_0 q0_1 qb0_1 q0_2 qb0_2 q0_3 qb0_3 q0_4 qb0_4 q0_5 qb0_5 q0_6 qb0_6 q0_7 qb0_7 q0_8 qb0_8 q0_9 qb0_9 q0_10 qb0_10 q0_11 qb0_11 q0_12 qb0_12 q0_13 qb0_13 q0_14 qb0_14 q0_15 qb0_15 q1_0 qb1_0 q1_1 qb1_1 q1_2 qb1_2 q1_3 qb1_3 q1_4 qb1_4 q1_5 qb1_5 q1_6 qb1_6 q1_7 qb1_7 q1_8 qb1_8 q1_9 qb1_9 q1_10 qb1_10 q1_11 qb1_11 q1_12 qb1_12 q1_13 qb1_13 q1_14 qb1_14 q1_15 qb1_15 q2_0 qb2_0 q2_1 qb2_1 q2_2 qb2_2 q2_3 qb2_3 q2_4 qb2_4 q2_5 qb2_5 q2_6 qb2_6 q2_7 qb2_7 q2_8 qb2_8 q2_9 qb2_9 q2_10 qb2_10 q2_11 qb2_11 q2_12 qb2_12 q2_13 qb2_13 q2_14 qb2_14 q2_15 qb2_15 q3_0 qb3_0 q3_1 qb3_1 q3_2 qb3_2 q3_3 qb3_3 q3_4 qb3_4 q3_5 qb3_5 q3_6 qb3_6 q3_7 qb3_7 q3_8 qb3_8 q3_9 qb3_9 q3_10 qb3_10 q3_11 qb3_11 q3_12 qb3_12 q3_13 qb3_13 q3_14 qb3_14 q3_15 qb3_15 q4_0 qb4_0 q4_1 qb4_1 q4_2 qb4_2 q4_3 qb4_3 q4_4 qb4_4 q4_5 qb4_5 q4_6 qb4_6 q4_7 qb4_7 q4_8 qb4_8 q4_9 qb4_9 q4_10 qb4_10 q4_11 qb4_11 q4_12 qb4_12 q4_13 qb4_13 q4_14 qb4_14 q4_15 qb4_15 q5_0 qb5_0 q5_1 qb5_1 q5_2 qb5_2 q5_3 qb5_3 q5_4 qb5_4 q5_5 qb5_5 q5_6 qb5_6 q5_7 qb5_7 q5_8 qb5_8 q5_9 qb5_9 q5_10 qb5_10 q5_11 qb5_11 q5_12 qb5_12 q5_13 qb5_13 q5_14 qb5_14 q5_15 qb5_15 q6_0 qb6_0 q6_1 qb6_1 q6_2 qb6_2 q6_3 qb6_3 q6_4 qb6_4 q6_5 qb6_5 q6_6 qb6_6 q6_7 qb6_7 q6_8 qb6_8 q6_9 qb6_9 q6_10 qb6_10 q6_11 qb6_11 q6_12 qb6_12 q6_13 qb6_13 q6_14 qb6_14 q6_15 qb6_15 q7_0 qb7_0 q7_1 qb7_1 q7_2 qb7_2 q7_3 qb7_3 q7_4 qb7_4 q7_5 qb7_5 q7_6 qb7_6 q7_7 qb7_7 q7_8 qb7_8 q7_9 qb7_9 q7_10 qb7_10 q7_11 qb7_11 q7_12 qb7_12 q7_13 qb7_13 q7_14 qb7_14 q7_15 qb7_15 q8_0 qb8_0 q8_1 qb8_1 q8_2 qb8_2 q8_3 qb8_3 q8_4 qb8_4 q8_5 qb8_5 q8_6 qb8_6 q8_7 qb8_7 q8_8 qb8_8 q8_9 qb8_9 q8_10 qb8_10 q8_11 qb8_11 q8_12 qb8_12 q8_13 qb8_13 q8_14 qb8_14 q8_15 qb8_15 q9_0 qb9_0 q9_1 qb9_1 q9_2 qb9_2 q9_3 qb9_3 q9_4 qb9_4 q9_5 qb9_5 q9_6 qb9_6 q9_7 qb9_7 q9_8 qb9_8 q9_9 qb9_9 q9_10 qb9_10 q9_11 qb9_11 q9_12 qb9_12 q9_13 qb9_13 q9_14 qb9_14 q9_15 qb9_15 q10_0 qb10_0 q10_1 qb10_1 q10_2 qb10_2 q10_3 qb10_3 q10_4 qb10_4 q10_5 qb10_5 q10_6 qb10_6 q10_7 qb10_7 q10_8 qb10_8 q10_9 qb10_9 q10_10 qb10_10 q10_11 qb10_11 q10_12 qb10_12 q10_13 qb10_13 q10_14 qb10_14 q10_15 qb10_15 q11_0 qb11_0 q11_1 qb11_1 q11_2 qb11_2 q11_3 qb11_3 q11_4 qb11_4 q11_5 qb11_5 q11_6 qb11_6 q11_7 qb11_7 q11_8 qb11_8 q11_9 qb11_9 q11_10 qb11_10 q11_11 qb11_11 q11_12 qb11_12 q11_13 qb11_13 q11_14 qb11_14 q11_15 qb11_15 q12_0 qb12_0 q12_1 qb12_1 q12_2 qb12_2 q12_3 qb12_3 q12_4 qb12_4 q12_5 qb12_5 q12_6 qb12_6 q12_7 qb12_7 q12_8 qb12_8 q12_9 qb12_9 q12_10 qb12_10 q12_11 qb12_11 q12_12 qb12_12 q12_13 qb12_13 q12_14 qb12_14 q12_15 qb12_15 q13_0 qb13_0 q13_1 qb13_1 q13_2 qb13_2 q13_3 qb13_3 q13_4 qb13_4 q13_5 qb13_5 q13_6 qb13_6 q13_7 qb13_7 q13_8 qb13_8 q13_9 qb13_9 q13_10 qb13_10 q13_11 qb13_11 q13_12 qb13_12 q13_13 qb13_13 q13_14 qb13_14 q13_15 qb13_15 q14_0 qb14_0 q14_1 qb14_1 q14_2 qb14_2 q14_3 qb14_3 q14_4 qb14_4 q14_5 qb14_5 q14_6 qb14_6 q14_7 qb14_7 q14_8 qb14_8 q14_9 qb14_9 q14_10 qb14_10 q14_11 qb14_11 q14_12 qb14_12 q14_13 qb14_13 q14_14 qb14_14 q14_15 qb14_15 q15_0 qb15_0 q15_1 qb15_1 q15_2 qb15_2 q15_3 qb15_3 q15_4 qb15_4 q15_5 qb15_5 q15_6 qb15_6 q15_7 qb15_7 q15_8 qb15_8 q15_9 qb15_9 q15_10 qb15_10 q15_11 qb15_11 q15_12 qb15_12 q15_13 qb15_13 q15_14 qb15_14 q15_15 qb15_15
 .endc
 .end

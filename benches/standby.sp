@@ -4,6 +4,7 @@ standby: idle current with CLK parked low and high, a read after each
 .include ../spice/row_decoder.spice
 .include ../spice/column.spice
 .include ../spice/array.spice
+.include ../spice/well_junction.spice
 .include harness.spice
 .include stimulus/standby.spice
 

@@ -3,6 +3,8 @@
 # sources that feed the input flip-flops, and the start values of the words.
 # Usage: tclsh scripts/gen_stimulus.tcl PATTERN > STIMULUS
 
+source [file join [file dirname [info script]] cells.tcl]
+
 set pattern_file [lindex $argv 0]
 if {$pattern_file eq "" || ![file readable $pattern_file]} {
     puts stderr "usage: gen_stimulus.tcl PATTERN"
@@ -114,22 +116,12 @@ puts "* input flip-flops start at 0"
 foreach signal $signals {
     puts ".ic v(xbench.xff_$signal.a_891_413#)=0"
 }
-# Start value of a storage node pair for the transient, whose operating point
-# holds every .ic node
-proc hold {node node_bar bit} {
-    set high [expr {$bit ? "{vdd}" : 0}]
-    set low [expr {$bit ? 0 : "{vdd}"}]
-    puts ".ic v($node)=$high v($node_bar)=$low"
-}
-
 puts "* start values of every word"
 dict for {word data} $words {
-    for {set b 0} {$b < 16} {incr b} {
-        hold xdut.xarray.xr${word}c${b}.q xdut.xarray.xr${word}c${b}.qb [expr {($data >> $b) & 1}]
-    }
+    puts [cells::word xdut.xarray $word $data]
 }
 puts "* read data held in the sense latches before the first read"
 for {set b 0} {$b < 16} {incr b} {
-    hold xdut.xcolumn$b.dl xdut.xcolumn$b.dlb [expr {($q_init >> $b) & 1}]
+    puts [cells::pair xdut.xcolumn$b.dl xdut.xcolumn$b.dlb [expr {($q_init >> $b) & 1}]]
 }
 puts "* end of stimulus at [format %gn [expr {[lindex $rises end] + 100.0}]]"

@@ -1,0 +1,93 @@
+# Node names of the array's cells for .ic, .nodeset and probes. The array is
+# drawn once its [[cell]] entry in signoff/woonap.toml has a layout, and then
+# every bench simulates its flat extraction, where x1/n is written x1_n.
+
+namespace eval cells {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable config [file join $root signoff woonap.toml]
+    variable drawn ""
+}
+
+# LAYOUT STATE
+
+proc cells::read_drawn {path} {
+    if {![file isfile $path]} {
+        return -code error "cells: no configuration $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set table ""
+    set name ""
+    set drawn 0
+    foreach line [concat $lines {{[end]}}] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[regexp {^\[} $line]} {
+            if {$table eq "cell" && $name eq "array" && $layout ne ""} {
+                set drawn 1
+            }
+            set table [expr {$line eq "\[\[cell\]\]" ? "cell" : ""}]
+            set name ""
+            set layout ""
+        } elseif {$table eq "cell"} {
+            regexp {^name\s*=\s*"([^"]*)"$} $line -> name
+            regexp {^layout\s*=\s*"([^"]*)"$} $line -> layout
+        }
+    }
+    return $drawn
+}
+
+proc cells::drawn {} {
+    variable drawn
+    variable config
+    if {$drawn eq ""} {
+        set drawn [read_drawn $config]
+    }
+    return $drawn
+}
+
+# NAMES
+
+# Node of a cell: prefix is the array instance path (xdut.xarray), name the
+# cell's instance name inside the array (xr0c0), node its net (q).
+proc cells::node {prefix name node} {
+    set separator [expr {[drawn] ? "_" : "."}]
+    return "$prefix.$name$separator$node"
+}
+
+proc cells::bitcell {row column} {
+    return "xr${row}c$column"
+}
+
+# START VALUES
+
+# The .ic line (and with nodeset 1 the .nodeset line too) that holds bit in
+# a storage pair, high on node and low on node_bar for a 1.
+proc cells::pair {node node_bar bit {nodeset 0}} {
+    if {$bit ni {0 1}} {
+        return -code error "cells: bit '$bit' is not 0 or 1"
+    }
+    set high [expr {$bit ? "{vdd}" : 0}]
+    set low [expr {$bit ? 0 : "{vdd}"}]
+    set values "v($node)=$high v($node_bar)=$low"
+    set lines {}
+    if {$nodeset} {
+        lappend lines ".nodeset $values"
+    }
+    lappend lines ".ic $values"
+    return [join $lines \n]
+}
+
+proc cells::start {prefix name bit {nodeset 0}} {
+    return [pair [node $prefix $name q] [node $prefix $name qb] $bit $nodeset]
+}
+
+# Start values of a 16-bit word in row of the array at prefix.
+proc cells::word {prefix row data {nodeset 0}} {
+    set lines {}
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend lines [start $prefix [bitcell $row $bit] [expr {($data >> $bit) & 1}] $nodeset]
+    }
+    return [join $lines \n]
+}
