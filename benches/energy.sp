@@ -24,16 +24,19 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 .csparam vdd={vdd}
 .csparam vddh={vddh}
 
-.option klu
+* The trapezoidal method rings the VDDH current at its own step, so gear.
+.option klu method=gear
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 save i(vddl) i(vddh)
 tran 5n 18100n 0 20n
-linearize
-let i_vddl = -i(vddl)
-let i_vddh = -i(vddh)
-wrdata energy.dat i_vddl i_vddh
+
+* ENERGY OF THE FOURTH TO SEVENTH READS
+meas tran charge_vddl integ i(vddl) from=8000n to=16000n
+meas tran charge_vddh integ i(vddh) from=8000n to=16000n
+let read_vddl_pj = -1e12 * vdd * charge_vddl / 4
+let read_vddh_pj = -1e12 * vddh * charge_vddh / 4
+let read_pj = read_vddl_pj + read_vddh_pj
+print read_pj read_vddl_pj read_vddh_pj
 .endc
 .end

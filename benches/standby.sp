@@ -24,16 +24,42 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 .csparam vdd={vdd}
 .csparam vddh={vddh}
 
-.option klu
+* The trapezoidal method rings the rail currents at its own step, so gear.
+.option klu method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vddl) i(vddh) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 10n 56100n 0 50n
+
+* CLK PARKED LOW
+meas tran vddl_window1 avg i(vddl) from=10000n to=25000n
+meas tran vddh_window1 avg i(vddh) from=10000n to=25000n
+meas tran vddl_ripple1 pp i(vddl) from=10000n to=25000n
+meas tran vddh_ripple1 pp i(vddh) from=10000n to=25000n
+
+* CLK PARKED HIGH
+meas tran vddl_window2 avg i(vddl) from=36000n to=50000n
+meas tran vddh_window2 avg i(vddh) from=36000n to=50000n
+meas tran vddl_ripple2 pp i(vddl) from=36000n to=50000n
+meas tran vddh_ripple2 pp i(vddh) from=36000n to=50000n
+
+let idd_window1_ua = -1e6 * (vddl_window1 + vddh_window1)
+let idd_window2_ua = -1e6 * (vddl_window2 + vddh_window2)
+let idd_ua = idd_window1_ua
+if idd_window2_ua > idd_window1_ua
+  let idd_ua = idd_window2_ua
+end
+let vddl_pp_window1_ua = 1e6 * vddl_ripple1
+let vddh_pp_window1_ua = 1e6 * vddh_ripple1
+let vddl_pp_window2_ua = 1e6 * vddl_ripple2
+let vddh_pp_window2_ua = 1e6 * vddh_ripple2
+print idd_ua idd_window1_ua idd_window2_ua
+print vddl_pp_window1_ua vddh_pp_window1_ua vddl_pp_window2_ua vddh_pp_window2_ua
+
+* OUTPUTS FOR THE READS AFTER EACH PARK
 linearize
-let i_vddl = -i(vddl)
-let i_vddh = -i(vddh)
 let q0 = v(q0)
 let q1 = v(q1)
 let q2 = v(q2)
@@ -50,6 +76,6 @@ let q12 = v(q12)
 let q13 = v(q13)
 let q14 = v(q14)
 let q15 = v(q15)
-wrdata standby.dat i_vddl i_vddh q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+wrdata standby.dat q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .endc
 .end

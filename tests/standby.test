@@ -1,12 +1,11 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-# A standby run of 10 us on VDDH 1.8 V. VDDL draws 200 nA up to 4 us and
-# falls to 100 nA by 5 us, and VDDH draws 50 nA throughout. Q holds 0xa5c3 and
-# changes to 0x0f0f over 5000 to 5002 ns.
+# A standby run of 10 us on VDDH 1.8 V. Q holds 0xa5c3 and changes to 0x0f0f
+# over 5000 to 5002 ns.
 proc standby_run {name {drop {}} {end 10000}} {
-    set names {time i_vddl i_vddh}
-    set signals [list {0 200e-9 4000 200e-9 5000 100e-9 10000 100e-9} {0 50e-9 10000 50e-9}]
+    set names {time}
+    set signals {}
     for {set b 0} {$b < 16} {incr b} {
         set before [expr {1.8 * ((0xa5c3 >> $b) & 1)}]
         set after [expr {1.8 * ((0x0f0f >> $b) & 1)}]
@@ -25,90 +24,58 @@ proc standby {args} {
 
 # KNOWN ANSWERS
 
-test standby-1.1 {larger window first} -body {
-    standby --window "1000 4000" --window "6000 9000"
-} -result {idd_ua 0.250 idd_window1_ua 0.250 idd_window2_ua 0.150}
-
-test standby-1.2 {larger window last} -body {
-    standby --window "6000 9000" --window "1000 4000"
-} -result {idd_ua 0.250 idd_window1_ua 0.150 idd_window2_ua 0.250}
-
-# From 3600 to 4400 ns VDDL averages (0.4 * 200 + 0.4 * 180) / 0.8 = 190 nA.
-# Ends taken at the nearest samples would give 250, 200 or 225 nA.
-test standby-1.3 {window ends interpolated between samples} -body {
-    standby --window "3600 4400"
-} -result {idd_ua 0.240 idd_window1_ua 0.240}
-
 test standby-1.4 {Q matches in both parked states} -body {
-    standby --window "1000 4000" --check "4000 0xa5c3" --check "9000 3855"
-} -result {idd_ua 0.250 idd_window1_ua 0.250 errors 0}
+    standby --check "4000 0xa5c3" --check "9000 3855"
+} -result {errors 0}
 
 # 0xa5c3 and 0x0f0f differ in 8 bits.
 test standby-1.5 {checks in the wrong order count every changed bit} -body {
-    dict get [standby --window "1000 4000" --check "4000 0x0f0f" --check "9000 0xA5C3"] errors
+    dict get [standby --check "4000 0x0f0f" --check "9000 0xA5C3"] errors
 } -result 16
 
 test standby-1.6 {a single wrong bit is one error} -body {
-    dict get [standby --window "1000 4000" --check "4000 0xa5c2"] errors
+    dict get [standby --check "4000 0xa5c2"] errors
 } -result 1
 
 test standby-1.7 {Q is interpolated and read against VDDH/2} -body {
-    dict get [standby --window "1000 4000" --check "5000.5 0xa5c3" --check "5001.5 0x0f0f"] errors
+    dict get [standby --check "5000.5 0xa5c3" --check "5001.5 0x0f0f"] errors
 } -result 0
 
-test standby-1.8 {errors is left out without a check} -body {
-    set result [measure standby --data [standby_run standby.dat] --vddh 1.8 --window "1000 4000"]
-    list [dict keys [figures $result]] [string match *errors* [dict get $result stderr]]
-} -result {{idd_ua idd_window1_ua} 1}
+test standby-1.8 {no check is refused} -body {
+    refused [measure standby --data [standby_run standby.dat] --vddh 1.8]
+} -result 1
 
 test standby-1.9 {default file and VDDH from the environment} -setup {
     standby_run standby.dat
     set env(SIGNOFF_DIR) [temporaryDirectory]
     set env(SIGNOFF_VDDH) 1.8
 } -body {
-    figures [measure standby --window "6000 9000" --check "9000 0x0f0f"]
+    figures [measure standby --check "9000 0x0f0f"]
 } -cleanup {
     unset env(SIGNOFF_DIR) env(SIGNOFF_VDDH)
-} -result {idd_ua 0.150 idd_window1_ua 0.150 errors 0}
+} -result {errors 0}
 
-# WINDOWS AND CHECKS
-
-test standby-2.1 {a window that ends past the data} -body {
-    refused [measure standby --data [standby_run short.dat {} 8000] --vddh 1.8 \
-        --window "1000 4000" --window "6000 9000"]
-} -result 1
-
-test standby-2.2 {no window, and windows that cannot be read} -body {
-    set path [standby_run standby.dat]
-    lmap window {{} {4000} {4000 1000} {1000 1000} {1000 4000 6000} {1us 4000}} {
-        if {$window eq {}} {
-            refused [measure standby --data $path --vddh 1.8]
-        } else {
-            refused [measure standby --data $path --vddh 1.8 --window $window]
-        }
-    }
-} -result {1 1 1 1 1 1}
+# CHECKS
 
 test standby-2.3 {checks outside the data or beyond 16 bits} -body {
     set path [standby_run standby.dat]
     lmap check {{10001 0} {4000 0x10000} {4000 65536} {4000 a5c3} {4000} {-1 0}} {
-        refused [measure standby --data $path --vddh 1.8 --window "1000 4000" --check $check]
+        refused [measure standby --data $path --vddh 1.8 --check $check]
     }
 } -result {1 1 1 1 1 1}
 
 test standby-2.4 {no VDDH} -body {
-    refused [measure standby --data [standby_run standby.dat] --window "1000 4000"]
+    refused [measure standby --data [standby_run standby.dat] --check "4000 0xa5c3"]
 } -result 1
 
 # BAD INPUT
 
 test standby-3.1 {missing file and missing columns} -body {
     list [refused [measure standby --data [file join [temporaryDirectory] absent.dat] \
-            --vddh 1.8 --window "1000 4000"]] \
-        [refused [measure standby --data [standby_run standby.dat i_vddh] --vddh 1.8 --window "1000 4000"]] \
+            --vddh 1.8 --check "4000 0xa5c3"]] \
         [refused [measure standby --data [standby_run standby.dat q7] --vddh 1.8 \
-            --window "1000 4000" --check "4000 0xa5c3"]]
-} -result {1 1 1}
+            --check "4000 0xa5c3"]]
+} -result {1 1}
 
 test standby-3.2 {non-numeric and ragged data} -body {
     set path [standby_run standby.dat]
@@ -119,11 +86,8 @@ test standby-3.2 {non-numeric and ragged data} -body {
     set broken [write_file broken.dat [join [lreplace $lines 2 2 [lreplace $fields 1 1 -nan]] \n]]
     set ragged [write_file ragged.dat [join [lreplace $lines 2 2 [lrange $fields 0 end-1]] \n]]
     lmap path [list $broken $ragged] {
-        refused [measure standby --data $path --vddh 1.8 --window "1000 4000"]
+        refused [measure standby --data $path --vddh 1.8 --check "4000 0xa5c3"]
     }
 } -result {1 1}
 
-test standby-3.3 {currents of the wrong sign} -body {
-    set path [write_pwl negative.dat {time i_vddl i_vddh} {{0 -200e-9 10000 -200e-9} {0 -50e-9 10000 -50e-9}}]
-    refused [measure standby --data $path --vddh 1.8 --window "1000 4000"]
-} -result 1
+cleanupTests

@@ -290,32 +290,3 @@ proc wave::crossings {times values level edge {start -Inf} {stop Inf} {limit 0}}
 proc wave::first_crossing {times values level edge {start -Inf} {stop Inf}} {
     return [crossings $times $values $level $edge $start $stop 1]
 }
-
-# INTEGRALS
-
-# Trapezoidal, with both ends of the window interpolated between samples.
-proc wave::integral {times values start stop} {
-    if {$start >= $stop} {
-        fail [format "window %g s to %g s is empty" $start $stop]
-    }
-    set previous_time $start
-    set previous_value [at $times $values $start]
-    set final [at $times $values $stop]
-    set sum 0.0
-    set index [index $times $start]
-    while {[lindex $times $index] < $stop} {
-        set t [lindex $times $index]
-        set value [lindex $values $index]
-        if {$t > $start} {
-            set sum [expr {$sum + 0.5 * ($t - $previous_time) * ($value + $previous_value)}]
-            set previous_time $t
-            set previous_value $value
-        }
-        incr index
-    }
-    return [expr {$sum + 0.5 * ($stop - $previous_time) * ($final + $previous_value)}]
-}
-
-proc wave::average {times values start stop} {
-    return [expr {[integral $times $values $start $stop] / ($stop - $start)}]
-}

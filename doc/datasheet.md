@@ -31,7 +31,7 @@ The array NMOS are nfet_01v8_lvt in an isolated p-well over deep n-well, and the
 The generator is the direct body-bias circuit after Bryant et al., as described in Ultra-low-voltage SRAM cells with body bias (A. de Souza Lima, master's dissertation, Federal University of Santa Catarina, 2008, in Portuguese), section 4.4. What changed here, and why:
 
 - The supply is 0.5 to 0.6 V instead of 0.2 to 0.4 V, because SKY130's thresholds put 0.5 V at the edge of weak inversion for the lvt devices and below it for pfet_01v8.
-- The NMOS sit in a p-well isolated by deep n-well, so that VB can forward bias them without biasing the substrate. The deep n-well joins the n-well at VB, so the p-well to deep n-well junction carries no bias and the deep n-well to substrate junction is forward biased by VB.
+- The NMOS sit in a p-well isolated by deep n-well, so that VB can forward bias them without biasing the substrate. The deep n-well joins the n-well at VB, so the p-well to deep n-well junction carries no bias, and VB reverse biases the deep n-well to substrate junction.
 - Both wells hang on one node. The published circuit biases each well from its own generator. One node needs a single generator type and puts the array's source junctions in a diode divider between VDDL and VSS (section 4.4.2 of the same work), which holds VB near VDDL/2 and carries nanoamps.
 - Because of that divider, the generator must be far larger than a minimum pair to move VB. The pfet_01v8_lvt leaks about 40 times the lvt NMOS per um, so 1 um of PMOS balances 40 um of NMOS near VDDL/2 at tt.
 - The generator is repeated once per column, on the one VB node, so that the well is fed evenly and its strength scales with the array.
