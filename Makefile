@@ -7,7 +7,7 @@ CONFIG = signoff/woonap.toml
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist generate test macro sim signoff pending clean cell-study
+.PHONY: all netlist generate test macro sim signoff pending clean cell-study energy-split
 
 all: netlist
 
@@ -49,3 +49,8 @@ clean:
 	rm -rf build
 cell-study: netlist
 	$(TCLSH) scripts/cell_study.tcl
+
+# Read energy of every block at tt, matched to the energy bench within 5%
+energy-split: netlist
+	$(SIGNOFF) sim $(CONFIG) energy --corner tt
+	$(TCLSH) scripts/energy_split.tcl build/signoff/woonap.sim.energy/spec/energy/tt/run.log
