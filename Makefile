@@ -7,7 +7,7 @@ CONFIG = signoff/woonap.toml
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist generate test macro sim signoff pending clean cell-study
+.PHONY: all netlist layout generate test macro sim signoff pending clean cell-study
 
 all: netlist
 
@@ -15,6 +15,15 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(TCLSH) scripts/netlist.tcl $*
+
+# Drawn array: array.gds and the .mag files in build/layout, remade every time
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/array.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/array.gds || { tail -5 build/layout/magic.log; echo "layout: no array.gds written" >&2; exit 1; }
 
 # Committed generated files, remade on request only
 generate:
