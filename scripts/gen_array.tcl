@@ -4,6 +4,8 @@
 # array is drawn.
 # Usage: tclsh scripts/gen_array.tcl > spice/array.spice
 
+source [file join [file dirname [info script]] cells.tcl]
+
 set rows 16
 set columns 16
 set replica_on 2      ;# replica cells on RWL
@@ -48,14 +50,17 @@ for {set c 0} {$c < $columns} {incr c} {
     puts "xgen$c VB VDDL VSS fbb_gen"
 }
 
-puts "\n* WIRE LOADS"
-for {set r 0} {$r < $rows} {incr r} {puts "cwl$r WL$r VSS ${wordline_ff}f"}
-puts "crwl RWL VSS ${wordline_ff}f"
-for {set c 0} {$c < $columns} {incr c} {
-    puts "cbl$c BL$c VSS ${bitline_ff}f"
-    puts "cblb$c BLB$c VSS ${bitline_ff}f"
+# The drawn array brings its own wire capacitance through its extraction
+if {![cells::drawn]} {
+    puts "\n* WIRE LOADS"
+    for {set r 0} {$r < $rows} {incr r} {puts "cwl$r WL$r VSS ${wordline_ff}f"}
+    puts "crwl RWL VSS ${wordline_ff}f"
+    for {set c 0} {$c < $columns} {incr c} {
+        puts "cbl$c BL$c VSS ${bitline_ff}f"
+        puts "cblb$c BLB$c VSS ${bitline_ff}f"
+    }
+    puts "crbl RBL VSS ${bitline_ff}f"
+    puts "crblb RBLB VSS ${bitline_ff}f"
+    puts "cvb VB VSS ${well_strap_ff}f"
 }
-puts "crbl RBL VSS ${bitline_ff}f"
-puts "crblb RBLB VSS ${bitline_ff}f"
-puts "cvb VB VSS ${well_strap_ff}f"
 puts ".ends array"
