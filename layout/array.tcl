@@ -1,16 +1,11 @@
-# Woonap bitcell array: 16 x 16 bitcells with a dummy column on the left, the
-# replica column on the right, a generator under every data column, strap
-# rows of well taps, deep n-well with its n-well ring, and a substrate ring.
-# Run from the output folder; it writes array.gds and the .mag files there.
-
 drc off
 snap internal
 
+# SIZES
 set rows 16
 set columns 16
-set replica_on 2        ;# replica rows on RWL, as in scripts/gen_array.tcl
+set replica_on 2        ;# replica rows on RWL; LVS fails unless scripts/gen_array.tcl agrees
 
-# CELL PITCH AND STRAP ROWS
 set W 6.44              ;# cell width
 set H 1.7               ;# cell height
 set XC [expr {$W / 2}]
@@ -38,6 +33,11 @@ proc twin {layer x0 y0 x1 y1} {
 
 proc twincut {layer x y} {
     twin $layer $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
 }
 
 # Vertical metal 2 lines of a column: VSS on both edges, BL, VDDL, BLB
@@ -203,7 +203,8 @@ save fbb_gen
 load array
 
 # Column position 0 is the dummy column, 1 to 16 the data columns and 17 the
-# replica column. Odd positions are mirrored left to right and odd rows top
+# replica column, so that the outer data columns see a cell on both sides as
+# the inner ones do. Odd positions are mirrored left to right and odd rows top
 # to bottom, so that every cell shares its edges with a mirror image.
 proc column_x {position} {
     global W
@@ -276,15 +277,13 @@ for {set row 0} {$row < $rows} {incr row} {
     set y [row_y $row]
     set y0 [expr {$y + ($row % 2 ? $H - 1.39 : 1.16)}]
     rect m1 $left $y0 $right [expr {$y0 + 0.23}]
-    box ${left}um ${y0}um ${left}um ${y0}um
-    box move e 0.2um
-    box move n 0.115um
-    label WL$row c m1
+    pin WL$row m1 [expr {$left + 0.2}] [expr {$y0 + 0.115}]
 }
 
 # Dummy column and unused replica rows: wordline on the VSS line at the edge
 for {set row 0} {$row < $rows} {incr row} {
-    set positions [expr {$row < $replica_on ? 0 : [list 0 $last]}]
+    set positions 0
+    if {$row >= $replica_on} {lappend positions $last}
     foreach position $positions {
         local m1 $position $row -0.165 1.145 1.06 1.405
         local via1 $position $row -0.13 1.145 0.13 1.405
@@ -301,8 +300,7 @@ set row [expr {$replica_on - 1}]
 set top_via [expr {[row_y $row] + ($row % 2 ? $H - 1.145 : 1.405) + 0.03}]
 set x [local_x $last 0.68]
 rect m2 [expr {$x - 0.14}] $bottom_end [expr {$x + 0.14}] $top_via
-box ${x}um [expr {$bottom_end + 0.2}]um ${x}um [expr {$bottom_end + 0.2}]um
-label RWL c m2
+pin RWL m2 $x [expr {$bottom_end + 0.2}]
 
 # WELLS AND RINGS
 # The n-well ring overlaps the deep n-well edge, 1.03 um inside and 0.57 um
@@ -402,8 +400,7 @@ for {set position 0} {$position <= $last + 1} {incr position} {
     set x [column_x $position]
     line_end $x $array_top [expr {$vss_ring_top + 0.16}]
     via1_at $x $vss_ring_top
-    set from [expr {$position in [list 0 $last $position > $last] ? $HG : 0}]
-    if {$position == 0 || $position >= $last} {set from $HG}
+    set from [expr {$position == 0 || $position >= $last ? $HG : 0}]
     line_end $x [expr {$vss_ring_bottom - 0.16}] $from
     via1_at $x $vss_ring_bottom
 }
@@ -424,11 +421,6 @@ for {set position 0} {$position <= $last} {incr position} {
 }
 
 # LABELS
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
 for {set column 0} {$column < $columns} {incr column} {
     set position [expr {$column + 1}]
     pin BL$column m2 [local_x $position 1.71] [expr {$top_end - 0.2}]
