@@ -7,7 +7,7 @@ CONFIG = signoff/woonap.toml
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout generate test macro sim signoff pending clean cell-study
+.PHONY: all netlist layout extract picture generate test macro sim signoff pending clean cell-study
 
 all: netlist
 
@@ -24,6 +24,14 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/array.tcl < /dev/null > magic.log 2>&1
 	@test -s build/layout/array.gds || { tail -5 build/layout/magic.log; echo "layout: no array.gds written" >&2; exit 1; }
+
+# Flat extraction of the drawn array, which the node check of make test reads
+extract: netlist layout
+	$(SIGNOFF) extract signoff/array.toml array
+
+# Picture of the drawn array for the documents
+picture: layout
+	klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array.png -r scripts/layout_picture.py
 
 # Committed generated files, remade on request only
 generate:
