@@ -101,3 +101,103 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 - At fs the replica fires after a split of only 39 mV on a nominal cell. The RBL detector trips near VDDL at fs, where its lvt PMOS is strong.
 - Read energy is 5.57 pJ at tt against 4 pJ (whole sign-off run). A copy of the energy bench with a supply for each block (run once, not committed) split it per read as follows: from VDDH, the address and control latches 1.03 pJ, the LOPEN driver 0.73 pJ, WLEN 0.31 pJ, the clock buffer and delay line 0.28 pJ, PCH 0.15 pJ, the enables 0.15 pJ, the 16 data latches 0.25 pJ, the decoder 0.20 pJ and the 16 level shifters 1.96 pJ. From VDDL, the columns 0.72 pJ, the array 0.08 pJ, the SAE gate 0.06 pJ and the wordlines 0.04 pJ. Most of the latch share flows at the falling edge of CLK, when the latches open, with a peak of 43 uA, which points at contention inside the latch rather than at its load.
 - In a write cycle at fs 70 C, 16 unselected wordline drivers' lvt PMOS draw about 8.6 uA with VWL at VDDH.
+
+## Array layout
+
+We draw the array in Magic from one Tcl script, layout/array.tcl (`make layout`, which writes array.gds and the .mag files into build/layout). The script paints four cells from boxes (the bitcell, the replica cell, the tap cell of the strap rows and the generator) and places them in loops, with the wordlines, rings, buses and labels drawn as explicit wires. `make picture` renders doc/array.png from the GDS.
+
+![Drawn array](array.png)
+
+### Bitcell
+
+- The cell is 6.44 um wide and 1.70 um tall (10.95 um2) and is drawn under the kit's periphery rules. Every device has the schematic's size: PD 1.68/0.15 and PG 0.42/0.15 nfet_01v8_lvt, PU 0.42/0.6 pfet_01v8_lvt.
+- Each NMOS pair is one diffusion strip at a cell edge, with the PD below and the PG above. The two pull-ups sit in an n-well strip down the middle of the column.
+- The two halves are mirror images except for the cross-couple, where Q crosses to the right-hand gate on local interconnect and QB crosses to the left-hand gate on metal 1. QB therefore carries about 0.3 fF more wiring than Q (1.20 fF against 0.88 fF, averaged over the 256 cells of the extraction).
+- VSS and VDDL contacts lie on one horizontal edge of the cell and the bitline contacts on the other. Cells are mirrored in alternate rows and columns, so each of these contacts is shared by two rows and every cell has mirror images of itself on all four sides.
+- Metal 2 carries BL, BLB, VDDL (mid-column) and VSS (on the column edges, shared by neighbouring columns) down the array. Metal 1 carries each wordline across its row, with a poly contact at every access device.
+- The replica cell is the bitcell with a metal 1 tie from QB to VDDL. The dummy column uses the same cell with both bitlines on the VDDL bus and its wordline on VSS, so data columns 0 and 15 see a cell on both sides as the inner columns do.
+
+### Floorplan
+
+Columns from the left are the dummy column, data columns 0 to 15 and the replica column (18 columns, 115.92 um). From the bottom:
+
+| Part | Height | Contents |
+|---|---|---|
+| generator row | 6.6 um | one fbb_gen under each data column: NMOS of eight 5 um fingers, PMOS in a patch of the n-well ring |
+| strap row | 1.2 um | p-taps in the p-well, n-taps in the n-well strips, one metal 1 VB strap |
+| rows 0 to 7 | 13.6 um | bitcells |
+| strap row | 1.2 um | as above |
+| rows 8 to 15 | 13.6 um | bitcells |
+| strap row | 1.2 um | as above |
+
+- The strap rows' VB straps run into the metal 1 of the n-well ring on both sides, and the generators' drains join the bottom strap row's strap. No transistor is more than about 7 um from a strap row, and Magic's latch-up rules (15 um to a tap) pass.
+- The deep n-well is one rectangle of 118.78 um by 39.86 um (4734.57 um2, perimeter 317.28 um) under everything inside the n-well ring. spice/well_junction.spice carries these figures.
+- The n-well ring is 1.6 um wide and overlaps the deep n-well edge by 1.03 um inside and 0.57 um outside. It carries n-taps and a metal 1 ring on VB.
+- A p+ substrate ring on VSS runs 0.5 um outside the n-well ring, with a metal 1 ring that every VSS line reaches at both ends.
+- The whole block, rings and port stubs included, is 121.97 um by 45.20 um (5513 um2).
+
+| Port | Layer | Place |
+|---|---|---|
+| BL0 to BL15, BLB0 to BLB15, RBL, RBLB | metal 2 | top ends of the column lines, above the VDDL bus |
+| WL0 to WL15 | metal 1 | left end of each wordline, beside the dummy column |
+| RWL | metal 2 | bottom end of a line down the outer side of the replica column |
+| VDDL | metal 3 | bus across the top |
+| VSS | metal 1 | substrate ring |
+| VB | metal 1 | n-well ring |
+
+The wordline labels sit inside the block. Metal 3 is free over the dummy column, so the decoder's wires can reach them there.
+
+### Results
+
+All from `signoff run signoff/array.toml` on the extracted layout:
+
+| Check | Result |
+|---|---|
+| DRC | no violation in Magic's full rules or in the kit's KLayout deck |
+| LVS | 1760 devices and 54 ports match |
+| Extraction | 1650 fF of wiring capacitance, no resistance |
+| Planted fault | deep n-well one column short: LVS finds VB and VSS shorted |
+
+| Corner | settle_us | VB at the end |
+|---|---|---|
+| tt, 0.55 V, 27 C | 16.2 | 338 mV |
+| ss, 0.5 V, 0 C | 350.6 | 282 mV |
+| ff, 0.6 V, 70 C | 9.73 | 365 mV |
+
+The extracted wire loads replace the estimates of the schematic (summed over every capacitor on the net in build/extracted/array.spice, from `make extract`):
+
+| Net | Extracted | Estimate |
+|---|---|---|
+| WL0 to WL15 | 22.5 fF | 10 fF |
+| BL, BLB | 5.9 to 6.0 fF | 8 fF |
+| RBL, RBLB | 6.1 fF, 5.9 fF | 8 fF |
+| RWL | 3.8 fF | 10 fF |
+| VB | 1068 fF, of which 764 fF to VSS | 30 fF |
+
+Run times on the extracted array, on a machine shared with other work (up to four simulations at once). The schematic times are the wall times a run in the Benches section of the Woonap README, from a whole sign-off run.
+
+| Run | Extracted | Schematic |
+|---|---|---|
+| macro, tt 0.55 V 27 C | 200 s | 240 s (312 s at most) |
+| macro, tt 0.5 V 70 C | 218 s | |
+| macro, tt 0.5 V 0 C | 504 s | |
+| startup, tt 0 C | 50 s | 39 s |
+| startup, tt 70 C | 93 s | |
+| retention, tt 0.4 V | 11 s | 11 s |
+
+`time signoff sim signoff/woonap.toml macro --corner tt`, which runs the three macro rows above (two at a time), took 11 min 50 s of wall time and 11 min 51 s of CPU time, with errors = 0 in every run, access_ns 79.9, 82.7 and 245.2 and write_ns 3.35, 2.63 and 5.42 (27 C, 70 C and 0 C). The startup command took 1 min 36 s and the retention command 15 s.
+
+### Failures and fixes
+
+- **Implant slivers in the strap rows.** The first strap rows ran their p-taps to 0.13 um from the n-well strips, and Magic bridged their p+ implant into the pull-ups' across the n-tap's n+ implant, which left slivers 0.15 um wide (144 psdm.2 errors in the KLayout deck). The p-taps now end 0.47 um short of the strips and the n-tap is narrower, so implants of one kind stay 0.38 um apart.
+- **Local interconnect notch in the generator.** The tie from the PMOS gate contact to its source left a notch of 0.145 um (li.3 in both decks). It is now drawn flush with the contact's pad.
+- **Ring contacts at the corners.** A contact in a corner of a 0.4 um tap band has 0.115 um of tap on every side, short of the 0.12 um that licon.7 asks in one direction. The corners carry no contacts.
+- **No poly end cap on the generator's drain side.** The eight fingers stopped at the diffusion edge (128 poly.8 errors in Magic). They now run 0.13 um past it.
+- **Precharge listed as a cell of the array's configuration.** The start-up bench holds the bitlines with the column's precharge devices. Listed as a cell with no layout, it made the start-up row count as met on the schematic only, which failed. Its netlist now reaches the bench through `[spice] include` of signoff/array.toml.
+- **Cell bench without its leaves.** With bitcell, replica_cell and fbb_gen out of the library list, the cell bench stopped with 'unknown subckt bitcell', and the column bench uses all three. They now have [[cell]] entries of their own in signoff/woonap.toml, so both benches simulate their schematics while the other benches get the extracted array.
+
+### Open items
+
+- Magic extracts the deep n-well's area capacitance to the substrate (about 0.57 pF of the 0.76 pF between VB and VSS), and the kit diode of spice/well_junction.spice adds its own junction capacitance (about 0.37 pF at zero bias) on top. About 0.4 pF of the well's capacitance is therefore counted twice, which only slows the start-up row (350.6 us at ss against 2000 us).
+- The n-well ring's 0.57 um overhang outside the deep n-well forms an n-well to substrate junction of about 180 um2 that no netlist carries. It is reverse biased by VB like the deep n-well's and adds about 4% to that junction's area.
+- The macro run at 0 C takes about twice as long as at 27 C or 70 C on the extracted array. The CPU time of a whole sign-off run should be measured again before any reduced extraction is considered.
