@@ -110,10 +110,10 @@ We draw the array in Magic from one Tcl script, layout/array.tcl (`make layout`,
 
 ### Bitcell
 
-- The cell is 6.44 um wide and 1.70 um tall (10.95 um2) and is drawn under the kit's periphery rules. Every device has the schematic's size: PD 1.68/0.15 and PG 0.42/0.15 nfet_01v8_lvt, PU 0.42/0.6 pfet_01v8_lvt.
+- The cell is 6.44 um wide and 1.70 um tall (10.95 um2) and is drawn under the kit's periphery (logic) rules, not its relaxed SRAM core rules. Every device has the schematic's size: PD 1.68/0.15 and PG 0.42/0.15 nfet_01v8_lvt, PU 0.42/0.6 pfet_01v8_lvt.
 - Each NMOS pair is one diffusion strip at a cell edge, with the PD below and the PG above. The two pull-ups sit in an n-well strip down the middle of the column.
 - The two halves are mirror images except for the cross-couple, where Q crosses to the right-hand gate on local interconnect and QB crosses to the left-hand gate on metal 1. QB therefore carries about 0.3 fF more wiring than Q (1.20 fF against 0.88 fF, averaged over the 256 cells of the extraction).
-- VSS and VDDL contacts lie on one horizontal edge of the cell and the bitline contacts on the other. Cells are mirrored in alternate rows and columns, so each of these contacts is shared by two rows and every cell has mirror images of itself on all four sides.
+- VSS and VDDL contacts lie on one horizontal edge of the cell and the bitline contacts on the other. Cells are mirrored in alternate rows and columns, so each of these contacts is shared by two rows, and a cell's neighbours are mirror images of it, except for the strap rows beside rows 0, 7, 8 and 15.
 - Metal 2 carries BL, BLB, VDDL (mid-column) and VSS (on the column edges, shared by neighbouring columns) down the array. Metal 1 carries each wordline across its row, with a poly contact at every access device.
 - The replica cell is the bitcell with a metal 1 tie from QB to VDDL. The dummy column uses the same cell with both bitlines on the VDDL bus and its wordline on VSS, so data columns 0 and 15 see a cell on both sides as the inner columns do.
 
