@@ -7,7 +7,7 @@ CONFIG = signoff/woonap.toml
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist generate test macro sim signoff pending clean cell-study energy-split
+.PHONY: all netlist layout extract picture generate test macro sim signoff pending clean cell-study energy-split
 
 all: netlist
 
@@ -15,6 +15,23 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(TCLSH) scripts/netlist.tcl $*
+
+# Drawn array: array.gds and the .mag files in build/layout, remade every time
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/array.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/array.gds || { tail -5 build/layout/magic.log; echo "layout: no array.gds written" >&2; exit 1; }
+
+# Flat extraction of the drawn array, which the node check of make test reads
+extract: netlist layout
+	$(SIGNOFF) extract signoff/array.toml array
+
+# Picture of the drawn array for the documents
+picture: layout
+	klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array.png -r scripts/layout_picture.py
 
 # Committed generated files, remade on request only
 generate:
@@ -30,16 +47,16 @@ test:
 	$(TCLSH) tests/run.tcl
 
 # Main job: the whole macro writes and reads its pattern at the typical corner
-macro: netlist
+macro: extract
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
 
 # One bench at one corner while working: make sim BENCH=column CORNER=ss
 BENCH ?= macro
 CORNER ?= tt
-sim: netlist
+sim: extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist
+signoff: extract
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -51,6 +68,6 @@ cell-study: netlist
 	$(TCLSH) scripts/cell_study.tcl
 
 # Read energy of every block at tt, matched to the energy bench within 5%
-energy-split: netlist
+energy-split: extract
 	$(SIGNOFF) sim $(CONFIG) energy --corner tt
 	$(TCLSH) scripts/energy_split.tcl build/signoff/woonap.sim.energy/spec/energy/tt/run.log
