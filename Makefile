@@ -47,3 +47,8 @@ clean:
 	rm -rf build
 cell-study: netlist
 	$(TCLSH) scripts/cell_study.tcl
+
+# Standby current split into its parts at ff 70 C and tt
+.PHONY: standby-split
+standby-split: netlist
+	$(TCLSH) scripts/standby_split.tcl
