@@ -48,7 +48,11 @@ clean:
 cell-study: netlist
 	$(TCLSH) scripts/cell_study.tcl
 
-# Standby current split into its parts at ff 70 C and tt
-.PHONY: standby-split
+# Standby current split into its parts at ff 70 C and tt, and the vertical
+# bipolars of the forward-biased junctions at every corner
+.PHONY: standby-split bipolar
 standby-split: netlist
 	$(TCLSH) scripts/standby_split.tcl
+
+bipolar: netlist
+	$(TCLSH) scripts/bipolar_study.tcl
