@@ -25,7 +25,7 @@ if {[catch {
 
 # TABLE
 set header {Corner {VB (mV)} {n+ emitters (um2, um)} {npn by area} {npn fitted}
-    {p+ emitters (um2, um)} {pnp by area} {pnp fitted} {Standby} {Tenth} {Larger share}}
+    {VDDL - VB (mV)} {p+ emitters (um2, um)} {pnp by area} {pnp fitted} {Standby} {Tenth} {Larger share}}
 set rows {}
 foreach label $labels {
     lassign [wells::corner $label] process temperature vddl
@@ -41,6 +41,7 @@ foreach label $labels {
         [format %.1f [dict get $bipolar vbe_npn_mv]] \
         [format "%.0f, %.0f" [dict get $split area_n_um2] [dict get $split perim_n_um]] \
         [wells::nanoamps [dict get $bipolar npn_area_na]] [wells::nanoamps [dict get $bipolar npn_fit_na]] \
+        [format %.1f [dict get $bipolar veb_pnp_mv]] \
         [format "%.0f, %.0f" [dict get $split area_p_um2] [dict get $split perim_p_um]] \
         [wells::nanoamps [dict get $bipolar pnp_area_na]] [wells::nanoamps [dict get $bipolar pnp_fit_na]] \
         [wells::nanoamps $standby] [wells::nanoamps [expr {$standby / 10.0}]] [join $notes {; }]]

@@ -581,7 +581,8 @@ proc wells::run_split {root labels jobs} {
 
 proc wells::nanoamps {value} {
     set size [expr {abs($value)}]
-    set format [expr {$size >= 100 ? "%.0f" : $size >= 10 ? "%.1f" : $size >= 1 ? "%.2f" : "%.3f"}]
+    set format [expr {$size >= 100 ? "%.0f" : $size >= 10 ? "%.1f" : $size >= 1 ? "%.2f"
+        : $size >= 0.001 ? "%.3f" : $size > 0 ? "%.1e" : "%.0f"}]
     return [format $format $value]
 }
 
