@@ -581,8 +581,11 @@ proc wells::run_split {root labels jobs} {
 
 proc wells::nanoamps {value} {
     set size [expr {abs($value)}]
+    if {$size == 0} {
+        return 0
+    }
     set format [expr {$size >= 100 ? "%.0f" : $size >= 10 ? "%.1f" : $size >= 1 ? "%.2f"
-        : $size >= 0.001 ? "%.3f" : $size > 0 ? "%.1e" : "%.0f"}]
+        : $size >= 0.001 ? "%.3f" : "%.1e"}]
     return [format $format $value]
 }
 

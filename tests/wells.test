@@ -243,8 +243,8 @@ test wells-8.2 {an unknown corner} -body {
 } -result 1
 
 test wells-8.3 {nanoamps to three figures} -body {
-    lmap value {7012.3 121.46 44.84 4.654 0.1004 -0.00042 0.0} {wells::nanoamps $value}
-} -result {7012 121 44.8 4.65 0.100 -4.2e-04 0}
+    lmap value {7012.3 121.46 44.84 4.654 0.1004 -0.00042 0.0 -0.0} {wells::nanoamps $value}
+} -result {7012 121 44.8 4.65 0.100 -4.2e-04 0 0}
 
 # BIPOLARS AGAINST STANDBY
 
