@@ -101,3 +101,84 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 - At fs the replica fires after a split of only 39 mV on a nominal cell. The RBL detector trips near VDDL at fs, where its lvt PMOS is strong.
 - Read energy is 5.57 pJ at tt against 4 pJ (whole sign-off run). A copy of the energy bench with a supply for each block (run once, not committed) split it per read as follows: from VDDH, the address and control latches 1.03 pJ, the LOPEN driver 0.73 pJ, WLEN 0.31 pJ, the clock buffer and delay line 0.28 pJ, PCH 0.15 pJ, the enables 0.15 pJ, the 16 data latches 0.25 pJ, the decoder 0.20 pJ and the 16 level shifters 1.96 pJ. From VDDL, the columns 0.72 pJ, the array 0.08 pJ, the SAE gate 0.06 pJ and the wordlines 0.04 pJ. Most of the latch share flows at the falling edge of CLK, when the latches open, with a peak of 43 uA, which points at contention inside the latch rather than at its load.
 - In a write cycle at fs 70 C, 16 unselected wordline drivers' lvt PMOS draw about 8.6 uA with VWL at VDDH.
+
+## Standby split and parasitic bipolars
+
+We split the idle macro's standby current into its parts and estimated the vertical bipolars under the forward-biased junctions. Every figure in this section comes from the schematic with estimated wire loads.
+
+### How the split is measured
+
+- `make standby-split` (scripts/standby_split.tcl) runs benches/study/standby_split.sp at ff 70 C 0.6 V and tt 27 C 0.55 V. The deck runs the standby bench's harness and stimulus on a copy of the macro in which every block has supplies of its own. The script writes that copy from spice/woonap.spice and spice/column.spice at each run and refuses an instance that belongs to no block, so the copy follows the product netlist.
+- Every current is ngspice's `meas tran ... avg` on its own time points, with the gear method, over the standby bench's two windows: CLK parked low (10 to 25 us) and parked high (36 to 50 us), each after a read.
+- Inside the array, ngspice sums the junction currents (ibs, ibd) of every device whose body is on VB and the channel currents of the generators. The cells' channel leakage is the array's current to VSS less the current through VB. It includes the pass-gate leakage that the precharge feeds through the bit lines, which is taken out of the columns' share. Gate current and GIDL are zero in these models (igcmod, igbmod and agidl are 0).
+- The script fails unless the parts add up to the rails, the current into VB equals the current out of it, and the channel share equals the sum over the array's off devices at the end of the run, each within 1%.
+- Both study decks set gmin to 1e-18 S (see the failures below). A run of `make standby-split` takes about 5 minutes on two cores, and `make bipolar` about 12.
+
+### Standby split
+
+| Part | Rail | ff, CLK low | ff, CLK high | tt, CLK low | tt, CLK high |
+|---|---|---|---|---|---|
+| Well junctions, array p+ into the n-well | VDDL | 4.19 | 4.19 | 0.041 | 0.041 |
+| Generators | VDDL | 2634 | 2634 | 46.9 | 46.9 |
+| of which PMOS channels | VDDL | 2633 | 2633 | 46.9 | 46.9 |
+| Array channels (cell leakage) | VDDL | 3750 | 3750 | 33.1 | 33.1 |
+| of which off pull-ups, at 50 us | VDDL | | 3490 | | 27.4 |
+| of which off NMOS, at 50 us | VDDL | | 259 | | 5.74 |
+| of which fed through the bit lines | VDDL | 44.7 | 44.7 | 0.937 | 0.937 |
+| Columns (precharge, sense amplifier, SR latch) | VDDL | 121 | 121 | 0.806 | 0.806 |
+| Level shifters | VDDL | 0 | 0 | 0 | 0 |
+| Level shifters | VDDH | 401 | 401 | 3.93 | 3.95 |
+| Control (SAE gate) | VDDL | 98.4 | 98.4 | 0.796 | 0.796 |
+| Control | VDDH | 0.326 | 0.208 | 0.023 | 0.010 |
+| Decoder (VWL switch, wordline drivers) | VDDL | 1.9e-04 | 1.9e-04 | 3.5e-06 | 3.5e-06 |
+| Decoder | VDDH | 0.075 | 0.081 | 0.001 | 0.010 |
+| Data input latches | VDDH | 0.591 | 0.409 | 0.050 | 0.016 |
+| Total VDDL | VDDL | 6607 | 6607 | 81.6 | 81.6 |
+| Total VDDH | VDDH | 402 | 401 | 4.00 | 3.98 |
+| Total | | 7009 | 7008 | 85.6 | 85.6 |
+| Out of VB: array n+ junctions | VB | 2139 | 2139 | 35.5 | 35.5 |
+| Out of VB: generator NMOS | VB | 499 | 499 | 11.4 | 11.4 |
+| Out of VB: reverse p+ junctions | VB | 0.003 | 0.003 | 2.8e-05 | 2.8e-05 |
+| Out of VB: deep n-well diode | VB | 0.099 | 0.099 | -0.004 | -0.004 |
+| VB (mV) | | 356.8 | 356.8 | 332.2 | 332.2 |
+
+Currents in nA, `make standby-split`. The rows above the totals add up to them, and the four rows below them carry the same current out of VB that the first two bring in. The standby bench gives 7.012 uA at ff (`signoff sim signoff/woonap.toml standby --corner ff`) and 0.092 and 0.087 uA in its two windows at tt (the same with `--corner tt`). The bench still uses the trapezoidal method and `linearize`, which accounts for its first window at tt.
+
+At ff 70 C two parts make up 91% of the 7.0 uA:
+
+- The cells' channels, 3.75 uA (54%). Almost all of it is the 272 off pull-ups (pfet_01v8_lvt 0.42/0.6 in the 256 cells and the replica column), about 12.8 nA each. The lvt PMOS leaks heavily at ff 70 C, and VB at 357 mV puts its n-well 243 mV below its source, a forward body bias that lowers its threshold further.
+- The generators, 2.63 uA (38%), which is the channel current of the 16 generator PMOS (pfet_01v8_lvt 1/0.35 with its gate on its source), 165 nA each. That current is what lifts VB. It leaves VB through the forward-biased n+ junctions of the array (2.14 uA) and the generator NMOS (0.50 uA).
+- The level shifters take 0.40 uA from VDDH. In a DC operating point of one shifter at ff 70 C (run once, not committed), the output PMOS (pfet_01v8 1.26/0.15) of a shifter whose Q is low leaks 36 nA with 1.98 V across it, and a shifter whose Q is high draws 5 nA.
+
+The junction divider that finding 12 put near 4 uA does not form. The p+ junctions pass only 4.2 nA into the n-well at ff 70 C, because the kit's p+ to n-well junction leaks far less than its n+ to p-well junction (jss 2.1e-5 A/m2 and jsws 1.4e-10 A/m for pfet_01v8_lvt, against 2.75e-3 A/m2 and 6e-10 A/m for nfet_01v8_lvt). The n+ junctions do carry 2.1 uA, but only because the generator PMOS feed them, so that current is counted under the generators. The generators do not cost current overall at ff. In a DC operating point of the array alone (bit lines at VDDL, wordlines at 0, every cell given a .nodeset, run once, not committed) VB fell from 357 to 234 mV without generators and the array drew 7.0 uA instead of 6.3 uA, since the pull-ups then leak more.
+
+At tt the macro draws 85.6 nA against the 500 nA of row 6. The generators take 46.9 nA against their 20 nA line, the cells 33.1 nA against 150 nA, the column circuits and SAE gate 1.6 nA against 60 nA, and VDDH 4.0 nA against 30 nA.
+
+We see no cheap fix that reaches the 2 uA stretch row without touching the cell or generator sizes. The one cheap saving is the shifter's output PMOS as a pfet_01v8_hvt, as its first inverter already is, which would save about 0.3 uA at ff 70 C (eight shifters at 36 nA), with a slower Q edge at 1.8 V. We have not made it. The remaining 6.4 uA come from the lvt pull-ups and the generator PMOS. Note also that fs 70 C 0.5 V draws more than ff (9.6 uA, `make bipolar`), since the PMOS are fast there.
+
+### Parasitic bipolars
+
+The forward-biased n+ junctions are emitters of vertical npn devices with base and collector on VB (p-well and deep n-well), whose collector current flows from VB to VSS beside the n+ junction current. The forward-biased p+ junctions are emitters of vertical pnp devices with base on VB and collector on the substrate, whose collector current flows from VDDL straight to VSS. Neither is in the MOSFET models.
+
+The kit's sky130_fd_pr__npn_05v5 and sky130_fd_pr__pnp_05v5 come only as fixed-size subcircuits, which take no area parameter (mult only scales their mismatch). The npn comes with emitters of 1 by 1 um and 1 by 2 um, and the pnp with 0.68 by 0.68 um and 3.4 by 3.4 um. Their saturation currents (models_bjt.spice, after the fitting factors) are 4.01e-18 A and 7.26e-18 A for the npn, and 1.40e-18 A and 7.15e-18 A for the pnp. The pnp's current grows with the emitter's perimeter (five times for 25 times the area) rather than its area. We therefore give two estimates for each:
+
+- By area, scaled from the smaller device, npn_05v5_W1p00L1p00 (1 um2) and pnp_05v5_W0p68L0p68 (0.4624 um2).
+- Fitted, with an area term and a perimeter term solved from the two sizes at the corner's own bias and applied to the emitters' area and perimeter.
+
+The emitters are every junction forward biased by more than 25 mV at the end of the split's run, summed from each device's as, ad, ps and pd over the array, the replica column and the generators. The n+ emitters are the pull-down sources, the pull-down drains and pass-gate sources on a stored 0 and the generator NMOS sources, 1104 junctions with 547 um2 and 4448 um. The p+ emitters are the pull-up sources, the pull-up drains on a stored 1 and the generator PMOS sources, 832 junctions with 104 um2 and 1200 um. VB is the corner's own standby VB with generators from the same run.
+
+| Corner | VB (mV) | npn by area | npn fitted | VDDL - VB (mV) | pnp by area | pnp fitted | Standby | Tenth | Larger share of standby |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C 0.55 V | 332.2 | 0.320 | 0.461 | 217.8 | 8.5e-04 | 0.002 | 85.6 | 8.56 | npn 0.5%, pnp 0.0% |
+| ss 0 C 0.5 V | 261.5 | 4.9e-04 | 7.0e-04 | 238.5 | 3.1e-05 | 5.9e-05 | 1.32 | 0.132 | npn 0.1%, pnp 0.0% |
+| ff 70 C 0.6 V | 356.8 | 67.3 | 96.6 | 243.2 | 0.307 | 0.581 | 7009 | 701 | npn 1.4%, pnp 0.0% |
+| sf 0 C 0.5 V | 138.3 | 3.9e-06 | 6.2e-06 | 361.7 | 0.005 | 0.010 | 2.71 | 0.271 | npn 0.0%, pnp 0.4% |
+| fs 70 C 0.5 V | 367.7 | 77.6 | 112 | 132.3 | 0.055 | 0.114 | 9626 | 963 | npn 1.2%, pnp 0.0% |
+
+Collector currents and standby in nA, `make bipolar` (scripts/bipolar_study.tcl, which runs the split deck at every corner and then benches/study/bipolar.sp). Standby is the larger of the split's two windows.
+
+No estimate comes near a tenth of the standby current. The largest is the npn at ff 70 C, 97 nA fitted against 701 nA, under 5% of what the same n+ junctions already pass as diodes. The devices therefore stay out of the netlist.
+
+### Failures and fixes
+
+- **gmin at 0 C.** ngspice puts gmin (1e-12 S by default) across every junction, about 0.3 pA at 0 C, which is as much as a junction passes there. In our first bipolar run the kit bipolars at ss and sf 0 C gave 0.27 pA of collector current a device (gmin times VB), and scaled to the emitters they seemed to exceed a tenth of standby at ss. Both study decks now set gmin to 1e-18 S. Standby then falls from 2.33 to 1.32 nA at ss 0 C and from 4.03 to 2.71 nA at sf 0 C, and VB at sf 0 C from 169 to 138 mV, while ff and tt move by less than 1.5%. The standby bench and the cell sizing study keep the default gmin, so their 0 C figures are partly gmin. The VB without generators of 247 to 248 mV at every 0 C corner, close to VDDL/2 as a divider of equal conductances would give, is likely one such figure. An operating point of the array without generators at the low gmin lost the cell states, so we have no sound figure for it yet.
