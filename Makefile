@@ -71,3 +71,12 @@ cell-study: netlist
 energy-split: extract
 	$(SIGNOFF) sim $(CONFIG) energy --corner tt
 	$(TCLSH) scripts/energy_split.tcl build/signoff/woonap.sim.energy/spec/energy/tt/run.log
+
+# Standby current split into its parts at ff 70 C and tt, and the vertical
+# bipolars of the forward-biased junctions at every corner
+.PHONY: standby-split bipolar
+standby-split: netlist
+	$(TCLSH) scripts/standby_split.tcl
+
+bipolar: netlist
+	$(TCLSH) scripts/bipolar_study.tcl

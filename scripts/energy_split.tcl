@@ -1,143 +1,73 @@
 #!/usr/bin/env tclsh
-# Read energy of every block at tt, 27 C, 0.55 V, outside signoff. The macro's
-# SPICE levels are flattened into one subcircuit whose leaf cells each draw
-# VDDL and VDDH from a rail of their block, and the energy bench's stimulus,
-# window and method are run on it.
+# Read energy of every block at tt, 27 C, 0.55 V, outside signoff. Copies of
+# the macro's SPICE levels give every block rails of its own, and the energy
+# bench's stimulus, window and method are run on them.
 # Usage: tclsh scripts/energy_split.tcl ?REFERENCE_LOG?
 #   REFERENCE_LOG  run.log of the energy bench at tt, whose read_pj the sum
 #                  of the blocks must match within 5%
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts cells.tcl]
+source [file join $root scripts wells.tcl]
 set work [file join $root build study energy_split]
 file mkdir $work
 set reference_log [lindex $argv 0]
 
 # BLOCKS
-# Leaf instances by their path in the macro. The first pattern that matches
-# names the block, and anything unmatched is reported under its top instance.
-set blocks {
-    {^xcontrol\.xl(ce|we|a[0-9])$}  address_and_control_latches
-    {^xcontrol\.xlop}               latch_opening
-    {^xcontrol\.xwle}               wordline_enable
-    {^xcontrol\.x(clk|del)}         clock_and_delay_line
-    {^xcontrol\.xpch}               precharge_enable
-    {^xcontrol\.x(wr|wen|rd)}       write_and_read_enables
-    {^xcontrol\.xsae}               sense_enable
-    {^xdata}                        data_latches
-    {^xdecoder\.xvwl$}              wordline_supply
-    {^xdecoder\.x(wd|rwd)}          wordline_drivers
-    {^xdecoder}                     decoder
-    {^xcolumn[0-9]+\.xshift$}       level_shifters
-    {^xcolumn}                      columns
-    {^xreplica}                     columns
-    {^xarray$}                      array
-    {^xwell$}                       array
-}
-set hierarchy {woonap control row_decoder column}
-
-# NETLIST
-proc read_subcircuits {paths} {
-    set circuits [dict create]
-    foreach path $paths {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        set lines {}
-        foreach line [split $text \n] {
-            if {[string match +* $line] && [llength $lines]} {
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-            } elseif {![string match \\** [string trim $line]]} {
-                lappend lines $line
-            }
-        }
-        set name ""
-        foreach line $lines {
-            set fields [regexp -all -inline {\S+} $line]
-            switch -glob -- [string tolower [lindex $fields 0]] {
-                .subckt {
-                    set name [string tolower [lindex $fields 1]]
-                    dict set circuits $name ports [lrange $fields 2 end]
-                    dict set circuits $name instances {}
-                }
-                .ends {set name ""}
-                x* {
-                    if {$name eq ""} {
-                        error "energy_split: instance outside a subcircuit in $path"
-                    }
-                    dict with circuits $name {lappend instances $fields}
-                }
-                "" {}
-                default {
-                    if {$name ne ""} {
-                        error "energy_split: '$line' in $name is not a subcircuit call"
-                    }
-                }
-            }
-        }
+# Each leaf instance of the macro's SPICE levels by block, children first,
+# for wells::split_rails. An instance that no pattern or two patterns match
+# stops the run, so a new block must be placed here.
+set spec {
+    control control_split {
+        XCLK* clock_and_delay_line {}
+        XDEL* clock_and_delay_line {}
+        XLC*  address_and_control_latches {}
+        XLW*  address_and_control_latches {}
+        XLA*  address_and_control_latches {}
+        XLOP* latch_opening {}
+        XWLE* wordline_enable {}
+        XPCH* precharge_enable {}
+        XWR*  write_and_read_enables {}
+        XWEN* write_and_read_enables {}
+        XRD*  write_and_read_enables {}
+        XSAE* sense_enable {}
     }
-    return $circuits
-}
-
-proc block_of {path} {
-    foreach {pattern block} $::blocks {
-        if {[regexp $pattern $path]} {
-            return $block
-        }
+    row_decoder row_decoder_split {
+        XPL*  decoder {}
+        XPH*  decoder {}
+        XRG*  decoder {}
+        XRWI  decoder {}
+        XWD*  wordline_drivers {}
+        XRWD  wordline_drivers {}
+        XVWL  wordline_supply {}
     }
-    return "[lindex [split $path .] 0]_other"
-}
-
-# Leaf calls of circuit with its nets mapped through map, paths relative to
-# the macro. An inner net keeps its hierarchical name (xcolumn0.dl), so that
-# the benches' .ic lines still reach it.
-proc flatten {circuits circuit prefix map} {
-    set leaves {}
-    foreach fields [dict get $circuits $circuit instances] {
-        set name [string tolower [lindex $fields 0]]
-        set called [string tolower [lindex $fields end]]
-        set nets {}
-        foreach net [lrange $fields 1 end-1] {
-            set key [string tolower $net]
-            lappend nets [expr {[dict exists $map $key] ? [dict get $map $key] : "$prefix$key"}]
-        }
-        set path "$prefix$name"
-        if {$called in $::hierarchy} {
-            set inner [dict create]
-            foreach port [dict get $circuits $called ports] net $nets {
-                dict set inner [string tolower $port] $net
-            }
-            lappend leaves {*}[flatten $circuits $called "$path." $inner]
-        } else {
-            lappend leaves [list $path $nets $called]
-        }
+    column column_split {
+        Xprecharge columns {}
+        Xwrite     columns {}
+        Xsense     columns {}
+        Xshift     level_shifters {}
     }
-    return $leaves
+    woonap woonap_split {
+        xcontrol           control {}
+        xdecoder           decoder {}
+        xarray             array {}
+        xwell              array {}
+        xreplica_precharge columns {}
+        xdata*             data_latches {}
+        xcolumn*           columns {}
+    }
 }
 
-set circuits [read_subcircuits [lmap name $hierarchy {file join $root spice $name.spice}]]
-set ports [lmap port [dict get $circuits woonap ports] {string tolower $port}]
-set map [dict create]
-foreach port $ports {dict set map $port $port}
-
-set rails {}
-set body {}
-foreach leaf [flatten $circuits woonap "" $map] {
-    lassign $leaf path nets called
-    set block [block_of $path]
-    set nets [lmap net $nets {
-        if {$net in {vddl vddh}} {
-            set rail ${net}_$block
-            if {$rail ni $rails} {lappend rails $rail}
-            set rail
-        } else {
-            set net
-        }
-    }]
-    lappend body "[string map {. _} $path] [join $nets] $called"
+set text ""
+foreach name {control row_decoder column woonap} {
+    append text [wells::read_file [file join $root spice $name.spice]] \n
 }
-set rails [lsort $rails]
-set signals [lmap port $ports {expr {$port in {vddl vddh} ? [continue] : $port}}]
+if {[catch {wells::split_rails $text $spec} split]} {
+    puts stderr "energy_split: $split"
+    exit 1
+}
+set ports [dict get $split ports woonap_split]
+set rails [lmap port $ports {expr {[regexp -nocase {^vdd[lh]_} $port] ? [string tolower $port] : [continue]}}]
 
 # WINDOW, from the energy bench
 set channel [open [file join $root benches energy.sp]]
@@ -164,17 +94,16 @@ set array [expr {[cells::drawn] ? "build/extracted/array.spice" : "spice/array.s
 foreach path [list $array spice/well_junction.spice benches/harness.spice benches/stimulus/energy.spice] {
     lappend deck ".include [file join $root $path]"
 }
-lappend deck ".subckt woonap_split [join $signals] [join $rails]" {*}$body ".ends woonap_split"
+lappend deck ".include split.spice"
 lappend deck "vss vss 0 0" "vddh_bench vddh_bench 0 {vddh}"
 foreach rail $rails {
     set level [expr {[string match vddh_* $rail] ? "{vddh}" : "{vdd}"}]
     lappend deck "v$rail $rail 0 $level"
 }
-set inputs [lmap signal $signals {expr {[regexp {^(clk|ce|we|a[0-9]+|d[0-9]+)$} $signal] ? $signal : [continue]}}]
-set outputs [lmap signal $signals {expr {[regexp {^q[0-9]+$} $signal] ? $signal : [continue]}}]
-set sources [lmap signal $inputs {expr {$signal eq "clk" ? "clk_src" : "${signal}_in"}}]
-lappend deck "xbench [join $sources] [join $inputs] [join $outputs] vddh_bench vss harness"
-lappend deck "xdut [join $signals] [join $rails] woonap_split"
+lappend deck "xbench clk_src ce_in we_in a0_in a1_in a2_in a3_in d0_in d1_in d2_in d3_in d4_in d5_in d6_in d7_in d8_in d9_in d10_in d11_in d12_in d13_in d14_in d15_in"
+lappend deck "+ clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15"
+lappend deck "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddh_bench vss harness"
+lappend deck "xdut [string tolower [join $ports]] woonap_split"
 lappend deck ".csparam vdd={vdd}" ".csparam vddh={vddh}" ".option klu method=gear"
 lappend deck ".control" "set num_threads=1" "save [join [lmap rail $rails {set rail i(v$rail)}]]" "tran 5n 18100n 0 20n"
 foreach rail $rails {
@@ -184,6 +113,7 @@ foreach rail $rails {
     lappend deck "print pj_$rail"
 }
 lappend deck ".endc" ".end"
+wells::write_file [file join $work split.spice] "* Written by scripts/energy_split.tcl\n[dict get $split text]"
 set channel [open [file join $work deck.sp] w]
 puts $channel [join $deck \n]
 close $channel
