@@ -7,7 +7,7 @@ CONFIG = signoff/woonap.toml
 CELLS = $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout extract picture generate test macro sim signoff pending clean cell-study energy-split
+.PHONY: all netlist layout extract picture generate test macro sim signoff pending clean cell-study energy-split crossings
 
 all: netlist
 
@@ -80,3 +80,7 @@ standby-split: netlist
 
 bipolar: netlist
 	$(TCLSH) scripts/bipolar_study.tcl
+
+# Each block's shortest bench at the crossings of the specification's ranges
+crossings: extract
+	$(TCLSH) scripts/crossings.tcl

@@ -38,6 +38,17 @@ proc cells::read_drawn {path} {
     return $drawn
 }
 
+# A study that simulates the schematic array names its nodes with view
+# schematic, whatever the configuration says.
+proc cells::set_view {view} {
+    variable drawn
+    switch -- $view {
+        schematic {set drawn 0}
+        drawn {set drawn 1}
+        default {return -code error "cells: view '$view' is not schematic or drawn"}
+    }
+}
+
 proc cells::drawn {} {
     variable drawn
     variable config

@@ -1,13 +1,22 @@
 #!/usr/bin/env tclsh
 # Writes the stimulus of a macro bench from a pattern file: the clock, the PWL
 # sources that feed the input flip-flops, and the start values of the words.
-# Usage: tclsh scripts/gen_stimulus.tcl PATTERN > STIMULUS
+# Usage: tclsh scripts/gen_stimulus.tcl ?--view schematic|drawn? PATTERN > STIMULUS
+#   --view  names the array's cell nodes for that view instead of the one that
+#           signoff/woonap.toml gives
 
 source [file join [file dirname [info script]] cells.tcl]
 
+if {[lindex $argv 0] eq "--view"} {
+    if {[catch {cells::set_view [lindex $argv 1]} message]} {
+        puts stderr "gen_stimulus: $message"
+        exit 2
+    }
+    set argv [lrange $argv 2 end]
+}
 set pattern_file [lindex $argv 0]
 if {$pattern_file eq "" || ![file readable $pattern_file]} {
-    puts stderr "usage: gen_stimulus.tcl PATTERN"
+    puts stderr "usage: gen_stimulus.tcl ?--view schematic|drawn? PATTERN"
     exit 2
 }
 

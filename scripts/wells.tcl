@@ -539,15 +539,18 @@ proc wells::run_split {root labels jobs} {
         set circuits [dict merge $circuits [subckts [read_file [file join $root build netlist $name.spice]]]]
     }
     set devices [devices $circuits array xdut.xarray $array_leaves]
+    set circuits [dict merge $circuits [subckts [read_file [file join $root spice well_junction.spice]]]]
+    lappend devices {*}[devices $circuits well_junction xdut.xwell $array_leaves]
 
     set design "* Written by scripts/standby_split.tcl\n"
     foreach path [lsort $netlists] {
         append design ".include $path\n"
     }
     foreach path {spice/control.spice spice/row_decoder.spice spice/array.spice
-            spice/well_junction.spice benches/harness.spice benches/stimulus/standby.spice} {
+            spice/well_junction.spice benches/harness.spice} {
         append design ".include [file join $root $path]\n"
     }
+    append design ".include stimulus.spice\n"
     append design ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 
     set folders {}
@@ -559,6 +562,10 @@ proc wells::run_split {root labels jobs} {
             > [file join $folder hdr.spice]
         write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
         write_file [file join $folder design.spice] $design
+        # The split simulates the schematic array, so its start values take
+        # the schematic's node names even once the array is drawn.
+        exec [info nameofexecutable] [file join $root scripts gen_stimulus.tcl] --view schematic \
+            [file join $root benches standby.pattern] > [file join $folder stimulus.spice]
         write_file [file join $folder split.spice] "* Written by scripts/standby_split.tcl\n[dict get $split text]"
         write_file [file join $folder probes.spice] [probe_lines $devices]
         write_file [file join $folder sums.spice] [sum_lines $devices]

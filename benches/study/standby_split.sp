@@ -42,7 +42,7 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 set num_threads=1
 save i(vddl_array) i(vss_array) i(vddl_columns) i(vddl_shifters) i(vddh_shifters)
 save i(vddl_control) i(vddh_control) i(vddl_decoder) i(vddh_decoder) i(vddh_data)
-save v(xdut.xarray.vb)
+save v(xdut.vb)
 .endc
 .include probes.spice
 
@@ -73,7 +73,7 @@ foreach window low high
   meas tran vddl_decoder_{$window} avg i(vddl_decoder) from=$&start to=$&stop
   meas tran vddh_decoder_{$window} avg i(vddh_decoder) from=$&start to=$&stop
   meas tran vddh_data_{$window} avg i(vddh_data) from=$&start to=$&stop
-  meas tran vb_{$window} avg v(xdut.xarray.vb) from=$&start to=$&stop
+  meas tran vb_{$window} avg v(xdut.vb) from=$&start to=$&stop
 
   * WELL AND GENERATOR CURRENTS
   meas tran pf_array_{$window} avg pf_array from=$&start to=$&stop
