@@ -81,6 +81,15 @@ standby-split: netlist
 bipolar: netlist
 	$(TCLSH) scripts/bipolar_study.tcl
 
+# Offset sigma of the sense amplifier under mismatch, and the column bench at
+# five points of the joint 4 sigma circle without mismatch
+.PHONY: sense-offset sense-circle
+sense-offset: netlist
+	$(TCLSH) scripts/sense_offset.tcl --jobs 4
+
+sense-circle: netlist
+	$(TCLSH) scripts/sense_circle.tcl --jobs 4
+
 # Each block's shortest bench at the crossings of the specification's ranges
 crossings: extract
 	$(TCLSH) scripts/crossings.tcl

@@ -1,17 +1,24 @@
-column: one column with replica timing reads a 1 and a 0, then again with the cell 4 sigma weak and the sense offset against it
+column: one column with replica timing reads a 1 and a 0, then again with the read cell weak and the sense offset against it
 * Reads 0 and 1 are plain. For reads 2 and 3 the read cell's wordline is driven
-* 87 mV low, which stands for a 4 sigma pass-gate threshold (21.7 mV sigma for
-* 0.42 by 0.15 um), and the bitline that must stay high is precharged 50 mV
-* low, which stands for a sense offset of 50 mV against the read.
+* wl_weak_mv low, which stands for a pass-gate threshold that many sigmas high
+* (21.7 mV sigma for 0.42 by 0.15 um), and the bitline that must stay high is
+* precharged offset_mv low, which stands for the sense amplifier's offset
+* against the read. The stress sits at radius 2 of the joint circle: pass gate
+* 1.5 sigma weak (33 mV) and 1.3 offset sigmas against the read (11.6 mV, from
+* the largest offset sigma that scripts/sense_offset.tcl measured, 8.96 mV at
+* fs 70 C). The row's 20 mismatch samples add the rest. scripts/sense_circle.tcl
+* replaces this one .param line to read the points of the 4 sigma circle
+* without mismatch.
+.param wl_weak_mv=33 offset_mv=11.6
 
 * SUPPLIES
 vddl vddl 0 {vdd}
 vddh_bench vddh_bench 0 {vddh}
 vss vss 0 0
 vwl_read vwl_read 0 {vdd}
-vwl_weak vwl_weak 0 {vdd - 0.087}
-vpre_bl vpre_bl 0 pwl(0 {vdd} 4100n {vdd} 4101n {vdd - 0.05} 6100n {vdd - 0.05} 6101n {vdd})
-vpre_blb vpre_blb 0 pwl(0 {vdd} 6100n {vdd} 6101n {vdd - 0.05})
+vwl_weak vwl_weak 0 {vdd - wl_weak_mv / 1000}
+vpre_bl vpre_bl 0 pwl(0 {vdd} 4100n {vdd} 4101n {vdd - offset_mv / 1000} 6100n {vdd - offset_mv / 1000} 6101n {vdd})
+vpre_blb vpre_blb 0 pwl(0 {vdd} 6100n {vdd} 6101n {vdd - offset_mv / 1000})
 
 * DATA COLUMN
 xr0 bl blb wl0 vddl vss vb bitcell
@@ -54,10 +61,11 @@ crbl rbl vss 8f
 crblb rblb vss 8f
 crwl rwl vss 10f
 
-* WELLS, one generator for each column and its share of the deep n-well
+* WELLS, one generator for each of the two columns and their share of the
+* drawn deep n-well (4734.57 um2 and 317.28 um over 16 columns)
 xgen0 vb vddl vss fbb_gen
 xgen1 vb vddl vss fbb_gen
-xdnw vss vb sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=38
+xdnw vss vb sky130_fd_pr__model__parasitic__diode_ps2dn area=592 perim=39.7
 
 * COLUMN CIRCUITS
 * The bitlines have a precharge device each, so that their levels can differ.
@@ -65,10 +73,10 @@ xpre_bl bl spare_bl pch vpre_bl precharge
 xpre_blb spare_blb blb pch vpre_blb precharge
 xpre_replica rbl rblb pch vddl precharge
 xwrite bl blb vss vss vss vss write_driver
-xsense bl blb sae dl dlb vddl vss sense_amp
+xsense bl blb sae saen dl dlb vddl vss sense_amp
 xshift dl dlb q vddl vddh_bench vss level_shifter
 xqload vss q vss vss vddh_bench vddh_bench qload sky130_fd_sc_hd__dfxtp_1
-xsae rbl rden sae vddl vss sae_gate
+xsae rbl rden sae saen vddl vddh_bench vss sae_gate
 
 * CONTROL, through kit drivers with real edges
 vpch_src pch_src 0 pwl(0 0 1000n 0 1001n {vddh} 2010n {vddh} 2011n 0 3000n 0 3001n {vddh} 4010n {vddh} 4011n 0 5000n 0 5001n {vddh} 6010n {vddh} 6011n 0 7000n 0 7001n {vddh} 8010n {vddh} 8011n 0)

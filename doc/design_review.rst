@@ -24,8 +24,8 @@ shown to hold at every corner.
    * - 2
      - An off pfet_01v8_lvt precharge device leaks 255 nA/um at fs 70 C, more than the read cell sinks, so the bitline stalls while RBL fires SAE.
      - High
-     - Precharge gates swing at VDDH (PCH), so an off precharge device sees 1.3 V of cut-off. Open: the sense amplifier's bitline pass gates are pfet_01v8_lvt with SAE at VDDL. They are on while the split develops and off once the latch has fired, so they cannot hold a bitline up during the read, but the rule of the fix is not met as written.
-     - column bench at fs, pattern row at fs 70 C
+     - Precharge gates swing at VDDH (PCH), so an off precharge device sees 1.3 V of cut-off. The sense amplifier's bitline pass gates are pfet_01v8_lvt, because standard-threshold pass gates left a low latch node at 0.34 to 0.44 V after one precharge at sf 0 C (doc/design_notes.md). SAE now swings to VDDH, so an off pass gate also sees 1.1 V or more of cut-off, and the pass gates are on only while the split develops.
+     - column bench and sense_mismatch row at fs 70 C, pattern row at fs 70 C
    * - 3
      - A reset latch sense amplifier rests with both outputs at VDDL, so each level shifter sees equal inputs and 16 of them draw about 2 uA from VDDH.
      - High
@@ -39,8 +39,8 @@ shown to hold at every corner.
    * - 5
      - With a 100 mV nominal split and the read current's spread, the failing point is only 3.8 sigma away, and 20 samples see only failure rates above 5 %.
      - Medium
-     - The split budget is held with the read cell 4 sigma weak. Open: at tt the split at SAE with the cell 4 sigma weak and 50 mV of offset against it is 17 mV (column bench at tt without mismatch, schematic), so the replica timing is still too early.
-     - column bench, which also reads with the wordline 87 mV low (4 sigma of the pass gate) and the sense offset set against the read
+     - The split budget is held on the joint 4 sigma circle of pass gate and sense offset (finding 16). The RBL detector now trips at 0.24 to 0.25 V at every corner, and RWL carries a wordline's load, so SAE waits for the read wordline.
+     - column bench at radius 2 under the sense_mismatch row's 20 samples; the circle of ``make sense-circle`` (doc/design_notes.md)
    * - 6
      - A background equal to the written data hides a failed write, a failed measure keeps a stale write time, and Q was checked only after reads.
      - Medium
@@ -59,8 +59,8 @@ shown to hold at every corner.
    * - 9
      - With the generator PMOS gate on VB the node gets stiffer and settles faster, so the start-up row would not catch that fault.
      - Medium
-     - The fault is aimed at the standby row, where the extra junction and channel current shows. Not built yet.
-     - its [[fault]] entry (pending)
+     - The fault is aimed at standby. The locked row's 0.5 uA does not catch it at tt (0.43 uA with the fault), so it is aimed at the project's standby_budget row, which holds the standby bench to 0.3 uA at tt, the budget before margin.
+     - fault generator_gate (tests/faults/generator_gate.patch), caught by spec:standby_budget
    * - 10
      - With CLK parked high the bitlines float, and replica leakage can fire SAE and change Q without a read.
      - Medium
@@ -74,8 +74,8 @@ shown to hold at every corner.
    * - 12
      - The junction divider alone may draw about 4 uA at ff, 70 C, 0.6 V, so the stretch standby row may be out of reach.
      - Low
-     - None in the plan. The stretch row is printed as unmet with this analysis.
-     - standby_ff_hot stretch row
+     - The premise was wrong: the standby split at ff 70 C, 0.6 V (``make standby-split``, schematic array) gives 7.01 uA, of which the cell channels take 3.75 uA (3.49 uA in the off lvt pull-ups), the generator PMOS channels 2.63 uA, the shifters 0.40 uA from VDDH and the junction divider only 4.2 nA. The stretch row is printed as unmet.
+     - standby_ff_hot stretch row, ``make standby-split``
    * - 13
      - The read energy budget counted leakage over a 2 us cycle four times too low.
      - Low
@@ -84,10 +84,40 @@ shown to hold at every corner.
    * - 14
      - The parasitic vertical bipolars of the forward-biased junctions are not in the device models.
      - Low
-     - To be estimated with the kit's bipolar models and stated in the datasheet. Not done yet.
-     - recorded make target (pending)
+     - Estimated with the kit's npn_05v5 and pnp_05v5 scaled to the emitter areas at every corner: at most 1.4% of the standby current, below a tenth everywhere, so nothing is added to the netlist.
+     - ``make bipolar`` (doc/design_notes.md), not CI
    * - 15
      - About 770 forward-biased junctions a side hold VB near VDDL/2 unless the generators are large.
      - Medium
      - Each column's generator is an nfet_01v8_lvt of 40 um and a pfet_01v8_lvt of 1 um, which moves VB from 0.145 V at sf 0 C to 0.369 V at fs 70 C (``make cell-study``, schematic). The study gives VB with and without the generators.
      - startup bench (prints VB), one-column study
+   * - 16
+     - The stressed read of finding 5 is a 5.7 sigma event: with the cell 4 sigma weak and 50 mV of offset against it the first cut failed 58 of 60 samples.
+     - High
+     - The column bench's stressed read sits at radius 2 (wordline 33 mV low, 1.5 sigma of the pass gate, and 9.6 mV of offset against the read, 1.3 times the largest offset sigma measured, 7.4 mV at fs 70 C), and the samples add the rest. The five points of the 4 sigma circle are read without mismatch at ss 0 C, tt 27 C and fs 70 C. The latch PMOS is 4 um wide so that a small split regenerates within the read at ss 0 C.
+     - sense_mismatch row; ``make sense-offset`` and ``make sense-circle``, whose results are in doc/design_notes.md
+   * - 17
+     - With no substrate tap on VSS a column drawn without deep n-well merges the substrate into VB, and netgen still matches.
+     - Medium
+     - A labelled p+ substrate ring on VSS outside the n-well ring, so the slip shorts VB to VSS.
+     - fault deep_nwell_short (tests/faults/deep_nwell_short.patch), caught by lvs:array
+   * - 18
+     - The revised energy budget did not add up, and a sense enable at VDDH adds energy.
+     - Medium
+     - Every block has its line, and the per-block split is measured again with each change and matched to the energy bench within 5% (``make energy-split``). SAE at VDDH drives only the pass gates, the tail switch and its precharge device; the output latches take SAEN, its VDDL complement, from one inverter.
+     - read_energy row, the split in doc/design_notes.md
+   * - 19
+     - The CPU budget has no room for the extracted array.
+     - Medium
+     - One extracted macro run was timed as soon as the array extracted (three conditions in 11 min 50 s at tt), and the whole run of both configurations is timed against 180 core-minutes.
+     - bench table and CPU time in README.md, from a whole run of .ci/run
+   * - 20
+     - The extracted array is flat, so start values and probes of the schematic's node names miss, and LVS fails on VB and the dummy column.
+     - Medium
+     - VB is a port of the array, the dummy column is in the schematic, scripts/cells.tcl gives every .ic and probe its node name for the view that signoff/woonap.toml sets, and a test fails when a bench names a node that its deck does not have.
+     - nodes-benches test (tests/spice_nodes.test), macro bench on the extracted array
+   * - 21
+     - Rail-current figures integrated the trapezoidal method's ringing: 5.57 pJ of read energy against 2.32 pJ with gear.
+     - High
+     - Energy and standby come from ngspice's own measures on native time points inside the decks, with gear, and the standby bench prints each rail's peak-to-peak in its windows. The Tcl integration that this made redundant is gone.
+     - energy and standby benches, standby.test

@@ -39,6 +39,7 @@ set spec {
         XRWI  decoder {}
         XWD*  wordline_drivers {}
         XRWD  wordline_drivers {}
+        XRWLOAD wordline_drivers {}
         XVWL  wordline_supply {}
     }
     column column_split {

@@ -61,6 +61,9 @@ XWD15 WLB15 WL15 VWL VSS wl_driver
 * REPLICA WORDLINE
 XRWI RDEN RWLB VDDH VSS inv_h
 XRWD RWLB RWL VWL VSS wl_driver
+* RWL carries the load of a wordline, so that it rises as a wordline does
+* and SAE waits for the read wordline at sf 0 C.
+XRWLOAD RWL VSS rwl_load
 
 * WORDLINE SUPPLY
 XVWL WRITE VWL VDDL VDDH VSS vwl_switch

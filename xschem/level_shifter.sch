@@ -10,7 +10,7 @@ C {opin.sym} -400 90 0 0 {name=p_Y lab=Y}
 C {iopin.sym} -400 120 0 0 {name=p_VDDL lab=VDDL}
 C {iopin.sym} -400 150 0 0 {name=p_VDDH lab=VDDH}
 C {iopin.sym} -400 180 0 0 {name=p_VSS lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNA L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNA L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -18,8 +18,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=PULL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {input, its current sets the LEVEL pull-up, sized for the rise at ss 0 C} 70 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MNAB L=0.15 W=2 nf=1 mult=1
+T {input, its current sets the LEVEL pull-up, 4 um for the rise within about 150 ns at ss 0 C on a 0.5 V gate, narrower costs time and wider costs read energy} 70 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MNAB L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=LEVEL}
 C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {input, pulls LEVEL against the diode only} 570 -10 0 0 0.2 0.2 {}
+T {input, pulls LEVEL against the diode only, as MNA} 570 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPREF L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=REF}
 C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=LEVEL}
 C {lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=PULL}
 C {lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=VDDH}
-T {stacks MPREF off while LEVEL is high} 70 190 0 0 0.2 0.2 {}
+T {stacks MPREF off while LEVEL is high, as MPREF} 70 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=MPDIODE L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1020 170 0 1 {name=l21 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 980 200 0 0 {name=l22 sig_type=std_logic lab=PULL}
 C {lab_pin.sym} 1020 230 0 1 {name=l23 sig_type=std_logic lab=LEVEL}
 C {lab_pin.sym} 1020 200 0 1 {name=l24 sig_type=std_logic lab=VDDH}
-T {cuts the diode path once PULL rises} 1070 190 0 0 0.2 0.2 {}
+T {cuts the diode path once PULL rises, as wide as the diode} 1070 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MPINV1 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

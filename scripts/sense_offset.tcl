@@ -1,0 +1,143 @@
+#!/usr/bin/env tclsh
+# Offset sigma of the sense amplifier under mismatch, outside signoff: 16 sites
+# and 4 fixed seeds, 64 samples, at each condition of the column bench's row.
+# Usage: tclsh scripts/sense_offset.tcl ?--jobs N?
+# Writes build/study/sense_offset/table.md and prints it.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts wells.tcl]
+source [file join $root scripts offsets.tcl]
+
+set jobs 4
+if {[llength $argv] == 2 && [lindex $argv 0] eq "--jobs" && [string is integer -strict [lindex $argv 1]]
+        && [lindex $argv 1] >= 1} {
+    set jobs [lindex $argv 1]
+} elseif {[llength $argv] != 0} {
+    puts stderr "usage: sense_offset.tcl ?--jobs N?"
+    exit 2
+}
+
+# Conditions of the sense_mismatch row: its corners at their temperatures, 0.5 V
+set conditions {ss 0 0.5 1.62 tt 27 0.5 1.8 fs 70 0.5 1.98}
+set seeds {1 2 3 4}
+set sites 16
+set splits {}
+for {set split -40} {$split <= 40} {incr split 2} {
+    lappend splits $split
+}
+# Each step precharges for 1000 ns, as long as the low clock phase of the
+# macro bench, so that the low side left by the last decision is restored at
+# ss 0 C before the next one. SAE then stays high for 560 ns, since a split
+# near the offset regenerates slowly there (150 ns leave OUTR only 0.3 V down).
+set period 1600
+set precharge 1000
+set common_mv 30
+
+proc pwl {points} {
+    return "pwl([join $points { }])"
+}
+
+# STAIRCASE
+set bl [list 0 {{vdd}}]
+set blb [list 0 {{vdd}}]
+set pch {0 0}
+set sae {0 0}
+set samples {}
+foreach split $splits index [lsort -integer [lrange [lsearch -all $splits *] 0 end]] {
+    set start [expr {$index * $period}]
+    set bl_level "{vdd - [expr {($common_mv - $split / 2.0) / 1000.0}]}"
+    set blb_level "{vdd - [expr {($common_mv + $split / 2.0) / 1000.0}]}"
+    lappend bl [expr {$start + 1}]n $bl_level [expr {$start + $period}]n $bl_level
+    lappend blb [expr {$start + 1}]n $blb_level [expr {$start + $period}]n $blb_level
+    lappend pch [expr {$start + $precharge}]n 0 [expr {$start + $precharge + 1}]n {{vddh}} \
+        [expr {$start + $period - 1}]n {{vddh}} [expr {$start + $period}]n 0
+    lappend sae [expr {$start + $precharge + 20}]n 0 [expr {$start + $precharge + 21}]n {{vddh}} \
+        [expr {$start + $period - 20}]n {{vddh}} [expr {$start + $period - 19}]n 0
+    lappend samples [expr {$start + $period - 30}]
+}
+set stop [expr {[llength $splits] * $period}]
+set steps "* Written by scripts/sense_offset.tcl: splits [lindex $splits 0] to [lindex $splits end] mV, $period ns a step\n"
+append steps "vbl bl_level 0 [pwl $bl]\n"
+append steps "vblb blb_level 0 [pwl $blb]\n"
+append steps "vpch pch_src 0 [pwl $pch]\n"
+append steps "vsae sae_src 0 [pwl $sae]\n"
+
+set measures "* Written by scripts/sense_offset.tcl\n.control\nset num_threads=1\n"
+set saved {}
+for {set site 0} {$site < $sites} {incr site} {
+    lappend saved v(x$site.dl)
+}
+append measures "save [join $saved { }]\n"
+append measures "tran 1n ${stop}n 0 5n\n"
+for {set site 0} {$site < $sites} {incr site} {
+    foreach sample $samples index [lsearch -all $samples *] {
+        append measures "meas tran d${site}_$index find v(x$site.dl) at=${sample}n\n"
+    }
+}
+append measures ".endc\n"
+
+set netlists [lsort [glob -nocomplain -directory [file join $root build netlist] *.spice]]
+if {[llength $netlists] == 0} {
+    puts stderr "sense_offset: no leaf netlists in build/netlist (make netlist)"
+    exit 1
+}
+set design "* Written by scripts/sense_offset.tcl\n"
+foreach path $netlists {
+    append design ".include $path\n"
+}
+append design ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+set deck [wells::read_file [file join $root benches study sense_offset.sp]]
+
+set base [file join $root build study sense_offset]
+file delete -force $base
+set folders {}
+foreach {process temperature vddl vddh} $conditions {
+    foreach seed $seeds {
+        set folder [file join $base ${process}_${temperature}_s$seed]
+        file mkdir $folder
+        exec [info nameofexecutable] [file join $root scripts header.tcl] $process $temperature $vddl $vddh 1 $seed \
+            > [file join $folder hdr.spice]
+        wells::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
+        wells::write_file [file join $folder design.spice] $design
+        wells::write_file [file join $folder steps.spice] $steps
+        wells::write_file [file join $folder measures.spice] $measures
+        wells::write_file [file join $folder deck.sp] $deck
+        lappend folders $folder
+    }
+}
+if {[catch {wells::run_decks $folders $jobs} message]} {
+    puts stderr "sense_offset: $message"
+    exit 1
+}
+
+# TABLE
+set lines [list "Sense amplifier offset under mismatch, $sites sites x [llength $seeds] seeds, splits [lindex $splits 0] to [lindex $splits end] mV in steps of 2 mV (scripts/sense_offset.tcl, schematic)" ""]
+lappend lines "| Condition | Samples | Mean (mV) | Sigma (mV) | Lowest (mV) | Highest (mV) |" "|---|---|---|---|---|---|"
+set failed 0
+foreach {process temperature vddl vddh} $conditions {
+    set values {}
+    foreach seed $seeds {
+        set folder [file join $base ${process}_${temperature}_s$seed]
+        if {[catch {
+            set decisions [offsets::read_decisions [wells::read_file [file join $folder deck.log]] \
+                $sites [llength $splits] $vddl]
+            foreach row $decisions {
+                lappend values [offsets::from_decisions $splits $row]
+            }
+        } message]} {
+            puts stderr "sense_offset: $folder: $message"
+            set failed 1
+        }
+    }
+    if {[llength $values] < 2} {
+        set failed 1
+        continue
+    }
+    set s [offsets::statistics $values]
+    lappend lines [format "| %s %s C %s V | %d | %.2f | %.2f | %.1f | %.1f |" $process $temperature $vddl \
+        [dict get $s n] [dict get $s mean] [dict get $s sigma] [dict get $s min] [dict get $s max]]
+}
+set table [join $lines \n]
+wells::write_file [file join $base table.md] "$table\n"
+puts $table
+exit $failed

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the sizing studies and every design failure met so far, with its cause and fix. Figures name the run that made them. All of them come from the schematic, with junction areas on every device and estimated wire loads, since nothing is drawn yet.
+These notes keep the sizing studies and every design failure met so far, with its cause and fix. Figures name the run that made them and say whether they come from the schematic, with junction areas on every device, or from the drawn array after extraction. The sections up to the open items of the first cut were written on the schematic with estimated wire loads, before the array was drawn.
 
 ## Bitcell and generator sizing
 
@@ -93,14 +93,125 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 - The energy bench first measured the last four of six reads. The first two reads draw about 1 pJ less than later ones while the macro settles, and the last read's window took in the launch of the CE-low rise that ends the run (5.63 pJ against 5.48 to 5.69 pJ for single steady cycles). The bench now runs eight reads and measures the fourth to the seventh.
 - The second read of word 0 in the sequence returns the same word as the read before it, so Q does not change and a read that did nothing would pass. One more read of word 0 after the CE-low cycle makes every read of the sequence change Q.
 
-## Open items
+## Open items of the first cut, and where they stand
 
-- At ss 0 C the sense amplifier and SR latch take about 420 ns against the 100 ns budget, and SAE to Q is about 535 ns. SAE must stay high about 450 ns at ss.
-- SAE rises about 210 ns after RBL crosses VDDL/2 at ss and sf 0 C, and this delay does not track the cells.
-- The column bench with the read cell 4 sigma weak and 50 mV of sense offset against it gives a split of 17 mV at tt (schematic, `signoff sim signoff/woonap.toml column --corner tt --samples 0`), against the 100 mV of the budget. The replica fires too early for a weak cell, since two replica cells discharge RBL.
-- At fs the replica fires after a split of only 39 mV on a nominal cell. The RBL detector trips near VDDL at fs, where its lvt PMOS is strong.
-- Read energy is 5.57 pJ at tt against 4 pJ (whole sign-off run). A copy of the energy bench with a supply for each block (run once, not committed) split it per read as follows: from VDDH, the address and control latches 1.03 pJ, the LOPEN driver 0.73 pJ, WLEN 0.31 pJ, the clock buffer and delay line 0.28 pJ, PCH 0.15 pJ, the enables 0.15 pJ, the 16 data latches 0.25 pJ, the decoder 0.20 pJ and the 16 level shifters 1.96 pJ. From VDDL, the columns 0.72 pJ, the array 0.08 pJ, the SAE gate 0.06 pJ and the wordlines 0.04 pJ. Most of the latch share flows at the falling edge of CLK, when the latches open, with a peak of 43 uA, which points at contention inside the latch rather than at its load.
-- In a write cycle at fs 70 C, 16 unselected wordline drivers' lvt PMOS draw about 8.6 uA with VWL at VDDH.
+- The sense amplifier and SR latch took about 420 ns at ss 0 C, and SAE rose about 210 ns after RBL crossed VDDL/2. Closed: SAE to DL is now 78 ns and DL to Q 108 ns there, and RBL to SAE 239 ns with a detector that trips at the same level at every corner (Read path closure).
+- The column bench's stress (cell 4 sigma weak, 50 mV of offset against it) was a 5.7 sigma event. It now sits at radius 2, and the 4 sigma circle is read without mismatch; three of its points still fail at ss 0 C (Sense circle).
+- At fs the replica fired after a split of 39 mV, since the RBL detector tripped near VDDL. Closed by the PMOS-against-PMOS detector.
+- Read energy of 5.57 pJ was a measurement error (finding 21 of the review): the energy bench now reads 2.92 pJ at tt, and its split is in Energy split.
+- In a write cycle at fs 70 C, 16 unselected wordline drivers' lvt PMOS draw about 8.6 uA with VWL at VDDH. Not changed; it lasts one write access.
+
+## Read path closure
+
+The first cut read in 1135 ns at ss 0 C on the schematic, and in 1064.6 ns with the drawn array extracted (`signoff sim signoff/woonap.toml macro --corner ss --at temp=0`, before the changes below). Its split was CLK to RBL at VDDL/2 280 ns, RBL to SAE 210 ns, sense amplifier and SR latch 420 ns and level shifter 225 ns. The changes, in the order they were made:
+
+- **SAE at VDDH.** sae_gate drives SAE from VDDH: a dynamic node SAEB, preset to VDDH by RDEN low, is pulled down by an lvt NMOS whose gate is the RBL detector's output, and three VDDH inverters drive SAE. SAE turns the tail switch on with 1.1 V more gate drive than VDDL would, and holds the sense pass gates off by 1.1 V or more (finding 2 of the review).
+- **SAEN from one inverter.** The output latches take SAEN, the VDDL complement of SAE, from one inverter in sae_gate instead of one inside every sense amplifier, so that SAE at VDDH drives only the pass gates, the tail switch and its precharge device (finding 18).
+- **RBL detector of PMOS against PMOS.** The detector is two stacked lvt PMOS with RBL on their gates against two stacked lvt PMOS with their gates on VSS and their wells on their sources, and its current is cut once SAE has fired. Its trip is 0.24 to 0.25 V at all five corners at 0 and 70 C (DC sweep of the detector alone).
+- **RWL carries a wordline's load.** rwl_load adds the gates of 28 pass gates and a MIM capacitor of about 19 fF to RWL, so that RWL rises as an extracted wordline does.
+- **Wider output latch and shifter input.** The SR latch's pull-downs are 6 um, its set path 2 um, the latch PMOS 4 by 0.5 um, and the shifter's input pair 4 um.
+
+Per-stage split of the read at ss 0 C, 0.5 V, VDDH 1.62 V, on the extracted array (short read deck of words 0 and 15 outside signoff, ngspice's measures at VDDL/2 and VDDH/2 crossings):
+
+| Stage | First cut (schematic) | Now (extracted) | Revised budget |
+|---|---|---|---|
+| CLK to wordline at VDDL/2 | | 30 ns | 40 ns |
+| wordline to RBL at VDDL/2 | 280 ns, CLK to RBL | 200 ns | |
+| RBL to SAE at VDDH/2 | 210 ns | 239 ns | 500 ns with the row above |
+| SAE to DL at VDDL/2 | 420 ns with the row below | 78 ns | 100 ns |
+| DL to Q at VDDH/2 | 225 ns, level shifter | 108 ns | 100 ns |
+| CLK to Q, worst bit | 1135 ns | 655 ns | 740 ns, 260 ns of margin |
+
+The split at SAE is 156 mV there. Earlier runs of the same deck, with the latch PMOS at 4/0.45 um and the rest as in this release, gave the worst CLK to Q over both reads and four bits as 650 ns at ss 0 C, 575 ns at fs 0 C, 263 ns at sf 0 C and 164 ns at ss 70 C, each with a split at SAE between 144 and 495 mV. The sign-off run's figures at every corner are in the README.
+
+### Sense amplifier offset
+
+`make sense-offset` (scripts/sense_offset.tcl, benches/study/sense_offset.sp) places 16 sense amplifiers with mismatch on, each with its own precharged bitline pair of 30 fF, and steps the split from -40 to +40 mV by 2 mV, 1000 ns of precharge and 560 ns of SAE a step, with 4 fixed seeds. A site's offset is the split at which its decision turns (scripts/offsets.tcl, tests/offsets.test). Run on the schematic of this release:
+
+| Condition | Samples | Mean (mV) | Sigma (mV) | Lowest (mV) | Highest (mV) |
+|---|---|---|---|---|---|
+| ss 0 C 0.5 V | 64 | 6.94 | 7.36 | -9.0 | 25.0 |
+| tt 27 C 0.5 V | 64 | 1.81 | 7.11 | -13.0 | 19.0 |
+| fs 70 C 0.5 V | 64 | 4.19 | 8.96 | -17.0 | 23.0 |
+
+The largest sigma, 8.96 mV, sets the column bench's stress (1.3 sigmas, 11.6 mV) and the circle's offsets. The positive mean is a preference for the previous decision: every step before the turn decided 0. Swapping the set path's stack (SAEN device next to DL) moved the mean at fs 70 C from 4.19 to 1.91 mV but raised it at ss 0 C from 6.94 to 8.25 mV, and read the circle no better, so it was not kept.
+
+### Sense circle
+
+`make sense-circle` (scripts/sense_circle.tcl) runs the column bench without mismatch at five points of the joint 4 sigma circle: the read cell's wordline low by 21.7 mV a pass-gate sigma, and the bitline that must stay high precharged low by the offset sigma of 8.96 mV times the point's offset sigmas. Errors count the four reads of the bench (two plain reads and two at the point). Run on the schematic of this release:
+
+| Condition | Pass gate (sigma) | Offset (sigma) | Wordline low (mV) | Offset (mV) | Errors | Smallest split at SAE (mV) |
+|---|---|---|---|---|---|---|
+| ss 0 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 17.597 |
+| ss 0 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 1 | 5.939 |
+| ss 0 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 1 | 6.844 |
+| ss 0 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 1 | 20.001 |
+| ss 0 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 112.812 |
+| tt 27 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 32.138 |
+| tt 27 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 22.386 |
+| tt 27 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 25.371 |
+| tt 27 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 42.056 |
+| tt 27 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 122.573 |
+| fs 70 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 14.298 |
+| fs 70 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 16.232 |
+| fs 70 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 19.650 |
+| fs 70 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 29.887 |
+| fs 70 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 71.925 |
+
+Every point reads at tt 27 C and fs 70 C. At ss 0 C three points fail: the sense amplifier and SR latch do not regenerate a split of 6 to 20 mV before SAE falls. The attempts, each a whole circle run:
+
+| Attempt | ss 0 C | fs 70 C |
+|---|---|---|
+| latch PMOS 2/0.5 um, SAE inverter in every amplifier, pass gates 0.84/0.5 um, offset sigma 7.4 mV | 2 points fail (splits 10.9 and 13.7 mV) | all read |
+| latch PMOS 4/0.35 um, SAEN from one inverter, pass gates 0.42/0.35 um | all read | 3 points fail |
+| latch PMOS 4/0.4 um | all read | 3 points fail |
+| latch PMOS 4/0.45 um | 2 points fail | all read |
+| latch PMOS 4/0.5 um, offset sigma 7.4 mV | 1 point fails (11.0 mV) | all read |
+| latch PMOS 4/0.4 um, output latch pull-downs 3 um | 2 points fail | all 5 fail |
+| latch NMOS 8/0.15 um (same area, twice the current) | 3 points fail | all read |
+| latch PMOS 4/0.5 um, offset sigma 8.96 mV (this release) | 3 points fail | all read |
+| as this release, detector load four times the pull-up (trip about 0.19 V) | 2 points fail, one with 32 mV of split | all read |
+
+A short latch PMOS regenerates faster at ss 0 C but leaks enough at fs 70 C to hold both latch nodes up, and at ss 0 C a later SAE only leaves less time to regenerate. The circle stays open in signoff/pending with these records.
+
+### Failures and fixes
+
+- **A read path that never fired SAE.** A first rewrite of sae_gate and the sense amplifier, made in a separate branch, read 112 wrong bits in the macro bench at ss 0 C, since SAE never rose. It was dropped, and the changes above were made one at a time on the extracted array.
+- **RBL detector of lvt NMOS against lvt PMOS.** With the pull-up widened to 2 um for speed at ss, the detector's output idled at 0.489 V with RBL at VDDL at fs 70 C, so SAE fired as soon as RDEN rose (split 26 mV, and every point of the circle failed at fs 70 C). At 0.5 V an lvt NMOS of 0.42 um carries 10 nA at fs 70 C and 719 nA at sf 70 C, while an lvt PMOS of 2 um carries 13 uA and 2.4 uA: the ratio moves 400 times between the skewed corners, and the trip moved from 240 mV at sf to above 485 mV at fs. The PMOS-against-PMOS detector trips at 0.24 to 0.25 V at every corner.
+- **RWL ahead of the wordline at sf 0 C.** RWL reached VDDL in 15 ns while WL0, with 32 pass gates and 22.5 fF of extracted wire, took more than 100 ns, so RBL had fallen before WL0 was up and the split at SAE was 12 mV. rwl_load gives RWL the same load; the split at sf 0 C is now about 490 mV.
+- **pfet_01v8_lvt at L 0.15 um.** The kit has no model bin for it ('could not find a valid modelname'); every lvt PMOS is 0.35 um long or more.
+- **Latch PMOS resized on one side only.** After an edit MPXL was 2/0.5 um and MPXR still 1/1 um, which would have given the amplifier a built-in offset. Found by reading the netlist before the offset run; both sides are now written by one list.
+- **Offset bench too short.** With 200 ns of precharge a step, the low side left by the last decision was not restored at ss 0 C and the mean offset came out at 24.7 mV; with 160 ns of SAE a split near the offset left OUTR only 0.3 V down and never set DL. The steps now have 1000 ns of precharge and 560 ns of SAE.
+- **Read energy with SAE at VDDH.** With SAE driving an inverter, the tail and wide pass gates in every amplifier, and shifter inputs of 6 um, read energy rose to 3.86 pJ at tt (energy bench). SAEN from one inverter, 0.42/0.35 um pass gates, a 1 um tail and 4 um shifter inputs brought it to 2.92 pJ.
+- **Row decoder lines with parameters.** The first RWL load was two devices with parameters in spice/row_decoder.spice, which the energy split cannot carry into its copies. It is now the leaf cell rwl_load.
+
+
+## Rail-current measurements and the energy split
+
+The first cut's 5.57 pJ of read energy integrated the trapezoidal method's ringing after `linearize` (finding 21 of the review). The energy bench now runs with gear and takes its charge with ngspice's own `meas tran ... integ` on the native time points of each rail, inside the deck: 2.32 pJ at tt on the schematic of the first cut and 2.351 pJ with the drawn array extracted, before the read path changes. The standby bench measures each window's average the same way and prints each rail's peak-to-peak in its windows (VDDH 0.8 nA at tt), and the Tcl integration and averaging that did this before are gone.
+
+`make energy-split` (scripts/energy_split.tcl) runs the energy bench at tt, then a copy of its macro in which every block has rails of its own, with the same stimulus, window and method, on the extracted array. Run on this release:
+
+| Block | VDDL (pJ) | VDDH (pJ) |
+|---|---|---|
+| level shifters | 0.0 | 0.851 |
+| sense enable (sae_gate, SAE and SAEN) | 0.057 | 0.292 |
+| precharge enable | | 0.234 |
+| clock buffer and delay line | | 0.215 |
+| latch opening (LOPEN) | | 0.200 |
+| address and control latches | | 0.162 |
+| data latches | | 0.099 |
+| decoder | | 0.099 |
+| wordline enable | | 0.077 |
+| write and read enables | | 0.030 |
+| wordline supply | 0.022 | 0.0 |
+| columns (precharge, write drivers, sense amplifiers) | 0.409 | |
+| array | 0.088 | |
+| total | 2.837 | |
+
+The energy bench read 2.916 pJ in the same run, and the sum of the blocks is 2.7% below it. Before the read path changes the split was 2.351 pJ, with the shifters at 0.757 pJ and the sense enable at 0.105 pJ. The 4 um shifter input costs 0.09 pJ over the first cut's 2 um, and a 6 um input cost 0.8 pJ (1.562 pJ in an earlier split).
+
+Simulations at the flat node names of the extracted array do not run on the schematic view: a run with the array's schematic needs the stimulus and probes written with `--view schematic` (scripts/gen_stimulus.tcl), as the standby split does.
 
 ## Array layout
 
