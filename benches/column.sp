@@ -134,7 +134,10 @@ xwl3 wl3_in wl3 vwl_weak vss wl_driver
 .nodeset v(dl)=0 v(dlb)={vdd}
 .ic v(dl)=0 v(dlb)={vdd}
 
-.option klu
+* Gear: under the trapezoidal method the sharp VDDH edge of SAE rang in the
+* latch nodes, and at fs 70 C, 0.6 V the column read all four bits wrong
+* with a 10 ns step cap, while gear and a 0.05 ns step both read them right.
+.option klu method=gear
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,7 +24,10 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 .csparam vdd={vdd}
 .csparam vddh={vddh}
 
-.option klu
+* Gear: under the trapezoidal method the sharp VDDH edge of SAE rang in the
+* latch nodes, and at fs 70 C, 0.6 V the column read all four bits wrong
+* with a 10 ns step cap, while gear and a 0.05 ns step both read them right.
+.option klu method=gear
 .control
 set num_threads=1
 set wr_singlescale

@@ -52,6 +52,9 @@ x15 bl_level blb_level pch sae saen vddl vss offset_site
 .ic v(x0.dl)=0 v(x1.dl)=0 v(x2.dl)=0 v(x3.dl)=0 v(x4.dl)=0 v(x5.dl)=0 v(x6.dl)=0 v(x7.dl)=0
 .ic v(x8.dl)=0 v(x9.dl)=0 v(x10.dl)=0 v(x11.dl)=0 v(x12.dl)=0 v(x13.dl)=0 v(x14.dl)=0 v(x15.dl)=0
 
-.option klu
+* Gear: under the trapezoidal method the sharp VDDH edge of SAE rang in the
+* latch nodes, and at fs 70 C, 0.6 V the column read all four bits wrong
+* with a 10 ns step cap, while gear and a 0.05 ns step both read them right.
+.option klu method=gear
 .include measures.spice
 .end

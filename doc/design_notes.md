@@ -138,27 +138,27 @@ The largest sigma, 8.96 mV, sets the column bench's stress (1.3 sigmas, 11.6 mV)
 
 ### Sense circle
 
-`make sense-circle` (scripts/sense_circle.tcl) runs the column bench without mismatch at five points of the joint 4 sigma circle: the read cell's wordline low by 21.7 mV a pass-gate sigma, and the bitline that must stay high precharged low by the offset sigma of 8.96 mV times the point's offset sigmas. Errors count the four reads of the bench (two plain reads and two at the point). Run on the schematic of this release:
+`make sense-circle` (scripts/sense_circle.tcl) runs the column bench without mismatch at five points of the joint 4 sigma circle: the read cell's wordline low by 21.7 mV a pass-gate sigma, and the bitline that must stay high precharged low by the offset sigma of 8.96 mV times the point's offset sigmas. Errors count the four reads of the bench (two plain reads and two at the point). Run on the schematic of this release, with gear:
 
 | Condition | Pass gate (sigma) | Offset (sigma) | Wordline low (mV) | Offset (mV) | Errors | Smallest split at SAE (mV) |
 |---|---|---|---|---|---|---|
-| ss 0 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 17.597 |
-| ss 0 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 1 | 5.939 |
-| ss 0 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 1 | 6.844 |
-| ss 0 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 1 | 20.001 |
-| ss 0 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 112.812 |
-| tt 27 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 32.138 |
-| tt 27 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 22.386 |
-| tt 27 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 25.371 |
-| tt 27 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 42.056 |
-| tt 27 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 122.573 |
-| fs 70 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 14.298 |
-| fs 70 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 16.232 |
-| fs 70 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 19.650 |
-| fs 70 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 29.887 |
-| fs 70 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 71.925 |
+| ss 0 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 17.911 |
+| ss 0 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 1 | 6.324 |
+| ss 0 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 1 | 7.316 |
+| ss 0 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 1 | 20.926 |
+| ss 0 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 112.751 |
+| tt 27 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 32.543 |
+| tt 27 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 22.684 |
+| tt 27 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 25.636 |
+| tt 27 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 42.293 |
+| tt 27 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 123.252 |
+| fs 70 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 14.102 |
+| fs 70 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 15.997 |
+| fs 70 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 19.358 |
+| fs 70 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 29.445 |
+| fs 70 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 70.982 |
 
-Every point reads at tt 27 C and fs 70 C. At ss 0 C three points fail: the sense amplifier and SR latch do not regenerate a split of 6 to 20 mV before SAE falls. The attempts, each a whole circle run:
+Every point reads at tt 27 C and fs 70 C. At ss 0 C three points fail: the sense amplifier and SR latch do not regenerate a split of 6 to 21 mV before SAE falls. The attempts, each a whole circle run (the trapezoidal method until the last; the last gave the same errors with gear):
 
 | Attempt | ss 0 C | fs 70 C |
 |---|---|---|
@@ -170,6 +170,7 @@ Every point reads at tt 27 C and fs 70 C. At ss 0 C three points fail: the sense
 | latch PMOS 4/0.4 um, output latch pull-downs 3 um | 2 points fail | all 5 fail |
 | latch NMOS 8/0.15 um (same area, twice the current) | 3 points fail | all read |
 | latch PMOS 4/0.5 um, offset sigma 8.96 mV (this release) | 3 points fail | all read |
+| this release with gear | 3 points fail (6.3, 7.3 and 20.9 mV) | all read |
 | as this release, detector load four times the pull-up (trip about 0.19 V) | 2 points fail, one with 32 mV of split | all read |
 
 A short latch PMOS regenerates faster at ss 0 C but leaks enough at fs 70 C to hold both latch nodes up, and at ss 0 C a later SAE only leaves less time to regenerate. The circle stays open in signoff/pending with these records.
@@ -183,6 +184,7 @@ A short latch PMOS regenerates faster at ss 0 C but leaks enough at fs 70 C to h
 - **Latch PMOS resized on one side only.** After an edit MPXL was 2/0.5 um and MPXR still 1/1 um, which would have given the amplifier a built-in offset. Found by reading the netlist before the offset run; both sides are now written by one list.
 - **Offset bench too short.** With 200 ns of precharge a step, the low side left by the last decision was not restored at ss 0 C and the mean offset came out at 24.7 mV; with 160 ns of SAE a split near the offset left OUTR only 0.3 V down and never set DL. The steps now have 1000 ns of precharge and 560 ns of SAE.
 - **Read energy with SAE at VDDH.** With SAE driving an inverter, the tail and wide pass gates in every amplifier, and shifter inputs of 6 um, read energy rose to 3.86 pJ at tt (energy bench). SAEN from one inverter, 0.42/0.35 um pass gates, a 1 um tail and 4 um shifter inputs brought it to 2.92 pJ.
+- **A latch flipped by the trapezoidal method.** At fs 70 C, 0.6 V (a crossing) the column bench read all four bits wrong and the macro bench three, though the split at SAE was about 150 mV. With SAE's edge now sharp and at VDDH, the trapezoidal method with a 10 to 20 ns step cap rang in the latch nodes and sent OUTL down while it was the higher side. The same column deck read every bit with gear or with a 0.05 ns step cap, and the macro bench at that crossing read every bit with gear (access 45.0 ns). The column, macro and sense offset decks now use gear, as the energy and standby decks already did; the sense_mismatch row and the circle gave the same errors with gear as before.
 - **Row decoder lines with parameters.** The first RWL load was two devices with parameters in spice/row_decoder.spice, which the energy split cannot carry into its copies. It is now the leaf cell rwl_load.
 
 
