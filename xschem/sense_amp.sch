@@ -84,7 +84,7 @@ C {lab_pin.sym} 480 400 0 0 {name=l30 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 520 430 0 1 {name=l31 sig_type=std_logic lab=OUTR}
 C {lab_pin.sym} 520 400 0 1 {name=l32 sig_type=std_logic lab=VDDL}
 T {as MPXL} 570 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MPDLS1 L=0.35 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MPDLS1 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1020 370 0 1 {name=l33 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 980 400 0 0 {name=l34 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 1020 430 0 1 {name=l35 sig_type=std_logic lab=PDL}
 C {lab_pin.sym} 1020 400 0 1 {name=l36 sig_type=std_logic lab=VDDL}
-T {set path, enabled by SAEN, 2 um so DL rises within about 60 ns at ss 0 C} 1070 390 0 0 0.2 0.2 {}
+T {set path, enabled by SAEN. Small and long: its leakage at zero gate drive must not lift a held-low DL while a write drives OUTR low at fs 70 C} 1070 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPDLS2 L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l37 sig_type=std_logic lab=PDL}
 C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=OUTR}
 C {lab_pin.sym} 20 630 0 1 {name=l39 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 20 600 0 1 {name=l40 sig_type=std_logic lab=VDDL}
-T {sets DL once OUTR falls, as MPDLS1} 70 590 0 0 0.2 0.2 {}
+T {sets DL once OUTR falls, 2 um so DL rises within about 80 ns at ss 0 C} 70 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 600 0 0 {name=MPDLF1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -147,7 +147,7 @@ C {lab_pin.sym} 980 800 0 0 {name=l58 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 1020 830 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 800 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {hold path between reads, wide against PMOS leakage at fs 70 C} 1070 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPDBS1 L=0.35 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPDBS1 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

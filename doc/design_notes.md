@@ -95,7 +95,7 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 
 ## Open items of the first cut, and where they stand
 
-- The sense amplifier and SR latch took about 420 ns at ss 0 C, and SAE rose about 210 ns after RBL crossed VDDL/2. Closed: SAE to DL is now 78 ns and DL to Q 108 ns there, and RBL to SAE 239 ns with a detector that trips at the same level at every corner (Read path closure).
+- The sense amplifier and SR latch took about 420 ns at ss 0 C, and SAE rose about 210 ns after RBL crossed VDDL/2. Closed: SAE to DL is now 124 ns and DL to Q 181 ns there, and RBL to SAE 239 ns with a detector that trips at the same level at every corner (Read path closure).
 - The column bench's stress (cell 4 sigma weak, 50 mV of offset against it) was a 5.7 sigma event. It now sits at radius 2, and the 4 sigma circle is read without mismatch; three of its points still fail at ss 0 C (Sense circle).
 - At fs the replica fired after a split of 39 mV, since the RBL detector tripped near VDDL. Closed by the PMOS-against-PMOS detector.
 - Read energy of 5.57 pJ was a measurement error (finding 21 of the review): the energy bench now reads 2.92 pJ at tt, and its split is in Energy split.
@@ -109,7 +109,7 @@ The first cut read in 1135 ns at ss 0 C on the schematic, and in 1064.6 ns with 
 - **SAEN from one inverter.** The output latches take SAEN, the VDDL complement of SAE, from one inverter in sae_gate instead of one inside every sense amplifier, so that SAE at VDDH drives only the pass gates, the tail switch and its precharge device (finding 18).
 - **RBL detector of PMOS against PMOS.** The detector is two stacked lvt PMOS with RBL on their gates against two stacked lvt PMOS with their gates on VSS and their wells on their sources, and its current is cut once SAE has fired. Its trip is 0.24 to 0.25 V at all five corners at 0 and 70 C (DC sweep of the detector alone).
 - **RWL carries a wordline's load.** rwl_load adds the gates of 28 pass gates and a MIM capacitor of about 19 fF to RWL, so that RWL rises as an extracted wordline does.
-- **Wider output latch and shifter input.** The SR latch's pull-downs are 6 um, its set path 2 um, the latch PMOS 4 by 0.5 um, and the shifter's input pair 4 um.
+- **Wider output latch and shifter input.** The SR latch's pull-downs are 6 um, the OUT-gated device of its set path 2 um, the latch PMOS 4 by 0.5 um, and the shifter's input pair 4 um.
 
 Per-stage split of the read at ss 0 C, 0.5 V, VDDH 1.62 V, on the extracted array (short read deck of words 0 and 15 outside signoff, ngspice's measures at VDDL/2 and VDDH/2 crossings):
 
@@ -118,11 +118,11 @@ Per-stage split of the read at ss 0 C, 0.5 V, VDDH 1.62 V, on the extracted arra
 | CLK to wordline at VDDL/2 | | 30 ns | 40 ns |
 | wordline to RBL at VDDL/2 | 280 ns, CLK to RBL | 200 ns | |
 | RBL to SAE at VDDH/2 | 210 ns | 239 ns | 500 ns with the row above |
-| SAE to DL at VDDL/2 | 420 ns with the row below | 78 ns | 100 ns |
-| DL to Q at VDDH/2 | 225 ns, level shifter | 108 ns | 100 ns |
-| CLK to Q, worst bit | 1135 ns | 655 ns | 740 ns, 260 ns of margin |
+| SAE to DL at VDDL/2 | 420 ns with the row below | 124 ns | 100 ns |
+| DL to Q at VDDH/2 | 225 ns, level shifter | 181 ns | 100 ns |
+| CLK to Q, worst bit | 1135 ns | 774 ns | 740 ns, 260 ns of margin |
 
-The split at SAE is 156 mV there. Earlier runs of the same deck, with the latch PMOS at 4/0.45 um and the rest as in this release, gave the worst CLK to Q over both reads and four bits as 650 ns at ss 0 C, 575 ns at fs 0 C, 263 ns at sf 0 C and 164 ns at ss 70 C, each with a split at SAE between 144 and 495 mV. The sign-off run's figures at every corner are in the README.
+The split at SAE is 156 mV there. SAE to DL and DL to Q are over their budget lines, since the set path enable must stay small for writes at fs 70 C: CLK to Q is 226 ns under the 1000 ns limit and 76 ns under the 850 ns target, and the macro bench gives 783.7 ns there. Earlier runs of the same deck, with the latch PMOS at 4/0.45 um and a 2/0.35 um set path enable (which put SAE to DL at 78 ns and DL to Q at 108 ns here), gave the worst CLK to Q over both reads and four bits as 650 ns at ss 0 C, 575 ns at fs 0 C, 263 ns at sf 0 C and 164 ns at ss 70 C, each with a split at SAE between 144 and 495 mV. The sign-off run's figures at every corner are in the README.
 
 ### Sense amplifier offset
 
@@ -170,7 +170,8 @@ Every point reads at tt 27 C and fs 70 C. At ss 0 C three points fail: the sense
 | latch PMOS 4/0.4 um, output latch pull-downs 3 um | 2 points fail | all 5 fail |
 | latch NMOS 8/0.15 um (same area, twice the current) | 3 points fail | all read |
 | latch PMOS 4/0.5 um, offset sigma 8.96 mV (this release) | 3 points fail | all read |
-| this release with gear | 3 points fail (6.3, 7.3 and 20.9 mV) | all read |
+| latch PMOS 4/0.5 um, with gear | 3 points fail (6.3, 7.3 and 20.9 mV) | all read |
+| this release: as above, set path enable 0.84/0.5 um | 3 points fail (6.3, 7.3 and 20.9 mV) | all read |
 | as this release, detector load four times the pull-up (trip about 0.19 V) | 2 points fail, one with 32 mV of split | all read |
 
 A short latch PMOS regenerates faster at ss 0 C but leaks enough at fs 70 C to hold both latch nodes up, and at ss 0 C a later SAE only leaves less time to regenerate. The circle stays open in signoff/pending with these records.
@@ -183,8 +184,9 @@ A short latch PMOS regenerates faster at ss 0 C but leaks enough at fs 70 C to h
 - **pfet_01v8_lvt at L 0.15 um.** The kit has no model bin for it ('could not find a valid modelname'); every lvt PMOS is 0.35 um long or more.
 - **Latch PMOS resized on one side only.** After an edit MPXL was 2/0.5 um and MPXR still 1/1 um, which would have given the amplifier a built-in offset. Found by reading the netlist before the offset run; both sides are now written by one list.
 - **Offset bench too short.** With 200 ns of precharge a step, the low side left by the last decision was not restored at ss 0 C and the mean offset came out at 24.7 mV; with 160 ns of SAE a split near the offset left OUTR only 0.3 V down and never set DL. The steps now have 1000 ns of precharge and 560 ns of SAE.
-- **Read energy with SAE at VDDH.** With SAE driving an inverter, the tail and wide pass gates in every amplifier, and shifter inputs of 6 um, read energy rose to 3.86 pJ at tt (energy bench). SAEN from one inverter, 0.42/0.35 um pass gates, a 1 um tail and 4 um shifter inputs brought it to 2.92 pJ.
+- **Read energy with SAE at VDDH.** With SAE driving an inverter, the tail and wide pass gates in every amplifier, and shifter inputs of 6 um, read energy rose to 3.86 pJ at tt (energy bench). SAEN from one inverter, 0.42/0.35 um pass gates, a 1 um tail and 4 um shifter inputs brought it to 2.92 pJ, and with the set path enable back at 0.84/0.5 um it is 2.80 pJ (`signoff sim signoff/woonap.toml energy --corner tt`).
 - **A latch flipped by the trapezoidal method.** At fs 70 C, 0.6 V (a crossing) the column bench read all four bits wrong and the macro bench three, though the split at SAE was about 150 mV. With SAE's edge now sharp and at VDDH, the trapezoidal method with a 10 to 20 ns step cap rang in the latch nodes and sent OUTL down while it was the higher side. The same column deck read every bit with gear or with a 0.05 ns step cap, and the macro bench at that crossing read every bit with gear (access 45.0 ns). The column, macro and sense offset decks now use gear, as the energy and standby decks already did; the sense_mismatch row and the circle gave the same errors with gear as before.
+- **Writes copied into Q at fs 70 C.** With the SAEN-gated device of the output latch's set path widened to 2/0.35 um, its leakage at zero gate drive lifted a held-low DL while a write drove OUTR low, and at fs 70 C, 0.5 V both write cycles of the macro bench put the written word on Q (32 bits, in the whole sign-off run of commit 28eb19e). Back at 0.84/0.5 um the macro bench reads every bit there (`signoff sim signoff/woonap.toml macro --corner fs --at temp=70`, access 169.0 ns). The slower set costs read access at ss 0 C: 783.7 ns against 654.2 ns (`signoff sim signoff/woonap.toml macro --corner ss --at temp=0`), and the sense_mismatch row at ss went from 3 to 5 failing samples of 20.
 - **Row decoder lines with parameters.** The first RWL load was two devices with parameters in spice/row_decoder.spice, which the energy split cannot carry into its copies. It is now the leaf cell rwl_load.
 
 
@@ -211,9 +213,25 @@ The first cut's 5.57 pJ of read energy integrated the trapezoidal method's ringi
 | array | 0.088 | |
 | total | 2.837 | |
 
-The energy bench read 2.916 pJ in the same run, and the sum of the blocks is 2.7% below it. Before the read path changes the split was 2.351 pJ, with the shifters at 0.757 pJ and the sense enable at 0.105 pJ. The 4 um shifter input costs 0.09 pJ over the first cut's 2 um, and a 6 um input cost 0.8 pJ (1.562 pJ in an earlier split).
+The energy bench read 2.916 pJ in the same run, and the sum of the blocks is 2.7% below it. That run predates the set path enable's return to 0.84/0.5 um, after which the energy bench reads 2.80 pJ. Before the read path changes the split was 2.351 pJ, with the shifters at 0.757 pJ and the sense enable at 0.105 pJ. The 4 um shifter input costs 0.09 pJ over the first cut's 2 um, and a 6 um input cost 0.8 pJ (1.562 pJ in an earlier split).
 
 Simulations at the flat node names of the extracted array do not run on the schematic view: a run with the array's schematic needs the stimulus and probes written with `--view schematic` (scripts/gen_stimulus.tcl), as the standby split does.
+
+## Crossings
+
+`make crossings` (scripts/crossings.tcl, corners in benches/crossings/crossings.toml) runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, with the drawn array extracted for the macro, start-up and retention benches and the cell and column benches on the schematic without mismatch. Slow and cold is the locked ss corner itself (ss 0 C, 0.5 V, VDDH 1.62 V). The column runs are from `tclsh scripts/crossings.tcl column` with gear; of the macro runs, fast_hot_low to sf_high ran under the trapezoidal method before the change to gear, and fs_high was run again with gear (`signoff sim benches/crossings/crossings.toml macro --corner fs_high --at temp=70 --at vdd=0.6`).
+
+| Crossing | cell | column | startup | retention (0.4 V) | macro |
+|---|---|---|---|---|---|
+| fast_hot_low (ff 70 C 0.5 V, VDDH 1.62 V, low R and C) | vb_mv=339.5, read_snm_mv=130.19, write_margin_mv=500 | errors=0, split_mv=130.59 | settle_us=9.71, vb_mv=345.57, vb_end_low_mv=345.57, vb_end_high_mv=345.57 | errors=0, cells=256 | errors=0, access_ns=29.723, write_ns=7.001 |
+| sf_hot (sf 70 C 0.5 V, VDDH 1.62 V) | vb_mv=175.37, read_snm_mv=90.607, write_margin_mv=500 | errors=0, split_mv=373.09 | settle_us=9.704, vb_mv=182.6, vb_end_low_mv=182.6, vb_end_high_mv=182.6 | errors=0, cells=256 | errors=0, access_ns=64.038, write_ns=2.103 |
+| fs_cold (fs 0 C 0.5 V, VDDH 1.98 V) | vb_mv=447.49, read_snm_mv=120.18, write_margin_mv=500 | errors=0, split_mv=74.779 | settle_us=9.778, vb_mv=451.56, vb_end_low_mv=451.56, vb_end_high_mv=451.56 | errors=0, cells=256 | errors=0, access_ns=555.34, write_ns=12.61 |
+| sf_high (sf 0 C 0.6 V, VDDH 1.62 V) | vb_mv=216.65, read_snm_mv=109.5, write_margin_mv=600 | errors=0, split_mv=584.03 | settle_us=62.601, vb_mv=301.18, vb_end_low_mv=301.18, vb_end_high_mv=301.18 | errors=0, cells=256 | errors=0, access_ns=78.29, write_ns=2.299 |
+| fs_high (fs 70 C 0.6 V, VDDH 1.98 V) | vb_mv=386.37, read_snm_mv=141.03, write_margin_mv=600 | errors=2, split_mv=96.834 | settle_us=9.746, vb_mv=393.2, vb_end_low_mv=393.2, vb_end_high_mv=393.2 | errors=0, cells=256 | errors=0, access_ns=45.004, write_ns=2.04 (gear; 3 errors under the trapezoidal method) |
+| ff_rc_high (ff 70 C 0.6 V, VDDH 1.98 V, high R and C) | vb_mv=358.38, read_snm_mv=152.34, write_margin_mv=599.97 | errors=0, split_mv=249.88 | settle_us=9.726, vb_mv=364.77, vb_end_low_mv=364.77, vb_end_high_mv=364.77 | errors=0, cells=256 | errors=0, access_ns=15, write_ns=1.893 |
+| ss_rc_low (ss 0 C 0.5 V, VDDH 1.62 V, low R and C) | vb_mv=266.83, read_snm_mv=153.1, write_margin_mv=500 | errors=0, split_mv=55.913 | settle_us=350.64, vb_mv=282.49, vb_end_low_mv=282.46, vb_end_high_mv=282.46 | errors=0, cells=256 | errors=0, access_ns=654.76, write_ns=2.51 |
+
+Every block works at every crossing but one: at fs 70 C, 0.6 V the column bench's two stressed reads (wordline 33 mV low, 11.6 mV of offset against the read) come out wrong with gear, although the latch nodes see a split of about 125 mV at SAE: they still hold the previous decision's levels, the low one about 0.1 V below the high one, so the pass gates have not brought them back to the bitlines. Its plain reads, and the whole macro at that crossing, read every bit. It stands in signoff/pending.
 
 ## Array layout
 
