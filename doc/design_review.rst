@@ -94,7 +94,7 @@ shown to hold at every corner.
    * - 16
      - The stressed read of finding 5 is a 5.7 sigma event: with the cell 4 sigma weak and 50 mV of offset against it the first cut failed 58 of 60 samples.
      - High
-     - The column bench's stressed read sits at radius 2 (wordline 33 mV low, 1.5 sigma of the pass gate, and 9.6 mV of offset against the read, 1.3 times the largest offset sigma measured, 7.4 mV at fs 70 C), and the samples add the rest. The five points of the 4 sigma circle are read without mismatch at ss 0 C, tt 27 C and fs 70 C. The latch PMOS is 4 um wide so that a small split regenerates within the read at ss 0 C.
+     - The column bench's stressed read sits at radius 2 (wordline 33 mV low, 1.5 sigma of the pass gate, and 11.6 mV of offset against the read, 1.3 times the largest offset sigma measured, 8.96 mV at fs 70 C), and the samples add the rest. The five points of the 4 sigma circle are read without mismatch at ss 0 C, tt 27 C and fs 70 C. The latch PMOS is 4 um wide so that a small split regenerates faster at ss 0 C. Open: at ss 0 C three points of the circle and 5 of the row's 20 samples still read a wrong bit (signoff/pending).
      - sense_mismatch row; ``make sense-offset`` and ``make sense-circle``, whose results are in doc/design_notes.md
    * - 17
      - With no substrate tap on VSS a column drawn without deep n-well merges the substrate into VB, and netgen still matches.

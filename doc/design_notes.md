@@ -122,11 +122,11 @@ Per-stage split of the read at ss 0 C, 0.5 V, VDDH 1.62 V, on the extracted arra
 | DL to Q at VDDH/2 | 225 ns, level shifter | 181 ns | 100 ns |
 | CLK to Q, worst bit | 1135 ns | 774 ns | 740 ns, 260 ns of margin |
 
-The split at SAE is 156 mV there. SAE to DL and DL to Q are over their budget lines, since the set path enable must stay small for writes at fs 70 C: CLK to Q is 226 ns under the 1000 ns limit and 76 ns under the 850 ns target, and the macro bench gives 783.7 ns there. Earlier runs of the same deck, with the latch PMOS at 4/0.45 um and a 2/0.35 um set path enable (which put SAE to DL at 78 ns and DL to Q at 108 ns here), gave the worst CLK to Q over both reads and four bits as 650 ns at ss 0 C, 575 ns at fs 0 C, 263 ns at sf 0 C and 164 ns at ss 70 C, each with a split at SAE between 144 and 495 mV. The sign-off run's figures at every corner are in the README.
+The split at SAE is 156 mV there. SAE to DL and DL to Q are over their budget lines, since the set path enable must stay small for writes at fs 70 C: CLK to Q is 226 ns under the 1000 ns limit and 76 ns under the 850 ns target, and the macro bench gives 783.7 ns there. Earlier runs of the same deck with a 2/0.35 um set path enable (which put SAE to DL at 78 ns and DL to Q at 108 ns here) gave the worst CLK to Q over both reads and four bits as 650 ns at ss 0 C and 575 ns at fs 0 C, and, with other latch sizes on the way, 263 ns at sf 0 C and 164 ns at ss 70 C, each with a split at SAE between 144 and 495 mV. The sign-off run's figures at every corner are in the README.
 
 ### Sense amplifier offset
 
-`make sense-offset` (scripts/sense_offset.tcl, benches/study/sense_offset.sp) places 16 sense amplifiers with mismatch on, each with its own precharged bitline pair of 30 fF, and steps the split from -40 to +40 mV by 2 mV, 1000 ns of precharge and 560 ns of SAE a step, with 4 fixed seeds. A site's offset is the split at which its decision turns (scripts/offsets.tcl, tests/offsets.test). Run on the schematic of this release:
+`make sense-offset` (scripts/sense_offset.tcl, benches/study/sense_offset.sp) places 16 sense amplifiers with mismatch on, each with its own precharged bitline pair of 30 fF, and steps the split from -40 to +40 mV by 2 mV, 1000 ns of precharge and 560 ns of SAE a step, with 4 fixed seeds. A site's offset is the split at which its decision turns (scripts/offsets.tcl, tests/offsets.test). Run on the schematic with the set path enable at 2/0.35 um and the trapezoidal method, before the last two changes of this release, and not run again since:
 
 | Condition | Samples | Mean (mV) | Sigma (mV) | Lowest (mV) | Highest (mV) |
 |---|---|---|---|---|---|
@@ -142,21 +142,21 @@ The largest sigma, 8.96 mV, sets the column bench's stress (1.3 sigmas, 11.6 mV)
 
 | Condition | Pass gate (sigma) | Offset (sigma) | Wordline low (mV) | Offset (mV) | Errors | Smallest split at SAE (mV) |
 |---|---|---|---|---|---|---|
-| ss 0 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 17.911 |
-| ss 0 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 1 | 6.324 |
-| ss 0 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 1 | 7.316 |
-| ss 0 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 1 | 20.926 |
-| ss 0 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 112.751 |
-| tt 27 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 32.543 |
-| tt 27 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 22.684 |
-| tt 27 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 25.636 |
-| tt 27 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 42.293 |
-| tt 27 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 123.252 |
-| fs 70 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 14.102 |
-| fs 70 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 15.997 |
-| fs 70 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 19.358 |
-| fs 70 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 29.445 |
-| fs 70 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 70.982 |
+| ss 0 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 17.913 |
+| ss 0 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 1 | 6.323 |
+| ss 0 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 1 | 7.314 |
+| ss 0 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 1 | 20.928 |
+| ss 0 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 112.774 |
+| tt 27 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 32.550 |
+| tt 27 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 22.692 |
+| tt 27 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 25.646 |
+| tt 27 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 42.307 |
+| tt 27 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 123.274 |
+| fs 70 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 14.214 |
+| fs 70 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 16.127 |
+| fs 70 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 19.518 |
+| fs 70 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 29.704 |
+| fs 70 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 71.882 |
 
 Every point reads at tt 27 C and fs 70 C. At ss 0 C three points fail: the sense amplifier and SR latch do not regenerate a split of 6 to 21 mV before SAE falls. The attempts, each a whole circle run (the trapezoidal method until the last; the last gave the same errors with gear):
 
