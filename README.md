@@ -28,22 +28,22 @@ The ports, the operation and the body-bias generator are described in [doc/datas
 
 ## Results
 
-Unless a row says otherwise, the figures come from the whole sign-off run that `.ci/run` made on a clean clone of commit 28eb19e (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json). The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic (build/extracted/array.spice) with the periphery on the schematic; the cell and column benches simulate their cells' schematics. After that run the output latch's set path enable went back to 0.84/0.5 um, since the run had found writes copied into Q at fs 70 C; the rows that this moves give the runs made since. Worst means the worst over the corners and temperatures that the row names.
+Unless a row says otherwise, the figures come from the whole sign-off run that `.ci/run` made on a clean clone of commit 2dab6bb (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), which ended SIGNOFF OPEN. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic (build/extracted/array.spice) with the periphery on the schematic; the cell and column benches simulate their cells' schematics. Worst means the worst over the corners and temperatures that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| 1. Checkerboard and inverse, words 0 and 15 | 0 bits | 0 bits | every corner, 0.5 V, 0 and 70 C; fs 70 C from `signoff sim signoff/woonap.toml macro --corner fs --at temp=70` after the fix (32 bits before it) | met (extracted array) |
-| 2. Read access, CLK to latched Q | 1000 ns | 783.7 ns | ss, 0 C, 0.5 V, from `signoff sim signoff/woonap.toml macro --corner ss --at temp=0` after the fix (654.2 ns before it) | met (extracted array) |
+| 1. Checkerboard and inverse, words 0 and 15 | 0 bits | 0 bits | every corner, 0.5 V, 0 and 70 C | met (extracted array) |
+| 2. Read access, CLK to latched Q | 1000 ns | 783.7 ns | ss, 0 C, 0.5 V | met (extracted array) |
 | 3. Write time, wordline to cell flip | 500 ns | 5.75 ns | tt, 70 C, 0.5 V | met (extracted array) |
 | 4. Read SNM, mean - 4 sigma, 100 samples | 25 mV | 41.6 mV | mean 76.3 mV at sf 0 C, sigma 8.7 mV | met (schematic) |
 | 5. Bitline write margin, mean - 4 sigma | 50 mV | 490.0 mV | mean 498.6 mV at sf 70 C, sigma 2.2 mV | met (schematic), see below |
-| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.096 uA | CLK parked low and high | met (extracted array) |
-| 7. Read energy, tt, 0.55 V | 4 pJ | 2.80 pJ | 2.24 pJ from VDDH; `signoff sim signoff/woonap.toml energy --corner tt` after the fix (2.92 pJ before it), 30% under the limit | met (extracted array) |
+| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.087 uA | CLK parked low and high | met (extracted array) |
+| 7. Read energy, tt, 0.55 V | 4 pJ | 2.80 pJ | 30% under the limit | met (extracted array) |
 | Function at tt | 0 bits | 0 bits | tt, 27 C, 0.55 V | met (extracted array) |
-| Function at every corner | 0 bits | 0 bits | five corners at their own supply and temperature; fs after the fix (32 bits before it) | met (extracted array) |
+| Function at every corner | 0 bits | 0 bits | five corners at their own supply and temperature | met (extracted array) |
 | Well bias start-up | 2000 us | 350.6 us | ss, 0 C | met (extracted array) |
-| Sense under mismatch, 20 samples | 0 bits | 2 bits | ss, 0.5 V: 5 of 20 samples fail after the fix (`signoff sim signoff/woonap.toml column --corner ss`); tt and fs read every sample | missed (schematic) |
-| Standby budget before margin (project row) | 0.3 uA | 0.096 uA | tt | met (extracted array) |
+| Sense under mismatch, 20 samples | 0 bits | 2 bits | ss, 0.5 V: 5 of 20 samples fail; tt and fs read every sample | missed (schematic) |
+| Standby budget before margin (project row) | 0.3 uA | 0.087 uA | tt | met (extracted array) |
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | met (extracted array) |
 | Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 7.7 uA | ff | missed (extracted array) |
 
@@ -66,7 +66,7 @@ make test     # the tests of the measurement scripts (after make extract)
 
 ## Benches
 
-Wall times of one run, from the file times of each run's deck and log in the whole run of `.ci/run` on a clean clone of commit 28eb19e, on 8 cores with up to 8 simulations at once, so each includes sharing the machine.
+Wall times of one run, from the file times of each run's deck and log in the whole run of `.ci/run` on a clean clone of commit 28eb19e (one commit before the release, same benches), on 8 cores with up to 8 simulations at once, so each includes sharing the machine.
 
 | Bench | Circuit and stimulus | Prints | Runs | Wall time a run |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ Wall times of one run, from the file times of each run's deck and log in the who
 | startup | two copies of the extracted array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 63 s (71 s at most) |
 | retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 15 s (17 s at most) |
 
-The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 31.4 minutes of wall time and 178.7 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against a budget of 180 core-minutes.
+The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 31.4 minutes of wall time and 178.7 core-minutes of CPU time (user and system, from `/usr/bin/time -v`). The run of commit 2dab6bb took 31.9 minutes and 183.9 core-minutes, 2% over the budget of 180 core-minutes; this stands in signoff/pending.
 
 ## Layout of the project
 
