@@ -11,12 +11,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts wells.tcl]
 
-set jobs 4
-if {[llength $argv] == 2 && [lindex $argv 0] eq "--jobs" && [string is integer -strict [lindex $argv 1]]
-        && [lindex $argv 1] >= 1} {
-    set jobs [lindex $argv 1]
-} elseif {[llength $argv] != 0} {
-    puts stderr "usage: sense_circle.tcl ?--jobs N?"
+if {[catch {wells::jobs_option $argv 4} jobs]} {
+    puts stderr "usage: sense_circle.tcl ?--jobs N? ($jobs)"
     exit 2
 }
 
@@ -33,16 +29,10 @@ if {[llength [regexp -all -inline $pattern $deck]] != 1} {
     puts stderr "sense_circle: benches/column.sp has no single '.param wl_weak_mv=... offset_mv=...' line"
     exit 1
 }
-set netlists [lsort [glob -nocomplain -directory [file join $root build netlist] *.spice]]
-if {[llength $netlists] == 0} {
-    puts stderr "sense_circle: no leaf netlists in build/netlist (make netlist)"
+if {[catch {wells::leaf_design $root scripts/sense_circle.tcl} design]} {
+    puts stderr "sense_circle: $design"
     exit 1
 }
-set design "* Written by scripts/sense_circle.tcl\n"
-foreach path $netlists {
-    append design ".include $path\n"
-}
-append design ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 
 set base [file join $root build study sense_circle]
 file delete -force $base

@@ -8,12 +8,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts wells.tcl]
 source [file join $root scripts offsets.tcl]
 
-set jobs 4
-if {[llength $argv] == 2 && [lindex $argv 0] eq "--jobs" && [string is integer -strict [lindex $argv 1]]
-        && [lindex $argv 1] >= 1} {
-    set jobs [lindex $argv 1]
-} elseif {[llength $argv] != 0} {
-    puts stderr "usage: sense_offset.tcl ?--jobs N?"
+if {[catch {wells::jobs_option $argv 4} jobs]} {
+    puts stderr "usage: sense_offset.tcl ?--jobs N? ($jobs)"
     exit 2
 }
 
@@ -43,8 +39,10 @@ set blb [list 0 {{vdd}}]
 set pch {0 0}
 set sae {0 0}
 set samples {}
-foreach split $splits index [lsort -integer [lrange [lsearch -all $splits *] 0 end]] {
+set index 0
+foreach split $splits {
     set start [expr {$index * $period}]
+    incr index
     set bl_level "{vdd - [expr {($common_mv - $split / 2.0) / 1000.0}]}"
     set blb_level "{vdd - [expr {($common_mv + $split / 2.0) / 1000.0}]}"
     lappend bl [expr {$start + 1}]n $bl_level [expr {$start + $period}]n $bl_level
@@ -70,22 +68,18 @@ for {set site 0} {$site < $sites} {incr site} {
 append measures "save [join $saved { }]\n"
 append measures "tran 1n ${stop}n 0 5n\n"
 for {set site 0} {$site < $sites} {incr site} {
-    foreach sample $samples index [lsearch -all $samples *] {
+    set index 0
+    foreach sample $samples {
         append measures "meas tran d${site}_$index find v(x$site.dl) at=${sample}n\n"
+        incr index
     }
 }
 append measures ".endc\n"
 
-set netlists [lsort [glob -nocomplain -directory [file join $root build netlist] *.spice]]
-if {[llength $netlists] == 0} {
-    puts stderr "sense_offset: no leaf netlists in build/netlist (make netlist)"
+if {[catch {wells::leaf_design $root scripts/sense_offset.tcl} design]} {
+    puts stderr "sense_offset: $design"
     exit 1
 }
-set design "* Written by scripts/sense_offset.tcl\n"
-foreach path $netlists {
-    append design ".include $path\n"
-}
-append design ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 set deck [wells::read_file [file join $root benches study sense_offset.sp]]
 
 set base [file join $root build study sense_offset]

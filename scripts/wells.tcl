@@ -431,6 +431,34 @@ proc wells::write_file {path text} {
     close $channel
 }
 
+# The number of parallel runs from a study script's arguments: none gives
+# the default, '--jobs N' with N of 1 or more gives N, anything else fails.
+proc wells::jobs_option {arguments default} {
+    if {[llength $arguments] == 0} {
+        return $default
+    }
+    lassign $arguments flag value
+    if {[llength $arguments] != 2 || $flag ne "--jobs" || ![string is integer -strict $value] || $value < 1} {
+        fail "expected no arguments or '--jobs N' with N of 1 or more, not '$arguments'"
+    }
+    return $value
+}
+
+# A design file that includes every leaf netlist of build/netlist and the
+# kit's standard cells, headed by the script that writes it
+proc wells::leaf_design {root writer} {
+    set netlists [lsort [glob -nocomplain -directory [file join $root build netlist] *.spice]]
+    if {[llength $netlists] == 0} {
+        fail "no leaf netlists in build/netlist (make netlist)"
+    }
+    set design "* Written by $writer\n"
+    foreach path $netlists {
+        append design ".include $path\n"
+    }
+    append design ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+    return $design
+}
+
 # deck.sp in each folder, at most jobs at a time, each leaving deck.log
 proc wells::run_decks {folders jobs} {
     set pending $folders

@@ -270,3 +270,31 @@ test wells-9.4 {a collector current that flows the wrong way} -body {
 test wells-9.5 {no standby current to compare with} -body {
     refuses {wells::bipolar_shares {npn_area_na 78.0 npn_fit_na 68.0 pnp_area_na 0.9 pnp_fit_na 0.4} 0.0}
 } -result 1
+
+test wells-10.1 {no arguments give the default number of jobs} -body {
+    wells::jobs_option {} 4
+} -result 4
+
+test wells-10.2 {--jobs N gives N} -body {
+    wells::jobs_option {--jobs 3} 4
+} -result 3
+
+test wells-10.3 {a garbled or missing count fails} -body {
+    list [refuses {wells::jobs_option {--jobs x} 4}] [refuses {wells::jobs_option {--jobs 0} 4}] \
+        [refuses {wells::jobs_option {--jobs} 4}] [refuses {wells::jobs_option {--cores 2} 4}]
+} -result {1 1 1 1}
+
+test wells-10.4 {the design includes every leaf netlist and the standard cells} -body {
+    set design_dir [tcltest::makeDirectory design_root]
+    file mkdir [file join $design_dir build netlist]
+    foreach cell {b a} {
+        close [open [file join $design_dir build netlist $cell.spice] w]
+    }
+    set lines [split [string trim [wells::leaf_design $design_dir scripts/x.tcl]] \n]
+    list [lindex $lines 0] [file tail [lindex $lines 1]] [file tail [lindex $lines 2]] \
+        [string match {*sky130_fd_sc_hd.spice} [lindex $lines 3]] [llength $lines]
+} -result {{* Written by scripts/x.tcl} a.spice b.spice 1 4}
+
+test wells-10.5 {no leaf netlists fail} -body {
+    refuses {wells::leaf_design [tcltest::makeDirectory empty_root] scripts/x.tcl}
+} -result 1

@@ -56,7 +56,7 @@ C {lab_pin.sym} 520 170 0 1 {name=l17 sig_type=std_logic lab=OUTL}
 C {lab_pin.sym} 480 200 0 0 {name=l18 sig_type=std_logic lab=OUTR}
 C {lab_pin.sym} 520 230 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 520 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {latch NMOS, 1.2 um2, the offset sigma is 8.96 mV at most (scripts/sense_offset.tcl). Wider or shorter ones load OUTL and slow the latch at ss 0 C} 570 190 0 0 0.2 0.2 {}
+T {latch NMOS, 1.2 um2, the offset sigma is 8.81 mV at most (scripts/sense_offset.tcl). Wider or shorter ones load OUTL and slow the latch at ss 0 C} 570 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MNXR L=0.3 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -47,7 +47,7 @@ Unless a row says otherwise, the figures come from the whole sign-off run that `
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | met (extracted array) |
 | Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 7.08 uA | ff | missed (extracted array) |
 
-With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS (1760 devices and 54 ports) and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS; its start-up row is met at tt, ss and ff (16.2, 350.6 and 9.7 us). Both planted faults of this release are caught: the generator's PMOS gate on VB by the standby budget row, and the deep n-well drawn one column short by the array's LVS. Outside CI, `make sense-offset` measures an offset sigma of 8.96 mV at most, `make sense-circle` reads every point of the joint 4 sigma circle at tt 27 C and fs 70 C but fails three at ss 0 C, and `make crossings` finds one failing case (the column bench's stressed reads at fs 70 C, 0.6 V). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
+With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS (1760 devices and 54 ports) and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS; its start-up row is met at tt, ss and ff (16.2, 350.6 and 9.7 us). Both planted faults of this release are caught: the generator's PMOS gate on VB by the standby budget row, and the deep n-well drawn one column short by the array's LVS. Outside CI, `make sense-offset` measures an offset sigma of 8.81 mV at most (8.96 mV before the last two changes, which sets the column bench's stress), `make sense-circle` reads every point of the joint 4 sigma circle at tt 27 C and fs 70 C but fails three at ss 0 C, and `make crossings` finds one failing case (the column bench's stressed reads at fs 70 C, 0.6 V). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
 
 ## Sign-off
 

@@ -126,15 +126,15 @@ The split at SAE is 156 mV there. SAE to DL and DL to Q are over their budget li
 
 ### Sense amplifier offset
 
-`make sense-offset` (scripts/sense_offset.tcl, benches/study/sense_offset.sp) places 16 sense amplifiers with mismatch on, each with its own precharged bitline pair of 30 fF, and steps the split from -40 to +40 mV by 2 mV, 1000 ns of precharge and 560 ns of SAE a step, with 4 fixed seeds. A site's offset is the split at which its decision turns (scripts/offsets.tcl, tests/offsets.test). Run on the schematic with the set path enable at 2/0.35 um and the trapezoidal method, before the last two changes of this release, and not run again since:
+`make sense-offset` (scripts/sense_offset.tcl, benches/study/sense_offset.sp) places 16 sense amplifiers with mismatch on, each with its own precharged bitline pair of 30 fF, and steps the split from -40 to +40 mV by 2 mV, 1000 ns of precharge and 560 ns of SAE a step, with 4 fixed seeds. A site's offset is the split at which its decision turns (scripts/offsets.tcl, tests/offsets.test). Run on the schematic of this release, with gear:
 
 | Condition | Samples | Mean (mV) | Sigma (mV) | Lowest (mV) | Highest (mV) |
 |---|---|---|---|---|---|
-| ss 0 C 0.5 V | 64 | 6.94 | 7.36 | -9.0 | 25.0 |
-| tt 27 C 0.5 V | 64 | 1.81 | 7.11 | -13.0 | 19.0 |
-| fs 70 C 0.5 V | 64 | 4.19 | 8.96 | -17.0 | 23.0 |
+| ss 0 C 0.5 V | 64 | 8.22 | 7.44 | -7.0 | 25.0 |
+| tt 27 C 0.5 V | 64 | 1.91 | 7.04 | -13.0 | 19.0 |
+| fs 70 C 0.5 V | 64 | 4.81 | 8.81 | -17.0 | 23.0 |
 
-The largest sigma, 8.96 mV, sets the column bench's stress (1.3 sigmas, 11.6 mV) and the circle's offsets. The positive mean is a preference for the previous decision: every step before the turn decided 0. Swapping the set path's stack (SAEN device next to DL) moved the mean at fs 70 C from 4.19 to 1.91 mV but raised it at ss 0 C from 6.94 to 8.25 mV, and read the circle no better, so it was not kept.
+The run before the last two changes of this release (set path enable at 2/0.35 um, trapezoidal method) gave sigmas of 7.36, 7.11 and 8.96 mV and means of 6.94, 1.81 and 4.19 mV. Its largest sigma, 8.96 mV, sets the column bench's stress (1.3 sigmas, 11.6 mV) and the circle's offsets, which is a little more than the 8.81 mV of this release. The positive mean is a preference for the previous decision: every step before the turn decided 0. Swapping the set path's stack (SAEN device next to DL) moved the mean at fs 70 C from 4.19 to 1.91 mV but raised it at ss 0 C from 6.94 to 8.25 mV, and read the circle no better, so it was not kept.
 
 ### Sense circle
 
