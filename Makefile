@@ -93,3 +93,24 @@ sense-circle: netlist
 # Each block's shortest bench at the crossings of the specification's ranges
 crossings: extract
 	$(TCLSH) scripts/crossings.tcl
+
+# Standby of 256 kit flip-flops on VDDH at every corner, against the macro's
+.PHONY: flipflop-standby plots
+flipflop-standby:
+	$(TCLSH) scripts/flipflop_standby.tcl --jobs 4
+
+# Datasheet figures in doc/ from the sign-off run and the study outputs
+plots:
+	$(TCLSH) scripts/plots.tcl
+
+# Self-test controller: March C- bench around the timed model, reset test and
+# the stock OpenROAD flow, with their runs in build/bist, build/reset and build/flow
+.PHONY: bist reset-test flow
+bist:
+	$(TCLSH) scripts/bist_bench.tcl
+
+reset-test:
+	$(TCLSH) scripts/reset_test.tcl
+
+flow:
+	$(TCLSH) scripts/flow.tcl

@@ -31,7 +31,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vddl) i(vddh) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 10n 56100n 0 50n
+* Step cap 20 ns: with 50 ns the first read at fs 70 C left Q at its start
+* value, since the latch resolved on too few time points.
+tran 10n 56100n 0 20n
 
 * CLK PARKED LOW
 meas tran vddl_window1 avg i(vddl) from=10000n to=25000n

@@ -1,0 +1,127 @@
+* model: delays of the read path's logic, detector, sense amplifier and shifter
+* The Tcl bench passes rbl_slope, rbl_slope_half and rbl_slope_quarter (V/s),
+* the rates at which the array's replica cells pull RBL down from VDDL,
+* VDDL/2 and VDDL/4.
+* The clock rises at 200 ns. RBL ramps down from 300 ns, once RDEN is up at
+* every corner. Each sense amplifier sees its split from 250 ns.
+
+* SUPPLIES
+vddl vddl 0 {vdd}
+vddh vddh 0 {vddh}
+vss vss 0 0
+
+* CLOCK AND INPUTS, through kit buffers
+vclk clk_src 0 pwl(0 0 200n 0 201n {vddh} 1200n {vddh} 1201n 0)
+xclkbuf clk_src vss vss vddh vddh clk sky130_fd_sc_hd__clkbuf_4
+xceb vddh vss vss vddh vddh ce sky130_fd_sc_hd__buf_2
+xweb vss vss vss vddh vddh we sky130_fd_sc_hd__buf_2
+xa0b vss vss vss vddh vddh a0 sky130_fd_sc_hd__buf_2
+xa1b vss vss vss vddh vddh a1 sky130_fd_sc_hd__buf_2
+xa2b vss vss vss vddh vddh a2 sky130_fd_sc_hd__buf_2
+xa3b vss vss vss vddh vddh a3 sky130_fd_sc_hd__buf_2
+
+* PRECHARGE KICK
+* A line of RBL's capacitance behind its own precharge device rises above
+* VDDL when PCH cuts the device off, as RBL does before the replica pulls.
+xkick_precharge kick kick_bar pch vddl precharge
+ckick kick vss {c_rbl}
+ckick_bar kick_bar vss {c_rbl}
+
+* REPLICA BITLINE, falling at the replica cells' rate
+vrbl rbl 0 pwl(0 {vdd} 300n {vdd} {300n + vdd / 2 / rbl_slope} {vdd / 2}
++ {300n + vdd / 2 / rbl_slope + vdd / 4 / rbl_slope_half} {vdd / 4}
++ {300n + vdd / 2 / rbl_slope + vdd / 4 / rbl_slope_half + vdd / 4 / rbl_slope_quarter} 0)
+
+* CONTROL AND DECODER
+* Wordlines carry the drawn array's wordline capacitance.
+xcontrol clk ce we a0 a1 a2 a3 rbl lopen wlen pch wen rden write
++ a0t a0c a1t a1c a2t a2c a3t a3c sae saen vddl vddh vss control
+xdecoder a0t a0c a1t a1c a2t a2c a3t a3c wlen rden write
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddl vddh vss row_decoder
+cwl0 wl0 vss {c_wl}
+cwl1 wl1 vss {c_wl}
+cwl2 wl2 vss {c_wl}
+cwl3 wl3 vss {c_wl}
+cwl4 wl4 vss {c_wl}
+cwl5 wl5 vss {c_wl}
+cwl6 wl6 vss {c_wl}
+cwl7 wl7 vss {c_wl}
+cwl8 wl8 vss {c_wl}
+cwl9 wl9 vss {c_wl}
+cwl10 wl10 vss {c_wl}
+cwl11 wl11 vss {c_wl}
+cwl12 wl12 vss {c_wl}
+cwl13 wl13 vss {c_wl}
+cwl14 wl14 vss {c_wl}
+cwl15 wl15 vss {c_wl}
+
+* SENSE AMPLIFIERS, two splits, each read both ways
+vhigh bl_high 0 {vdd}
+vsmall bl_small 0 pwl(0 {vdd} 250n {vdd} 270n {vdd - split_small})
+vlarge bl_large 0 pwl(0 {vdd} 250n {vdd} 270n {vdd - split_large})
+xsense_small_rise bl_high bl_small sae saen dl1 dlb1 vddl vss sense_amp
+xsense_small_fall bl_small bl_high sae saen dl2 dlb2 vddl vss sense_amp
+xsense_large_rise bl_high bl_large sae saen dl3 dlb3 vddl vss sense_amp
+xsense_large_fall bl_large bl_high sae saen dl4 dlb4 vddl vss sense_amp
+
+* LEVEL SHIFTERS, each with one flip-flop D pin
+xshift1 dl1 dlb1 q1 vddl vddh vss level_shifter
+xshift2 dl2 dlb2 q2 vddl vddh vss level_shifter
+xshift3 dl3 dlb3 q3 vddl vddh vss level_shifter
+xshift4 dl4 dlb4 q4 vddl vddh vss level_shifter
+xload1 vss q1 vss vss vddh vddh qload1 sky130_fd_sc_hd__dfxtp_1
+xload2 vss q2 vss vss vddh vddh qload2 sky130_fd_sc_hd__dfxtp_1
+xload3 vss q3 vss vss vddh vddh qload3 sky130_fd_sc_hd__dfxtp_1
+xload4 vss q4 vss vss vddh vddh qload4 sky130_fd_sc_hd__dfxtp_1
+
+* DETECTOR TRIP
+* A second gate with RDEN low holds SAEB at VDDH, so its detector is
+* static and its trip is read in DC.
+vdet rbl_det 0 {vdd}
+xdetector rbl_det vss sae_det saen_det vddl vddh vss sae_gate
+
+* START
+* Each latch starts against the value that its split will set.
+.ic v(dl1)=0 v(dlb1)={vdd} v(dl2)={vdd} v(dlb2)=0
+.ic v(dl3)=0 v(dlb3)={vdd} v(dl4)={vdd} v(dlb4)=0
+
+.csparam vdd={vdd}
+.csparam vddh={vddh}
+.option klu method=gear
+.control
+set num_threads=1
+let half_vdd = vdd / 2
+let half_vddh = vddh / 2
+
+dc vdet 0 $&vdd 1m
+meas dc v_trip find v(rbl_det) when v(xdetector.rblb)=$&half_vdd
+set trip = $&v_trip
+
+tran 0.5n 1200n 0 2n
+meas tran t_clk when v(clk)=$&half_vddh rise=1
+meas tran kick_top max v(kick) from=200n to=300n
+let v_kick = kick_top - vdd
+meas tran t_wlb when v(xdecoder.wlb0)=$&half_vddh fall=1
+let t_logic = t_wlb - t_clk
+meas tran t_rbl_trip when v(rbl)=$trip fall=1
+meas tran t_sae when v(sae)=$&half_vddh rise=1
+let t_sae_gate = t_sae - t_rbl_trip
+* The latch's outputs cross where the shifter's input pair is balanced.
+meas tran t_dl1 when v(dl1)=v(dlb1) cross=1
+meas tran t_dl2 when v(dl2)=v(dlb2) cross=1
+meas tran t_dl3 when v(dl3)=v(dlb3) cross=1
+meas tran t_dl4 when v(dl4)=v(dlb4) cross=1
+meas tran t_q1 when v(q1)=$&half_vddh rise=1
+meas tran t_q2 when v(q2)=$&half_vddh fall=1
+meas tran t_q3 when v(q3)=$&half_vddh rise=1
+meas tran t_q4 when v(q4)=$&half_vddh fall=1
+let sense_small_rise = t_dl1 - t_sae
+let sense_small_fall = t_dl2 - t_sae
+let sense_large_rise = t_dl3 - t_sae
+let sense_large_fall = t_dl4 - t_sae
+let shift_rise = t_q3 - t_dl3
+let shift_fall = t_q4 - t_dl4
+print t_logic t_sae_gate v_kick
+print sense_small_rise sense_small_fall sense_large_rise sense_large_fall
+print shift_rise shift_fall
+.endc

@@ -413,3 +413,65 @@ No estimate comes near a tenth of the standby current. The largest is the npn at
 ### Failures and fixes
 
 - **gmin at 0 C.** ngspice puts gmin (1e-12 S by default) across every junction, about 0.3 pA at 0 C, which is as much as a junction passes there. In our first bipolar run the kit bipolars at ss and sf 0 C gave 0.27 pA of collector current a device (gmin times VB), and scaled to the emitters they seemed to exceed a tenth of standby at ss. Both study decks now set gmin to 1e-18 S. Standby then falls from 2.33 to 1.32 nA at ss 0 C and from 4.03 to 2.71 nA at sf 0 C, and VB at sf 0 C from 169 to 138 mV, while ff and tt move by less than 1.5%. The standby bench and the cell sizing study keep the default gmin, so their 0 C figures are partly gmin. The VB without generators of 247 to 248 mV at every 0 C corner, close to VDDL/2 as a divider of equal conductances would give, is likely one such figure. An operating point of the array without generators at the low gmin lost the cell states, so we have no sound figure for it yet.
+
+## Timed model
+
+model/woonap.sv is a behavioural model of the macro with the macro's ports. Its read access is the sum of four stages, each written as the equation that sets it, with the parameters of one corner passed in (the defaults are those of ss, 0 C):
+
+- Clock and wordline: the VDDH logic from CLK to the wordline driver's input (T_LOGIC), then the driver's pull-up charging the wordline to VDDL/2, C_WL (VDDL/2) / I_WL. The cells conduct fully only about two more such time constants later, when the wordline is within a few thermal voltages of VDDL.
+- Bitline split to SAE: RBL falls from VDDL plus the kick that PCH couples into it when the precharge device turns off, at the replica cells' current, C_RBL ΔV / I_RBL, with the current taken at VDDL above VDDL/2 and at VDDL/2 below it, down to the detector's trip V_TRIP. The detector and the SAE drivers then take T_SAE. The data bitline falls over the same time as C dV/dt = I_CELL - G_BL V, where G_BL is the conductance that the off PMOS of the sense amplifier and precharge present to VDDL, which gives the split at SAE.
+- Sense amplifier and SR latch: T_LATCH + τ ln((VDDL/2) / split), for a bit that rises and one that falls.
+- Level shifter: its delay from the latch outputs' crossing to Q at VDDH/2, for each direction.
+
+Writes, reads, CE low and Q held between reads behave as on the transistors. A read whose high phase ends before SAE would fire, a read overtaken by the next rising edge, a write cut short, and an unknown CE, WE, A or CLK give X on Q (and an unknown word for a write).
+
+The model bench (scripts/model_bench.tcl, a command bench of signoff/woonap.toml) makes the parameters at each corner from three decks through signoff's model header and netlist:
+
+| Deck | Circuit | Figures |
+|---|---|---|
+| benches/model/array_lines.sp | drawn array extracted, with column 0's circuits, RBL's precharge and sense enable gate, every line held by a source | C_BL, C_RBL, C_WL from two opposite ramps (their leakage cancels), G_BL, the read current of the weakest column, the replica current at VDDL, VDDL/2 and VDDL/4, I_WL of one driver at half swing |
+| benches/model/read_path.sp | control and row decoder, sense enable gate driven by an RBL ramp at the replica's rates, four sense amplifiers at splits of 50 and 200 mV read both ways, four shifters each with a flip-flop load, a line of RBL's capacitance behind a precharge device | T_LOGIC, V_TRIP (DC), T_SAE, τ and T_LATCH, shifter delays, the PCH kick |
+| benches/model/macro_read.sp | whole macro with the extracted array and the bench's flip-flops, one read of word 0 (benches/model.pattern) | the transistor reference: CLK to the last Q bit, CLK to the wordline and to SAE, split at SAE, from ngspice's measures on native time points, and Q checked by scripts/measure/macro_check.tcl |
+
+The model then runs in Icarus (benches/model/model_tb.sv), reading word 15 and then word 0, and its CLK to the last Q change is compared with the reference. The reference runs beside the array deck, so a corner takes about 2.5 minutes of wall time and about 4 core-minutes.
+
+| Corner | Model access | Transistors | Error | Model SAE | Transistors SAE | Model split | Transistors split |
+|---|---|---|---|---|---|---|---|
+| tt 27 C 0.55 V | 56.80 ns | 60.04 ns | 5.40% | 32.51 ns | 34.54 ns | 174.0 mV | 226.2 mV |
+| ss 0 C 0.5 V | 727.47 ns | 778.83 ns | 6.59% | 428.10 ns | 485.03 ns | 142.7 mV | 154.2 mV |
+| ff 70 C 0.6 V | 18.92 ns | 19.24 ns | 1.67% | 12.01 ns | 12.11 ns | 255.0 mV | 386.4 mV |
+| sf 0 C 0.5 V | 638.41 ns | 602.77 ns | 5.91% | 181.75 ns | 148.06 ns | 500.0 mV | 494.4 mV |
+| fs 70 C 0.5 V | 150.59 ns | 166.61 ns | 9.62% | 120.00 ns | 136.17 ns | 76.4 mV | 83.0 mV |
+
+`signoff sim signoff/woonap.toml model --corner C` at each corner, on the working tree that became this release. The model's wordline time is within 0.4 ns of the transistors' at every corner but sf (50.8 against 47.8 ns).
+
+The stage that the model gets most wrong is the split to SAE. At ss 0 C SAE comes 57 ns early (12%). In the reference RBL falls at about 1.6 V/us between 0.45 and 0.35 V, against 1.77 V/us from the replica's steady current, RWL's own coupling lifts RBL about 10 mV above the PCH kick, and below the trip RBL falls more slowly than the ramp on which the detector is timed. At sf 0 C SAE comes 34 ns late (23%): the fast NMOS conduct well before their wordline settles, so the two time constants of settling are too long there. The same early conduction makes the split at ff 70 C 255 mV against 386 mV, but there the sense delay hardly depends on the split, and the access agrees within 2%.
+
+### Failures and fixes
+
+- **Cells balanced in an operating point under signoff.** signoff's ngspice start-up file sets HSPICE compatibility, under which the array's `.nodeset` values did not hold: every cell of the operating point sat at 0.26 V on both nodes, and the read current came out at 5 pA. The array deck is now a transient from the cells' `.ic` values, and each column takes the larger of its two bitline currents, so the stored value does not matter.
+- **Bitline capacitance from a fast ramp.** A 50 mV step in 20 ns gave 26 fF at ss against 37 fF at 1 MHz, since the sense amplifier's nodes follow the bitline through its pass gates only slowly at ss. At ff 70 C a slow ramp's current was swamped by leakage (the capacitance came out negative). Two opposite ramps at 0.67 V/us, whose currents are subtracted, give 32.6 fF at ss and 39.2 fF at ff.
+- **Shifter delay below zero at fs.** Timed from DL at VDDL/2, the shifter's delay for a falling Q was -8.7 ns at fs 70 C, because the shifter responds to DLB as well. Its delay is now taken from the crossing of DL and DLB.
+- **Reference timing after linearize.** At ff the reference's access after `linearize` onto 5 ns points was 15.8 ns, and 19.2 ns from ngspice's own measures on the native points. The reference now takes every time from `meas` before `linearize`, which only serves the pattern check and the plot.
+- **Model 12 to 17% fast at first.** With the split starting at the wordline's half swing from VDDL, and the detector measured on a straight ramp, SAE came 106 ns early at ss and the fs error was 17%. The wordline's settling, the replica current at three levels and the PCH kick brought every corner within 10%.
+
+## Self-test controller
+
+rtl/woonap_bist.sv is a March C- controller on VDDH in sky130_fd_sc_hd: up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0, up r0, over the 16 words, once with a solid background (0x0000) and once with a checkerboard (0x5555 on even words, 0xaaaa on odd words). It launches CE, WE, A and D on the falling edge of CLK and compares Q at the rising edge after each read. A mismatch, or an unknown Q in simulation, fails the test.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the macro's CLK |
+| rst_n | input | asynchronous reset, released through two flip-flops |
+| start | input | starts a test from idle or done |
+| mem_ce, mem_we, mem_address, mem_data | output | to CE, WE, A and D |
+| mem_q | input | from Q |
+| done | output | the test has finished |
+| pass | output | done, with no mismatch |
+| fail_address, fail_element, fail_background | output | first failing word, March element (0 to 5) and background (0 solid, 1 checkerboard) |
+
+Reset is asserted asynchronously so that CE falls even with CLK stopped.
+
+- `make bist` (scripts/bist_bench.tcl, benches/bist/bist_tb.sv) runs the controller against the timed model in Icarus, with a good memory and eleven faults that the bench writes into the model's words after each access: stuck-at 0 and 1, a cell that cannot rise and one that cannot fall, two addresses on one word, an address on no word, four coupling faults between words and a state coupling within a word. Each case runs at two read timings (the model's ss default, about 730 ns, and about 970 ns) and must give its expected verdict, first failing address, element and background. One coupling fault is caught only by a descending element, and the state coupling only by the checkerboard.
+- `make reset-test` (benches/bist/reset_tb.sv) counts every output bit that is X or Z after reset, first with CLK stopped.
+- `make flow` (scripts/flow.tcl, flow/) runs the stock OpenROAD flow on sky130hd with its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries, a clock of 20 ns, a hundred times the macro's rate, and a 5% derate, and reads the router's violations and the worst setup and hold slack of each corner with the final parasitics.
