@@ -94,15 +94,15 @@ test selftest-3.4 {no reset line} -body {
 # ROUTER
 
 test selftest-4.1 {clean after the last iteration} -body {
-    selftest::router_violations [case_text route_clean.log]
+    selftest::router_violations [case_text route_clean.out]
 } -result 0
 
 test selftest-4.2 {violations left by the last iteration} -body {
-    selftest::router_violations [case_text route_open.log]
+    selftest::router_violations [case_text route_open.out]
 } -result 6
 
 test selftest-4.3 {a log with no count} -body {
-    refuses {selftest::router_violations [case_text route_none.log]}
+    refuses {selftest::router_violations [case_text route_none.out]}
 } -result 1
 
 # FLOW SETTINGS
