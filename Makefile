@@ -39,7 +39,7 @@ generate:
 	$(TCLSH) scripts/gen_ic.tcl xlow 0x5555 0xaaaa 0x3c3c > benches/ic/startup.spice
 	$(TCLSH) scripts/gen_ic.tcl xhigh 0x5555 0xaaaa 0x3c3c >> benches/ic/startup.spice
 	$(TCLSH) scripts/gen_ic.tcl xarray 0x5555 0xaaaa 0x3c3c > benches/ic/retention.spice
-	for bench in macro energy standby; do $(TCLSH) scripts/gen_stimulus.tcl benches/$$bench.pattern > benches/stimulus/$$bench.spice; done
+	for bench in macro energy standby model; do $(TCLSH) scripts/gen_stimulus.tcl benches/$$bench.pattern > benches/stimulus/$$bench.spice; done
 	$(TCLSH) scripts/gen_probes.tcl xdut.xarray "0 15" q=n > benches/probes/macro.spice
 	$(TCLSH) scripts/gen_probes.tcl xarray all q=q qb=qb > benches/probes/retention.spice
 

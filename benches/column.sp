@@ -134,16 +134,17 @@ xwl3 wl3_in wl3 vwl_weak vss wl_driver
 .nodeset v(dl)=0 v(dlb)={vdd}
 .ic v(dl)=0 v(dlb)={vdd}
 
-* Gear: under the trapezoidal method the sharp VDDH edge of SAE rang in the
-* latch nodes, and at fs 70 C, 0.6 V the column read all four bits wrong
-* with a 10 ns step cap, while gear and a 0.05 ns step both read them right.
+* Gear and a 5 ns step cap. Under the trapezoidal method the sharp VDDH edge
+* of SAE rang in the latch nodes, and at fs 70 C, 0.6 V the column read all
+* four bits wrong. With gear and a 10 ns cap the stressed reads there still
+* resolved the wrong way in 15 of 20 mismatch samples.
 .option klu method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(sae) v(bl) v(blb) v(dl) v(q) v(vb)
-tran 2n 8500n 0 10n
+tran 2n 8500n 0 5n
 linearize
 let sae = v(sae)
 let bl = v(bl)

@@ -109,13 +109,13 @@ shown to hold at every corner.
    * - 19
      - The CPU budget has no room for the extracted array.
      - Medium
-     - One extracted macro run was timed as soon as the array extracted (three conditions in 11 min 50 s at tt), and the whole run of both configurations is timed against 180 core-minutes.
-     - bench table and CPU time in README.md, from a whole run of .ci/run
+     - One extracted macro run was timed as soon as the array extracted (three conditions in 11 min 50 s at tt), and the whole run of both configurations is timed against 180 core-minutes. The model takes its parameters from short block decks and compares itself with one read of the whole macro, not the full pattern, about 4 core-minutes a corner. Open: @@CPU@@
+     - bench table and CPU time in README.md, from a whole run of .ci/run; cpu_budget in signoff/pending
    * - 20
      - The extracted array is flat, so start values and probes of the schematic's node names miss, and LVS fails on VB and the dummy column.
      - Medium
-     - VB is a port of the array, the dummy column is in the schematic, scripts/cells.tcl gives every .ic and probe its node name for the view that signoff/woonap.toml sets, and a test fails when a bench names a node that its deck does not have.
-     - nodes-benches test (tests/spice_nodes.test), macro bench on the extracted array
+     - VB is a port of the array, the dummy column is in the schematic, scripts/cells.tcl gives every .ic and probe its node name for the view that signoff/woonap.toml sets, and a test fails when a bench names a node that its deck does not have. The model bench's array deck starts its cells from the same .ic values and reads each column's current on whichever bitline its cell pulls down.
+     - nodes-benches test (tests/spice_nodes.test), macro bench and model bench on the extracted array
    * - 21
      - Rail-current figures integrated the trapezoidal method's ringing: 5.57 pJ of read energy against 2.32 pJ with gear.
      - High

@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Standby current of 256 kit flip-flops (dfxtp_1) on VDDH at every corner,
-# for comparison with the macro's own standby, outside signoff.
-# Usage: tclsh scripts/flipflop_standby.tcl ?--jobs N?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts wells.tcl]

@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Figures of the datasheet, drawn by gnuplot from sign-off and study outputs.
-# Usage: tclsh scripts/plots.tcl ?--run DIR? ?--standby DIR ...? ?--read FILE?
-#            ?--out DIR? ?PLOT ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts wells.tcl]

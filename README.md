@@ -2,7 +2,7 @@
 
 Woonap is a 256-bit SRAM hard macro (16 words of 16 bits) on SKY130 for the always-on domain of a wake-up radio. The array and its column circuits run from a low rail VDDL of 0.5 to 0.6 V, and the 1.8 V interface, row decoder and access control run from VDDH. The wells of the array are forward biased from one node, VB, set by a two-transistor generator in every column, which pulls the skewed process corners back toward balance. Writes are assisted by driving the written row's wordline to VDDH.
 
-This release has the bitcell array drawn in Magic and extracted back into the macro, and a read path that meets read access at every corner and both temperature ends with the drawn array. The timed model, the self-test controller and the datasheet's update come next; what is not met stands in [signoff/pending](signoff/pending).
+This release builds the whole specification: the bitcell array drawn in Magic and extracted back into the macro, a read path that meets read access at every corner and both temperature ends, a timed SystemVerilog model checked against the transistors at every corner, and a March C- self-test controller in sky130_fd_sc_hd with its bench, reset test and OpenROAD flow. What is not met stands in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -22,7 +22,7 @@ This release has the bitcell array drawn in Magic and extracted back into the ma
                              +----------------------------------->+-------> Q[15:0] (VDDH)
 ```
 
-The ports, the operation and the body-bias generator are described in [doc/datasheet.md](doc/datasheet.md), which is still the first cut's. The sizing studies, the read path's closure, the drawn array and every design failure met so far are in [doc/design_notes.md](doc/design_notes.md), and the design review is in [doc/design_review.rst](doc/design_review.rst).
+The ports, the operation, the results at every corner, the body-bias generator, the standby against flip-flops, the timed model and the self-test controller are described in [doc/datasheet.md](doc/datasheet.md). The sizing studies, the read path's closure, the drawn array and every design failure met so far are in [doc/design_notes.md](doc/design_notes.md), and the design review is in [doc/design_review.rst](doc/design_review.rst).
 
 ![Drawn array](doc/array.png)
 
@@ -55,14 +55,14 @@ The project is judged by `signoff`, the sign-off command installed on the machin
 
 ## Getting started
 
-The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, tclsh with tcllib, make, the `signoff` command and the sky130A kit under `$PDK_ROOT`. On a fresh machine of this kind two commands do all the set-up and the work:
+The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh with tcllib, make, the `signoff` command and the sky130A kit under `$PDK_ROOT`. `make plots` also needs gnuplot (Debian's gnuplot-nox). On a fresh machine of this kind two commands do all the set-up and the work:
 
 ```
 make macro    # netlists the leaf cells, draws and extracts the array, then the whole macro writes and reads its pattern at tt
 make test     # the tests of the measurement scripts (after make extract)
 ```
 
-`make macro` prints `errors`, `access_ns` and `write_ns` for the typical corner and for tt at 0.5 V and both temperature ends. `make sim BENCH=column CORNER=ss` runs one bench at one corner while working, and `make signoff` runs the whole sign-off. `make layout`, `make extract` and `make picture` draw the array, extract it and render doc/array.png. The recorded studies outside CI are `make cell-study` (bitcell and generator sizing), `make energy-split`, `make standby-split`, `make bipolar`, `make sense-offset`, `make sense-circle` and `make crossings`. `.ci/run` is what CI runs: it installs what is missing, builds everything from source, draws and extracts the array, runs the tests and the whole sign-off of both configurations, and prints the pending list.
+`make macro` prints `errors`, `access_ns` and `write_ns` for the typical corner and for tt at 0.5 V and both temperature ends. `make sim BENCH=column CORNER=ss` runs one bench at one corner while working, and `make signoff` runs the whole sign-off. `make layout`, `make extract` and `make picture` draw the array, extract it and render doc/array.png. `make bist`, `make reset-test` and `make flow` run the self-test controller's bench, its reset test and its flow by hand. The recorded studies outside CI are `make cell-study` (bitcell and generator sizing), `make energy-split`, `make standby-split`, `make bipolar`, `make sense-offset`, `make sense-circle`, `make crossings` and `make flipflop-standby` (256 kit flip-flops at every corner). `make plots` draws the datasheet's plots from the sign-off run in build/signoff/woonap and the studies' outputs. `.ci/run` is what CI runs: it installs what is missing, builds everything from source, draws and extracts the array, runs the tests and the whole sign-off of both configurations, and prints the pending list.
 
 ## Benches
 
@@ -87,10 +87,13 @@ The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, an
 | xschem/ | leaf cells as xschem schematics and symbols |
 | layout/ | layout/array.tcl, the Magic script that draws the array |
 | spice/ | hand-written subcircuits above the leaf cells: array, column, control, row_decoder and the top, woonap |
-| benches/ | ngspice benches, their patterns and generated stimulus |
-| scripts/ | netlisting and generators in Tcl, and the measurement scripts in scripts/measure |
-| tests/ | tcltest cases of the measurement scripts, with their inputs in tests/cases |
+| benches/ | ngspice benches, their patterns and generated stimulus, the model bench's decks and testbench, and the self-test benches in Icarus |
+| scripts/ | netlisting, generators, the model bench, the self-test benches, the flow and the plots in Tcl, and the measurement scripts in scripts/measure |
+| tests/ | tcltest cases of the measurement scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design notes, design review and the picture of the drawn array (made by scripts/layout_picture.py) |
+| model/ | model/woonap.sv, the timed SystemVerilog model |
+| rtl/ | rtl/woonap_bist.sv, the March C- self-test controller |
+| flow/ | the OpenROAD flow's configuration and constraints for the controller |
+| doc/ | datasheet, design notes, design review, the picture of the drawn array (scripts/layout_picture.py) and the datasheet's plots (scripts/plots.tcl) |
 
 `spice/array.spice`, `benches/ic/*.spice` and `benches/stimulus/*.spice` are generated by the scripts named in their first line and are committed. `make generate` remakes them.

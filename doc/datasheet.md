@@ -1,6 +1,8 @@
 # Woonap datasheet
 
-Woonap is a 256-bit SRAM hard macro, 16 words of 16 bits, for the always-on domain of a wake-up radio on SKY130. The array and its column circuits run from VDDL (0.5 to 0.6 V), and the interface, row decoder and access control run from VDDH (1.62 to 1.98 V). Every row is one word, so there is no column multiplexer and no cell is ever half-selected.
+Woonap is a 256-bit SRAM hard macro, 16 words of 16 bits, for the always-on domain of a wake-up radio on SKY130. The array and its column circuits run from VDDL (0.5 to 0.6 V), and the interface, row decoder and access control from VDDH (1.62 to 1.98 V). Every row is one word, so there is no column multiplexer and no cell is ever half-selected. The wells of the array are forward biased from one node, VB, which a two-transistor generator in every column sets between the NMOS and PMOS leakage. Writes are assisted by driving the written row's wordline to VDDH.
+
+The array, its replica and dummy columns, generators, well taps and deep n-well are drawn in Magic and extracted. The periphery is simulated on its schematic. Every figure below names the run that made it and says whether it comes from the extracted array, the schematic or the timed model.
 
 ## Ports
 
@@ -16,25 +18,96 @@ Woonap is a 256-bit SRAM hard macro, 16 words of 16 bits, for the always-on doma
 | D[15:0] | input | VDDH | write data |
 | Q[15:0] | output | VDDH | read data, held until the next read |
 
+VB is internal to the macro and labelled on the drawn array for probing. Each Q output was simulated with one sky130_fd_sc_hd__dfxtp_1 D pin as its load.
+
 ## Operation
 
-The input latches are transparent while CLK is low and close at its rising edge. With CE high the addressed wordline rises one delay stage (5 to 20 ns) later and stays high for the high phase of CLK. A read drives it to VDDL and a write to VDDH. A write pulls one bitline of every column low through NMOS write drivers with VDDH gates. A read lets two replica cells discharge the replica bitline RBL, and SAE fires once RBL falls below the detector's trip, but only while the latched read enable is high. Each column's latch sense amplifier resolves into an SR latch on VDDL, which holds the word and drives the level shifter with complementary levels, so Q changes only after a read.
+The input latches are transparent while CLK is low and close at its rising edge. With CE high the addressed wordline rises one delay stage after the edge and stays up for the high phase of CLK, at VDDL for a read and at VDDH for a write.
 
-At the falling edge of CLK the wordline falls first, precharge returns one delay stage later and the input latches open one stage after that. New inputs launched on the falling edge therefore never reach a selected word. Bitlines and RBL are precharged to VDDL whenever no access is active, whatever level CLK rests at. The clock is at most 500 kHz at 0.5 V, with high and low phases of at least 1 us.
+- A read lets two replica cells discharge the replica bitline RBL. A PMOS detector fires SAE once RBL falls to about VDDL/2, and only while the latched read enable is high. Each column's latch sense amplifier resolves into an SR latch on VDDL, which holds the word and drives its level shifter, so Q changes only after a read and holds between reads.
+- A write pulls one bitline of every column low through NMOS write drivers with VDDH gates, while the wordline is at VDDH.
+- At the falling edge of CLK the wordline falls first, precharge returns one delay stage later and the input latches open a stage after that. Inputs launched on the falling edge therefore never reach a selected word.
+- Bitlines and RBL are precharged to VDDL whenever no access is active, whatever level CLK rests at.
+- Standby is CE low with CLK stopped at either level. Only leakage and the well junction currents flow.
 
-Standby is CE low with CLK stopped at either level.
+```
+            rising edge: access starts          falling edge: launch next
+                 |                                    |
+CLK      ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________/‾‾‾‾
+CE WE A D ==X====== held ==============================X==== next access ===========
+WL       __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________
+BL/BLB   ‾‾‾‾‾‾‾‾‾‾‾‾\_____ split ____/‾‾‾‾‾ (precharge after WL falls) ‾‾‾‾‾‾‾‾‾‾‾‾
+SAE      ___________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________
+Q        ==== previous read =================X=========== this read ==============
+                 |<-------- read access ---->|                           |
+                                                       Q sampled here ---+
+```
+
+| Parameter | Value | Note |
+|---|---|---|
+| Clock period | 2 us or more | 500 kHz at most, at 0.5 V |
+| CLK high, CLK low | 1 us or more each | a read needs SAE to fire within the high phase |
+| CE, WE, A, D | launched on the falling edge before the access | held until the falling edge that ends it |
+| Read access, CLK to Q | 783.7 ns worst (ss, 0 C, 0.5 V) | Q is sampled at the next rising edge |
+| Write, wordline to cell flip | 5.75 ns worst | |
+
+## Results
+
+The figures come from the whole sign-off run that `.ci/run` made on a clean clone of commit @@CI@@ (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic with the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| 1. Checkerboard and inverse, words 0 and 15 | 0 bits | 0 bits | every corner, 0.5 V, 0 and 70 C | extracted array |
+| 2. Read access, CLK to latched Q | 1000 ns | 783.7 ns | ss, 0 C, 0.5 V | extracted array |
+| 3. Write time, wordline to cell flip | 500 ns | 5.75 ns | tt, 70 C, 0.5 V | extracted array |
+| 4. Read SNM, mean - 4 sigma, 100 samples | 25 mV | 41.6 mV | mean 76.3 mV, sigma 8.7 mV, sf 0 C | schematic |
+| 5. Bitline write margin, mean - 4 sigma | 50 mV | 490.0 mV | mean 498.6 mV, sigma 2.2 mV, sf 70 C | schematic |
+| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.087 uA | CLK parked low and high | extracted array |
+| 7. Read energy, tt, 0.55 V | 4 pJ | 2.80 pJ | word and inverse alternately, 2 us period | extracted array |
+| Function at tt | 0 bits | 0 bits | tt, 27 C, 0.55 V | extracted array |
+| Function at every corner | 0 bits | 0 bits | five corners at their own supply and temperature | extracted array |
+| Well bias start-up | 2000 us | 350.6 us | ss, 0 C | extracted array |
+| Sense under mismatch, 20 samples | 0 bits | @@SENSE@@ | ss, 0.5 V | schematic |
+| Model read access against the transistors | 15% | 9.62% | fs, 70 C | model against extracted array |
+| Model read access (project row) | 1000 ns | 727.5 ns | ss, 0 C | model |
+| Self-test bench, wrong verdicts | 0 | 0 | two read timings, twelve memories | model and RTL |
+| Reset test, unknown outputs | 0 | 0 | | RTL |
+| Flow, router violations | 0 | 0 | | routed controller |
+| Flow, setup slack with a 5% derate | 0 ns | 3.466 ns | slow and fast corners | routed controller |
+| Flow, hold slack with a 5% derate | 0 ns | 0.108 ns | slow and fast corners | routed controller |
+| Standby budget before margin (project row) | 0.3 uA | 0.087 uA | tt | extracted array |
+| Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | extracted array |
+| Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 7.08 uA | ff | extracted array |
+
+Read access and write time at every corner, 0.5 V:
+
+| Corner | Access, 0 C | Access, 70 C | Write, 0 C | Write, 70 C |
+|---|---|---|---|---|
+| tt | 169.3 ns | 65.0 ns | 5.20 ns | 5.75 ns |
+| ss | 783.7 ns | 179.3 ns | 2.48 ns | 5.19 ns |
+| ff | 51.3 ns | 30.0 ns | 2.04 ns | 2.00 ns |
+| sf | 593.6 ns | 94.9 ns | 2.52 ns | 2.62 ns |
+| fs | 568.8 ns | 169.0 ns | 2.12 ns | 2.09 ns |
+
+The macro bench checks Q on waveforms resampled every 5 ns, so its access figures at the fast corners lie on that grid. The model bench's transistor reference takes its times on ngspice's own time points (the Timed model section).
+
+Rows 1 to 7 of the specification are met. The sense amplifier under mismatch is not met at ss 0 C: 5 of its 20 samples read a wrong bit (up to 2 bits a sample), while tt and fs read every sample. The stretch standby row at ff 70 C misses by 3.5 times. Both stand in signoff/pending with their analysis.
+
+## Read path
+
+![Read at ss 0 C](read_ss.png)
+
+A read of word 0 at ss, 0 C, 0.5 V with VDDH at 1.62 V, the slowest corner, from the model bench's transistor reference in the same sign-off run (whole macro with the extracted array, build/signoff/woonap/spec/model/ss/reference). The wordline reaches VDDL/2 31 ns after CLK, SAE fires at 485 ns with 154 mV of split on column 0, and the last Q bit crosses VDDH/2 at 779 ns.
+
+![Read butterfly at sf 0 C](read_butterfly.png)
+
+Read butterfly of the cell at its worst corner (sf, 0 C, 0.5 V, wordline at VDDL), 100 fixed-seed mismatch samples of the cell bench on the schematic with the generator in place (`signoff sim signoff/woonap.toml cell --corner sf --at temp=0`). The red pair is the sample with the lowest read SNM (47.7 mV). The mean is 76.3 mV and the sigma 8.7 mV, so mean minus 4 sigma is 41.6 mV against the specification's 25 mV.
 
 ## Forward body bias
 
-The array NMOS are nfet_01v8_lvt in an isolated p-well over deep n-well, and the pull-ups pfet_01v8_lvt in an n-well. One node, VB, drives both wells. In every column a generator of two devices, each with its gate tied to its source, sets VB: an nfet_01v8_lvt of 40 um from VB to VSS and a pfet_01v8_lvt of 1 by 0.35 um from VDDL to VB, both with their bodies on VB. VB settles where the currents into the node balance. At sf the fast NMOS pulls VB down, which strengthens the pull-ups against the pass gates, and at fs the fast PMOS pulls VB up, which strengthens the NMOS against the pull-ups.
+Each column's generator is an nfet_01v8_lvt of 40 um from VB to VSS and a pfet_01v8_lvt of 1 by 0.35 um from VDDL to VB, each with its gate tied to its source and its body on VB. VB settles where the currents into the node balance. At sf the fast NMOS pull VB down, which strengthens the pull-ups against the pass gates, and at fs the fast PMOS pull VB up, which strengthens the NMOS against the pull-ups.
 
-The generator is the direct body-bias circuit after Bryant et al., as described in Ultra-low-voltage SRAM cells with body bias (A. de Souza Lima, master's dissertation, Federal University of Santa Catarina, 2008, in Portuguese), section 4.4. What changed here, and why:
-
-- The supply is 0.5 to 0.6 V instead of 0.2 to 0.4 V, because SKY130's thresholds put 0.5 V at the edge of weak inversion for the lvt devices and below it for pfet_01v8.
-- The NMOS sit in a p-well isolated by deep n-well, so that VB can forward bias them without biasing the substrate. The deep n-well joins the n-well at VB, so the p-well to deep n-well junction carries no bias, and VB reverse biases the deep n-well to substrate junction.
-- Both wells hang on one node. The published circuit biases each well from its own generator. One node needs a single generator type and puts the array's source junctions in a diode divider between VDDL and VSS (section 4.4.2 of the same work), which holds VB near VDDL/2 and carries nanoamps.
-- Because of that divider, the generator must be far larger than a minimum pair to move VB. The pfet_01v8_lvt leaks about 40 times the lvt NMOS per um, so 1 um of PMOS balances 40 um of NMOS near VDDL/2 at tt.
-- The generator is repeated once per column, on the one VB node, so that the well is fed evenly and its strength scales with the array.
+![VB at each corner](vb_corners.png)
 
 | Corner, temperature | VB with generators | VB without generators | Read SNM with | Read SNM without |
 |---|---|---|---|---|
@@ -50,10 +123,88 @@ The generator is the direct body-bias circuit after Bryant et al., as described 
 | tt, 70 C, 0.5 V | 279 mV | 186 mV | 145.0 mV | 141.3 mV |
 | tt, 27 C, 0.55 V | 332 mV | 221 mV | 159.8 mV | 164.4 mV |
 
-One-column DC study (`make cell-study`, schematic), described in doc/design_notes.md.
+One column of 16 cells with its generator and its share of the deep n-well junction, in DC (`make cell-study`, schematic, default gmin). Without generators the junctions alone hold VB near VDDL/2 and move it the wrong way at fs 70 C, where the read SNM falls to 55 mV. Note that ngspice's default gmin (1e-12 S across every junction) is as large as a junction's own current at 0 C, so the 0 C figures without generators are partly gmin. On the whole extracted array the start-up bench settles VB at 338 mV at tt, 282 mV at ss and 365 mV at ff.
+
+The generator is the direct body-bias circuit after Bryant et al., as described in Ultra-low-voltage SRAM cells with body bias (A. de Souza Lima, master's dissertation, Federal University of Santa Catarina, 2008, in Portuguese), section 4.4. What changed here, and why:
+
+- The supply is 0.5 to 0.6 V instead of 0.2 to 0.4 V, because SKY130's thresholds put 0.5 V at the edge of weak inversion for the lvt devices and below it for pfet_01v8.
+- The NMOS sit in a p-well isolated by deep n-well, so that VB can forward bias them without biasing the substrate. The deep n-well joins the n-well at VB, so the p-well to deep n-well junction carries no bias, and VB reverse biases the deep n-well to substrate junction.
+- Both wells hang on one node. The published circuit biases each well from its own generator. One node needs a single generator and puts the array's source junctions in a diode divider between VDDL and VSS (section 4.4.2 of the same work), which holds VB near VDDL/2 and carries nanoamps.
+- Because of that divider the generator is far larger than a minimum pair. The pfet_01v8_lvt leaks about 40 times the lvt NMOS per um, so 1 um of PMOS balances 40 um of NMOS near VDDL/2 at tt.
+- The generator is repeated once per column, on the one VB node, so that the well is fed evenly and its strength scales with the array.
 
 Writes cannot rest on body bias, since the NMOS to PMOS strength ratio spans about three decades between sf at 0 C and fs at 70 C. The written row's wordline is driven to VDDH instead, which costs nothing in stability because no cell is half-selected.
 
-## Not yet characterised
+## Standby against flip-flops
 
-Figures at every corner, mismatch closure, the drawn array and the timed model are not part of this release. The results that exist are in the README's table, each with the run that made it.
+![Standby against 256 flip-flops](standby_flipflops.png)
+
+| Corner | Macro (VDDL and VDDH) | 256 dfxtp_1 on VDDH | Macro over flip-flops |
+|---|---|---|---|
+| tt, 27 C, 0.55 V, VDDH 1.8 V | 86.5 nA | 2.73 nA | 32 |
+| ss, 0 C, 0.5 V, VDDH 1.62 V | 2.75 nA | 1.03 nA | 2.7 |
+| ff, 70 C, 0.6 V, VDDH 1.98 V | 7077 nA | 26.2 nA | 270 |
+| sf, 0 C, 0.5 V, VDDH 1.62 V | 6.49 nA | 1.05 nA | 6.2 |
+| fs, 70 C, 0.5 V, VDDH 1.98 V | 9676 nA | 20.1 nA | 482 |
+
+The macro's figure is the standby bench's idd_ua (the larger of its two windows, CLK parked low and high) on the extracted array, from `signoff sim signoff/woonap.toml standby --corner C` at each corner on commit b4a0d2a. The bench then capped ngspice's step at 50 ns. At fs 70 C that run read Q wrong, so the bench now caps it at 20 ns. The capped bench gives the same current at fs (9.676 uA, with every read right) and at tt (0.0865 uA). The flip-flops' figure is 256 times the mean of one dfxtp_1 holding 0 and holding 1 with CLK parked high, the worse level at every corner (`make flipflop-standby`, the kit's netlist with junction areas from its extracted layout). The flip-flop deck sets gmin to 1e-18 S, while the standby bench keeps ngspice's default, so the macro's 0 C figures are partly gmin.
+
+The macro draws more than the flip-flops that it would replace at every corner. The flip-flops are built from high-threshold and standard devices on a 1.8 V rail and leak a few picoamps each, while the macro's low-threshold pull-ups and generator PMOS, forward biased by VB, leak nanoamps at 27 C and microamps at 70 C. The macro meets row 6 of the specification (0.5 uA at tt), but on this kit it does not lower the sleep current against dfxtp_1 flip-flops.
+
+## Parasitic bipolars
+
+The forward-biased source junctions are emitters of vertical bipolars that the MOSFET models leave out: n+ to p-well to deep n-well (npn, collector on VB) and p+ to n-well to substrate (pnp, collector on VSS). We scaled the kit's sky130_fd_pr__npn_05v5 and sky130_fd_pr__pnp_05v5 to the emitters' area and perimeter at every corner (`make bipolar`, schematic array with every block on its own rails).
+
+| Corner | npn, fitted | pnp, fitted | Standby | Larger share |
+|---|---|---|---|---|
+| tt 27 C 0.55 V | 0.461 nA | 0.002 nA | 85.6 nA | npn 0.5% |
+| ss 0 C 0.5 V | 0.0007 nA | 0.00006 nA | 1.32 nA | npn 0.1% |
+| ff 70 C 0.6 V | 96.6 nA | 0.581 nA | 7009 nA | npn 1.4% |
+| sf 0 C 0.5 V | 0.000006 nA | 0.010 nA | 2.71 nA | pnp 0.4% |
+| fs 70 C 0.5 V | 112 nA | 0.114 nA | 9626 nA | npn 1.2% |
+
+No estimate comes near a tenth of the standby current, so the devices stay out of the netlist. The study sets gmin to 1e-18 S, so its 0 C standby is below the standby bench's.
+
+## Area
+
+The drawn array, with its rings and port stubs, is 121.97 um by 45.20 um (5513 um2). The bitcell is 6.44 um by 1.70 um (10.95 um2), drawn under the kit's logic rules. The periphery (decoder, control, columns and shifters) is not drawn yet. The self-test controller routes to 225 cells and 2004 um2 of cell area on a die of 72.8 um square in the stock flow (sky130_fd_sc_hd). Area gates nothing.
+
+## Timed model
+
+model/woonap.sv is a behavioural SystemVerilog model with the macro's ports, whose read access is the sum of its stage delays: clock and wordline, bitline split to SAE, sense amplifier and SR latch, and level shifter, each written as the equation that sets it. Its parameters are those of one corner, and its defaults are the ss corner's. The model bench simulates the blocks at each corner to make them, runs the model in Icarus, and compares its read access with one read of the whole macro on the transistors. A read too early, an unknown input or an unknown clock gives X on Q.
+
+| Stage | Equation | Parameters from |
+|---|---|---|
+| Clock and wordline | T_LOGIC + C_WL (VDDL/2) / I_WL, and two more time constants until the cells conduct fully | control and row decoder in a transient, C_WL and the driver's current at half swing on the extracted array |
+| Bitline split to SAE | C_RBL (VDDL + V_KICK - V_TRIP) / I_RBL, in two steps at the replica currents above and below VDDL/2, then T_SAE; the split from C_BL dV/dt = I_CELL - G_BL V over the same time | extracted array's lines, each held by a source, and the sense enable gate driven at the replica's rates |
+| Sense amplifier and SR latch | T_LATCH + τ ln((VDDL/2) / split), for Q rising and Q falling | four sense amplifiers at splits of 50 and 200 mV |
+| Level shifter | its delay from the latch outputs' crossing to Q at VDDH/2, each way | four shifters, each with a flip-flop load |
+
+| Corner | Model | Transistors | Error |
+|---|---|---|---|
+| tt, 27 C, 0.55 V | 56.80 ns | 60.04 ns | 5.40% |
+| ss, 0 C, 0.5 V | 727.47 ns | 778.83 ns | 6.59% |
+| ff, 70 C, 0.6 V | 18.92 ns | 19.24 ns | 1.67% |
+| sf, 0 C, 0.5 V | 638.41 ns | 602.77 ns | 5.91% |
+| fs, 70 C, 0.5 V | 150.59 ns | 166.61 ns | 9.62% |
+
+Read access of one read of word 0 after word 15, model in Icarus against the whole macro with the extracted array, from the model bench in the same sign-off run. The model errs most on the split to SAE: SAE comes 57 ns early at ss and 34 ns late at sf. The parameters of each corner are printed by the bench (build/signoff/woonap/spec/model/CORNER/command.log) and can be passed to the model as parameter overrides.
+
+## Self-test controller
+
+rtl/woonap_bist.sv runs March C- (up w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0, up r0) over the 16 words, once with a solid background and once with a checkerboard, on VDDH in sky130_fd_sc_hd. It launches CE, WE, A and D on the falling edge of CLK and compares Q at the rising edge after each read.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the macro's CLK |
+| rst_n | input | asynchronous reset, released through two flip-flops |
+| start | input | starts a test from idle or done |
+| mem_ce, mem_we, mem_address, mem_data | output | to CE, WE, A and D |
+| mem_q | input | from Q |
+| done | output | the test has finished |
+| pass | output | done with no mismatch |
+| fail_address, fail_element, fail_background | output | first failing word, March element (0 to 5) and background (0 solid, 1 checkerboard) |
+
+The controller is checked by three benches of the sign-off run, each run once. The self-test bench runs it against the timed model in Icarus with a good memory and eleven faults written into the model's words by the bench (stuck-at 0 and 1, a cell that cannot rise and one that cannot fall, two addresses on one word, an address on no word, four coupling faults between words and a state coupling within a word), at two read timings, about 730 and 970 ns. Every verdict, first failing address, element and background came out as expected. The reset test finds no output X or Z after reset. The stock OpenROAD flow on sky130hd routes it with no violation, and with a 20 ns clock and a 5% derate the worst setup slack is 3.466 ns and the worst hold slack 0.108 ns over its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries.
+
+The controller compares Q with the expected word so that an unknown Q fails the test in simulation too.

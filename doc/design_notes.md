@@ -92,6 +92,7 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 - The write time first came out at -0.03 ns at tt, 70 C. It was taken from the wordline's crossing of half its maximum (VDDH/2), but the cell flips while the assisted wordline is still on its way there. The wordline's rise is now taken at VDDL/2, the cell's own half supply.
 - The energy bench first measured the last four of six reads. The first two reads draw about 1 pJ less than later ones while the macro settles, and the last read's window took in the launch of the CE-low rise that ends the run (5.63 pJ against 5.48 to 5.69 pJ for single steady cycles). The bench now runs eight reads and measures the fourth to the seventh.
 - The second read of word 0 in the sequence returns the same word as the read before it, so Q does not change and a read that did nothing would pass. One more read of word 0 after the CE-low cycle makes every read of the sequence change Q.
+- The standby bench at fs 70 C (a corner that CI does not run it at) read every check wrong: Q kept its start value through the first read, though the macro bench reads the same word there. With ngspice's step capped at 50 ns the sense latch resolved on too few time points. Capped at 20 ns, as the macro bench is, every read is right and the current is the same (9.676 uA at fs, 0.0865 uA at tt, `signoff sim signoff/woonap.toml standby`).
 
 ## Open items of the first cut, and where they stand
 
@@ -138,25 +139,25 @@ The run before the last two changes of this release (set path enable at 2/0.35 u
 
 ### Sense circle
 
-`make sense-circle` (scripts/sense_circle.tcl) runs the column bench without mismatch at five points of the joint 4 sigma circle: the read cell's wordline low by 21.7 mV a pass-gate sigma, and the bitline that must stay high precharged low by the offset sigma of 8.96 mV times the point's offset sigmas. Errors count the four reads of the bench (two plain reads and two at the point). Run on the schematic of this release, with gear:
+`make sense-circle` (scripts/sense_circle.tcl) runs the column bench without mismatch at five points of the joint 4 sigma circle: the read cell's wordline low by 21.7 mV a pass-gate sigma, and the bitline that must stay high precharged low by the offset sigma of 8.96 mV times the point's offset sigmas. Errors count the four reads of the bench (two plain reads and two at the point). Run on the schematic of this release, with gear and the column bench's 5 ns step cap:
 
 | Condition | Pass gate (sigma) | Offset (sigma) | Wordline low (mV) | Offset (mV) | Errors | Smallest split at SAE (mV) |
 |---|---|---|---|---|---|---|
-| ss 0 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 17.913 |
-| ss 0 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 1 | 6.323 |
-| ss 0 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 1 | 7.314 |
-| ss 0 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 1 | 20.928 |
-| ss 0 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 112.774 |
-| tt 27 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 32.550 |
-| tt 27 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 22.692 |
-| tt 27 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 25.646 |
-| tt 27 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 42.307 |
-| tt 27 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 123.274 |
-| fs 70 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 14.214 |
-| fs 70 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 16.127 |
-| fs 70 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 19.518 |
-| fs 70 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 29.704 |
-| fs 70 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 71.882 |
+| ss 0 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 17.990 |
+| ss 0 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 1 | 6.371 |
+| ss 0 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 1 | 7.598 |
+| ss 0 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 1 | 21.034 |
+| ss 0 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 113.984 |
+| tt 27 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 33.279 |
+| tt 27 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 23.606 |
+| tt 27 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 26.790 |
+| tt 27 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 44.034 |
+| tt 27 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 127.461 |
+| fs 70 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 14.328 |
+| fs 70 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 16.373 |
+| fs 70 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 19.867 |
+| fs 70 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 30.303 |
+| fs 70 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 73.527 |
 
 Every point reads at tt 27 C and fs 70 C. At ss 0 C three points fail: the sense amplifier and SR latch do not regenerate a split of 6 to 21 mV before SAE falls. The attempts, each a whole circle run (the trapezoidal method until the last; the last gave the same errors with gear):
 
@@ -219,19 +220,19 @@ Simulations at the flat node names of the extracted array do not run on the sche
 
 ## Crossings
 
-`make crossings` (scripts/crossings.tcl, corners in benches/crossings/crossings.toml) runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, with the drawn array extracted for the macro, start-up and retention benches and the cell and column benches on the schematic without mismatch. Slow and cold is the locked ss corner itself (ss 0 C, 0.5 V, VDDH 1.62 V). The column runs are from `tclsh scripts/crossings.tcl column` with gear; of the macro runs, fast_hot_low to sf_high ran under the trapezoidal method before the change to gear, and fs_high was run again with gear (`signoff sim benches/crossings/crossings.toml macro --corner fs_high --at temp=70 --at vdd=0.6`).
+`make crossings` (scripts/crossings.tcl, corners in benches/crossings/crossings.toml) runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, with the drawn array extracted for the macro, start-up and retention benches and the cell and column benches on the schematic without mismatch. Slow and cold is the locked ss corner itself (ss 0 C, 0.5 V, VDDH 1.62 V). The column runs are from `tclsh scripts/crossings.tcl column` with gear and a 5 ns step cap; of the macro runs, fast_hot_low to sf_high ran under the trapezoidal method before the change to gear, and fs_high was run again with gear (`signoff sim benches/crossings/crossings.toml macro --corner fs_high --at temp=70 --at vdd=0.6`).
 
 | Crossing | cell | column | startup | retention (0.4 V) | macro |
 |---|---|---|---|---|---|
-| fast_hot_low (ff 70 C 0.5 V, VDDH 1.62 V, low R and C) | vb_mv=339.5, read_snm_mv=130.19, write_margin_mv=500 | errors=0, split_mv=130.59 | settle_us=9.71, vb_mv=345.57, vb_end_low_mv=345.57, vb_end_high_mv=345.57 | errors=0, cells=256 | errors=0, access_ns=29.723, write_ns=7.001 |
-| sf_hot (sf 70 C 0.5 V, VDDH 1.62 V) | vb_mv=175.37, read_snm_mv=90.607, write_margin_mv=500 | errors=0, split_mv=373.09 | settle_us=9.704, vb_mv=182.6, vb_end_low_mv=182.6, vb_end_high_mv=182.6 | errors=0, cells=256 | errors=0, access_ns=64.038, write_ns=2.103 |
-| fs_cold (fs 0 C 0.5 V, VDDH 1.98 V) | vb_mv=447.49, read_snm_mv=120.18, write_margin_mv=500 | errors=0, split_mv=74.779 | settle_us=9.778, vb_mv=451.56, vb_end_low_mv=451.56, vb_end_high_mv=451.56 | errors=0, cells=256 | errors=0, access_ns=555.34, write_ns=12.61 |
-| sf_high (sf 0 C 0.6 V, VDDH 1.62 V) | vb_mv=216.65, read_snm_mv=109.5, write_margin_mv=600 | errors=0, split_mv=584.03 | settle_us=62.601, vb_mv=301.18, vb_end_low_mv=301.18, vb_end_high_mv=301.18 | errors=0, cells=256 | errors=0, access_ns=78.29, write_ns=2.299 |
-| fs_high (fs 70 C 0.6 V, VDDH 1.98 V) | vb_mv=386.37, read_snm_mv=141.03, write_margin_mv=600 | errors=2, split_mv=96.834 | settle_us=9.746, vb_mv=393.2, vb_end_low_mv=393.2, vb_end_high_mv=393.2 | errors=0, cells=256 | errors=0, access_ns=45.004, write_ns=2.04 (gear; 3 errors under the trapezoidal method) |
-| ff_rc_high (ff 70 C 0.6 V, VDDH 1.98 V, high R and C) | vb_mv=358.38, read_snm_mv=152.34, write_margin_mv=599.97 | errors=0, split_mv=249.88 | settle_us=9.726, vb_mv=364.77, vb_end_low_mv=364.77, vb_end_high_mv=364.77 | errors=0, cells=256 | errors=0, access_ns=15, write_ns=1.893 |
-| ss_rc_low (ss 0 C 0.5 V, VDDH 1.62 V, low R and C) | vb_mv=266.83, read_snm_mv=153.1, write_margin_mv=500 | errors=0, split_mv=55.913 | settle_us=350.64, vb_mv=282.49, vb_end_low_mv=282.46, vb_end_high_mv=282.46 | errors=0, cells=256 | errors=0, access_ns=654.76, write_ns=2.51 |
+| fast_hot_low (ff 70 C 0.5 V, VDDH 1.62 V, low R and C) | vb_mv=339.5, read_snm_mv=130.19, write_margin_mv=500 | errors=0, split_mv=130.7 | settle_us=9.71, vb_mv=345.57, vb_end_low_mv=345.57, vb_end_high_mv=345.57 | errors=0, cells=256 | errors=0, access_ns=29.723, write_ns=7.001 |
+| sf_hot (sf 70 C 0.5 V, VDDH 1.62 V) | vb_mv=175.37, read_snm_mv=90.607, write_margin_mv=500 | errors=0, split_mv=372.68 | settle_us=9.704, vb_mv=182.6, vb_end_low_mv=182.6, vb_end_high_mv=182.6 | errors=0, cells=256 | errors=0, access_ns=64.038, write_ns=2.103 |
+| fs_cold (fs 0 C 0.5 V, VDDH 1.98 V) | vb_mv=447.49, read_snm_mv=120.18, write_margin_mv=500 | errors=0, split_mv=76.825 | settle_us=9.778, vb_mv=451.56, vb_end_low_mv=451.56, vb_end_high_mv=451.56 | errors=0, cells=256 | errors=0, access_ns=555.34, write_ns=12.61 |
+| sf_high (sf 0 C 0.6 V, VDDH 1.62 V) | vb_mv=216.65, read_snm_mv=109.5, write_margin_mv=600 | errors=0, split_mv=584.09 | settle_us=62.601, vb_mv=301.18, vb_end_low_mv=301.18, vb_end_high_mv=301.18 | errors=0, cells=256 | errors=0, access_ns=78.29, write_ns=2.299 |
+| fs_high (fs 70 C 0.6 V, VDDH 1.98 V) | vb_mv=386.37, read_snm_mv=141.03, write_margin_mv=600 | errors=0, split_mv=88.148 | settle_us=9.746, vb_mv=393.2, vb_end_low_mv=393.2, vb_end_high_mv=393.2 | errors=0, cells=256 | errors=0, access_ns=45.004, write_ns=2.04 (gear; 3 errors under the trapezoidal method) |
+| ff_rc_high (ff 70 C 0.6 V, VDDH 1.98 V, high R and C) | vb_mv=358.38, read_snm_mv=152.34, write_margin_mv=599.97 | errors=0, split_mv=249.96 | settle_us=9.726, vb_mv=364.77, vb_end_low_mv=364.77, vb_end_high_mv=364.77 | errors=0, cells=256 | errors=0, access_ns=15, write_ns=1.893 |
+| ss_rc_low (ss 0 C 0.5 V, VDDH 1.62 V, low R and C) | vb_mv=266.83, read_snm_mv=153.1, write_margin_mv=500 | errors=0, split_mv=56.17 | settle_us=350.64, vb_mv=282.49, vb_end_low_mv=282.46, vb_end_high_mv=282.46 | errors=0, cells=256 | errors=0, access_ns=654.76, write_ns=2.51 |
 
-Every block works at every crossing but one: at fs 70 C, 0.6 V the column bench's two stressed reads (wordline 33 mV low, 11.6 mV of offset against the read) come out wrong with gear, although the latch nodes see a split of about 125 mV at SAE: they still hold the previous decision's levels, the low one about 0.1 V below the high one, so the pass gates have not brought them back to the bitlines. Its plain reads, and the whole macro at that crossing, read every bit. It stands in signoff/pending.
+Every block works at every crossing. At fs 70 C, 0.6 V the column bench's two stressed reads (wordline 33 mV low, 11.6 mV of offset against the read) first came out wrong with gear and a 10 ns step cap, although the latch nodes saw a split of about 125 mV at SAE: they still held the previous decision's levels, the low one about 0.1 V below the high one. With the step capped at 5 ns they read right, and so did all 20 mismatch samples of the sense_mismatch row run at that crossing (`signoff sim benches/crossings/crossings.toml column --corner fs_high --at temp=70 --at vdd=0.6`, where the 10 ns cap had left 15 of 20 wrong). The cap changes the sense_mismatch row at ss 0 C from 5 to 4 failing samples of 20 (`signoff sim signoff/woonap.toml column --corner ss`). The same kind of fault hid in the standby bench (Failures and fixes, Benches).
 
 ## Array layout
 
@@ -475,3 +476,13 @@ Reset is asserted asynchronously so that CE falls even with CLK stopped.
 - `make bist` (scripts/bist_bench.tcl, benches/bist/bist_tb.sv) runs the controller against the timed model in Icarus, with a good memory and eleven faults that the bench writes into the model's words after each access: stuck-at 0 and 1, a cell that cannot rise and one that cannot fall, two addresses on one word, an address on no word, four coupling faults between words and a state coupling within a word. Each case runs at two read timings (the model's ss default, about 730 ns, and about 970 ns) and must give its expected verdict, first failing address, element and background. One coupling fault is caught only by a descending element, and the state coupling only by the checkerboard.
 - `make reset-test` (benches/bist/reset_tb.sv) counts every output bit that is X or Z after reset, first with CLK stopped.
 - `make flow` (scripts/flow.tcl, flow/) runs the stock OpenROAD flow on sky130hd with its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries, a clock of 20 ns, a hundred times the macro's rate, and a 5% derate, and reads the router's violations and the worst setup and hold slack of each corner with the final parasitics.
+
+## Standby against flip-flops
+
+`make flipflop-standby` (scripts/flipflop_standby.tcl, benches/study/flipflop_standby.sp) simulates one sky130_fd_sc_hd__dfxtp_1 on VDDH at each corner, holding a 0 and a 1 with CLK parked low and then high, and scales its current to 256 flip-flops. The currents are ngspice's `meas tran ... avg` over a window after the state is clocked in, with gear, and the script fails unless Q holds its value within VDDH/10.
+
+- The kit's SPICE netlist of the cell gives only W and L, so the model would leave every junction out. The script extracts the kit's own layout of the cell with Magic at each run and gives every device of the netlist the areas and perimeters of its match in the layout. It fails unless both hold exactly the same devices.
+- The deck sets gmin to 1e-18 S, as the other study decks do. With ngspice's default gmin one flip-flop drew 24 pA at ss and 33 pA at tt instead of 2.5 to 5 pA and 9 to 12 pA (a run once, not kept).
+- The kit's typical Liberty lists about 0.008 to 0.009 nW a state for the cell at 1.8 V and 25 C, about 5 pA, against 9 to 12 pA simulated at 27 C.
+
+The datasheet compares these figures with the macro's standby at every corner. The macro draws more at every corner, 32 times as much at tt and 270 to 480 times at 70 C, since its lvt pull-ups and generator PMOS leak far more than the flip-flops' high-threshold devices.
