@@ -49,8 +49,8 @@ shown to hold at every corner.
    * - 7
      - The locked rows imply about 140 core-minutes before standby, energy, start-up, retention and the faults.
      - Medium
-     - Budget of 180 core-minutes, each planted fault aimed at a short bench, and a table of every bench with its measured run time.
-     - bench table in README.md, from a whole run
+     - Budget of 180 core-minutes, each planted fault aimed at a short bench, and a table of every bench with its measured run time. The four faults rerun the standby bench at tt, LVS, the self-test bench and the model bench. Open: see finding 19.
+     - bench table in README.md, from a whole run; cpu_budget in signoff/pending
    * - 8
      - A series PMOS gated from the 0.5 V side still sees 1.1 V or more, so a contention-reducing shifter cannot flip at fs 0 C.
      - Medium
@@ -109,7 +109,7 @@ shown to hold at every corner.
    * - 19
      - The CPU budget has no room for the extracted array.
      - Medium
-     - One extracted macro run was timed as soon as the array extracted (three conditions in 11 min 50 s at tt), and the whole run of both configurations is timed against 180 core-minutes. The model takes its parameters from short block decks and compares itself with one read of the whole macro, not the full pattern, about 4 core-minutes a corner. Open: @@CPU@@
+     - One extracted macro run was timed as soon as the array extracted (three conditions in 11 min 50 s at tt), and the whole run of both configurations is timed against 180 core-minutes. The model takes its parameters from short block decks and compares itself with one read of the whole macro, not the full pattern, about 4 core-minutes a corner. Open: the whole run of commit dd1e707 took 184.7 core-minutes, 2.6% over the budget, and that of 77561f1 178.9.
      - bench table and CPU time in README.md, from a whole run of .ci/run; cpu_budget in signoff/pending
    * - 20
      - The extracted array is flat, so start values and probes of the schematic's node names miss, and LVS fails on VB and the dummy column.

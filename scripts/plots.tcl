@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts wells.tcl]
+source [file join $root scripts offsets.tcl]
 
 namespace eval plots {
     variable names {read_butterfly vb_corners standby_flipflops read_ss}
@@ -206,20 +207,10 @@ proc plots::lowest {items} {
 
 # Mean and sample sigma (n - 1), as sign-off gives them
 proc plots::mean_sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        fail "$count values give no sigma"
+    if {[catch {offsets::statistics $values} statistics]} {
+        fail $statistics
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+    return [list [dict get $statistics mean] [dict get $statistics sigma]]
 }
 
 proc plots::read_butterfly {work out run} {

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] wells.tcl]
+
 namespace eval selftest {
     # Reads and writes of one whole run, two backgrounds of 80 each
     variable accesses 160
@@ -10,12 +12,9 @@ proc selftest::fail {message} {
 }
 
 proc selftest::read_file {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
+    if {[catch {wells::read_file $path} text]} {
+        fail $text
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     return $text
 }
 

@@ -28,7 +28,7 @@ The ports, the operation, the results at every corner, the body-bias generator, 
 
 ## Results
 
-Unless a row says otherwise, the figures come from the whole sign-off run that `.ci/run` made on a clean clone of commit 2dab6bb (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), which ended SIGNOFF OPEN. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic (build/extracted/array.spice) with the periphery on the schematic; the cell and column benches simulate their cells' schematics. Worst means the worst over the corners and temperatures that the row names.
+Unless a row says otherwise, the figures come from the whole sign-off run that `.ci/run` made on a clean clone of commit dd1e707 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), which ended SIGNOFF OPEN. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic (build/extracted/array.spice) with the periphery on the schematic, and the cell and column benches simulate their cells' schematics. The model rows compare the timed model with one read of the whole macro on the extracted array. Worst means the worst over the corners and temperatures that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -42,12 +42,19 @@ Unless a row says otherwise, the figures come from the whole sign-off run that `
 | Function at tt | 0 bits | 0 bits | tt, 27 C, 0.55 V | met (extracted array) |
 | Function at every corner | 0 bits | 0 bits | five corners at their own supply and temperature | met (extracted array) |
 | Well bias start-up | 2000 us | 350.6 us | ss, 0 C | met (extracted array) |
-| Sense under mismatch, 20 samples | 0 bits | 2 bits | ss, 0.5 V: 5 of 20 samples fail; tt and fs read every sample | missed (schematic) |
+| Sense under mismatch, 20 samples | 0 bits | 2 bits | ss, 0.5 V: 4 of 20 samples fail; tt and fs read every sample | missed (schematic) |
+| Model read access against the transistors | 15% | 9.62% | fs, 70 C; 1.7 to 9.6% over the five corners | met (model against extracted array) |
+| Model read access (project row) | 1000 ns | 727.5 ns | ss, 0 C | met (model) |
+| Self-test bench, wrong verdicts | 0 | 0 | twelve memories at two read timings | met (RTL with the model) |
+| Reset test, unknown outputs | 0 | 0 | | met (RTL) |
+| Flow, router violations | 0 | 0 | | met (routed controller) |
+| Flow, setup slack, 5% derate | 0 ns | 3.466 ns | slow and fast libraries, 20 ns clock | met (routed controller) |
+| Flow, hold slack, 5% derate | 0 ns | 0.108 ns | slow and fast libraries | met (routed controller) |
 | Standby budget before margin (project row) | 0.3 uA | 0.087 uA | tt | met (extracted array) |
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | met (extracted array) |
 | Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 7.08 uA | ff | missed (extracted array) |
 
-With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS (1760 devices and 54 ports) and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS; its start-up row is met at tt, ss and ff (16.2, 350.6 and 9.7 us). Both planted faults of this release are caught: the generator's PMOS gate on VB by the standby budget row, and the deep n-well drawn one column short by the array's LVS. Outside CI, `make sense-offset` measures an offset sigma of 8.81 mV at most (8.96 mV before the last two changes, which sets the column bench's stress), `make sense-circle` reads every point of the joint 4 sigma circle at tt 27 C and fs 70 C but fails three at ss 0 C, and `make crossings` finds one failing case (the column bench's stressed reads at fs 70 C, 0.6 V). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
+With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS (1760 devices and 54 ports) and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS. Its start-up row is met at tt, ss and ff (16.2, 350.6 and 9.7 us). All four planted faults are caught: the generator's PMOS gate on VB by the standby budget row, the deep n-well drawn one column short by the array's LVS, a wordline driver drawn with a regular-threshold PMOS by the model's read access (above 1 us at every corner), and a March C- element run upward by the self-test bench. Outside CI, `make sense-offset` measures an offset sigma of 8.81 mV at most, `make sense-circle` reads every point of the joint 4 sigma circle at tt 27 C and fs 70 C but fails three at ss 0 C, and `make crossings` finds every block working at every crossing. The macro draws more standby current than the 256 flip-flops that it would replace, at every corner (doc/datasheet.md). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
 
 ## Sign-off
 
@@ -66,19 +73,23 @@ make test     # the tests of the measurement scripts (after make extract)
 
 ## Benches
 
-Wall times of one run, from the file times of each run's deck and log in the whole run of `.ci/run` on a clean clone of commit 28eb19e (one commit before the release, same benches), on 8 cores with up to 8 simulations at once, so each includes sharing the machine.
+Wall times of one run, from the file times of each run's deck and log (or command and log) in the whole run of `.ci/run` on a clean clone of commit dd1e707, on 8 cores with up to 8 simulations at once, so each includes sharing the machine.
 
 | Bench | Circuit and stimulus | Prints | Runs | Wall time a run |
 |---|---|---|---|---|
-| cell | one column of 16 cells with its generator, butterfly with the wordline at VDDL, BL sweep with it at VDDH (schematic) | read_snm_mv, write_margin_mv | 1000 (100 samples at 10 conditions) | 2.7 s (4.6 s at most) |
-| column | one column with its replica column, reads of a 1 and a 0, then again with the wordline 33 mV low and 11.6 mV of sense offset against the read (schematic) | errors, split_mv | 60 (20 samples at 3 corners) | 4.4 s (6.8 s at most) |
-| macro | whole macro with the extracted array, inputs from dfxtp_1 flip-flops on the falling edge, W0 = C, W15 = ~C, R0, R15, W0 = ~C, W15 = C, R0, R15, a CE-low cycle and R0, Q checked at every rising edge | errors, access_ns, write_ns | 15 | 369 s (498 s at most) |
-| energy | whole macro reading words 0 and 15 alternately at a 2 us period, eight reads, of which the fourth to the seventh are measured | read_pj | 1 | 388 s |
-| standby | whole macro with CLK parked low, then high, each followed by a read whose Q is checked | idd_ua, errors | 2 | 312 s |
-| startup | two copies of the extracted array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 63 s (71 s at most) |
-| retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 15 s (17 s at most) |
+| cell | one column of 16 cells with its generator, butterfly with the wordline at VDDL, BL sweep with it at VDDH (schematic) | read_snm_mv, write_margin_mv | 1000 (100 samples at 10 conditions) | 2.2 s (3.0 s at most) |
+| column | one column with its replica column, reads of a 1 and a 0, then again with the wordline 33 mV low and 11.6 mV of sense offset against the read (schematic) | errors, split_mv | 60 (20 samples at 3 corners) | 5.0 s (6.8 s at most) |
+| macro | whole macro with the extracted array, inputs from dfxtp_1 flip-flops on the falling edge, W0 = C, W15 = ~C, R0, R15, W0 = ~C, W15 = C, R0, R15, a CE-low cycle and R0, Q checked at every rising edge | errors, access_ns, write_ns | 15 | 307 s (386 s at most) |
+| energy | whole macro reading words 0 and 15 alternately at a 2 us period, eight reads, of which the fourth to the seventh are measured | read_pj | 1 | 325 s |
+| standby | whole macro with CLK parked low, then high, each followed by a read whose Q is checked | idd_ua, errors | 2 | 295 s (326 s at most) |
+| startup | two copies of the extracted array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 47.4 s (51.9 s at most) |
+| retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 20.1 s (23.6 s at most) |
+| model | the array's lines and the read path's blocks at the corner, the timed model in Icarus with their figures, and one read of the whole macro with the extracted array as its reference | access_ns, transistor_access_ns, access_error_pct and the model's parameters | 5 | 189 s (231 s at most) |
+| bist | March C- controller against the timed model in Icarus, a good memory and eleven faulty ones at two read timings | failures | 1 | 0.7 s |
+| reset | the controller's reset in Icarus | unknown_outputs | 1 | 0.0 s |
+| flow | stock OpenROAD flow of the controller on sky130hd, slack read at the slow and fast libraries | router_violations, setup_slack_ns, hold_slack_ns | 1 | 139 s |
 
-The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 31.4 minutes of wall time and 178.7 core-minutes of CPU time (user and system, from `/usr/bin/time -v`). The run of commit 2dab6bb took 31.9 minutes and 183.9 core-minutes, 2% over the budget of 180 core-minutes; this stands in signoff/pending.
+The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 29.8 minutes of wall time and 184.7 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against the budget of 180 core-minutes, 2.6% over it. The run of commit 77561f1, one commit earlier with the column bench's step capped at 10 ns (about 1.4 core-minutes less over its 60 runs), took 31.1 minutes and 178.9 core-minutes, so the two differ mostly by the spread between runs of the same benches. This stands in signoff/pending.
 
 ## Layout of the project
 

@@ -53,7 +53,7 @@ Q        ==== previous read =================X=========== this read ============
 
 ## Results
 
-The figures come from the whole sign-off run that `.ci/run` made on a clean clone of commit @@CI@@ (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic with the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
+The figures come from the whole sign-off run that `.ci/run` made on a clean clone of commit dd1e707 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic with the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The figures come from the whole sign-off run that `.ci/run` made on a clean clon
 | Function at tt | 0 bits | 0 bits | tt, 27 C, 0.55 V | extracted array |
 | Function at every corner | 0 bits | 0 bits | five corners at their own supply and temperature | extracted array |
 | Well bias start-up | 2000 us | 350.6 us | ss, 0 C | extracted array |
-| Sense under mismatch, 20 samples | 0 bits | @@SENSE@@ | ss, 0.5 V | schematic |
+| Sense under mismatch, 20 samples | 0 bits | 2 bits | ss, 0.5 V | schematic |
 | Model read access against the transistors | 15% | 9.62% | fs, 70 C | model against extracted array |
 | Model read access (project row) | 1000 ns | 727.5 ns | ss, 0 C | model |
 | Self-test bench, wrong verdicts | 0 | 0 | two read timings, twelve memories | model and RTL |
@@ -91,9 +91,11 @@ Read access and write time at every corner, 0.5 V:
 
 The macro bench checks Q on waveforms resampled every 5 ns, so its access figures at the fast corners lie on that grid. The model bench's transistor reference takes its times on ngspice's own time points (the Timed model section).
 
-Rows 1 to 7 of the specification are met. The sense amplifier under mismatch is not met at ss 0 C: 5 of its 20 samples read a wrong bit (up to 2 bits a sample), while tt and fs read every sample. The stretch standby row at ff 70 C misses by 3.5 times. Both stand in signoff/pending with their analysis.
+Rows 1 to 7 of the specification are met. The sense amplifier under mismatch is not met at ss 0 C: 4 of its 20 samples read a wrong bit (up to 2 bits a sample), while tt and fs read every sample. The stretch standby row at ff 70 C misses by 3.5 times. Both stand in signoff/pending with their analysis.
 
 ## Read path
+
+The plots of this datasheet are drawn by `make plots` (scripts/plots.tcl) from the sign-off run above and from the studies named under each.
 
 ![Read at ss 0 C](read_ss.png)
 
@@ -101,7 +103,7 @@ A read of word 0 at ss, 0 C, 0.5 V with VDDH at 1.62 V, the slowest corner, from
 
 ![Read butterfly at sf 0 C](read_butterfly.png)
 
-Read butterfly of the cell at its worst corner (sf, 0 C, 0.5 V, wordline at VDDL), 100 fixed-seed mismatch samples of the cell bench on the schematic with the generator in place (`signoff sim signoff/woonap.toml cell --corner sf --at temp=0`). The red pair is the sample with the lowest read SNM (47.7 mV). The mean is 76.3 mV and the sigma 8.7 mV, so mean minus 4 sigma is 41.6 mV against the specification's 25 mV.
+Read butterfly of the cell at its worst corner (sf, 0 C, 0.5 V, wordline at VDDL), the 100 fixed-seed mismatch samples of the cell bench in the same sign-off run, on the schematic with the generator in place. The red pair is the sample with the lowest read SNM (47.7 mV). The mean is 76.3 mV and the sigma 8.7 mV, so mean minus 4 sigma is 41.6 mV against the specification's 25 mV.
 
 ## Forward body bias
 
@@ -166,6 +168,8 @@ The forward-biased source junctions are emitters of vertical bipolars that the M
 No estimate comes near a tenth of the standby current, so the devices stay out of the netlist. The study sets gmin to 1e-18 S, so its 0 C standby is below the standby bench's.
 
 ## Area
+
+![Drawn array](array.png)
 
 The drawn array, with its rings and port stubs, is 121.97 um by 45.20 um (5513 um2). The bitcell is 6.44 um by 1.70 um (10.95 um2), drawn under the kit's logic rules. The periphery (decoder, control, columns and shifters) is not drawn yet. The self-test controller routes to 225 cells and 2004 um2 of cell area on a die of 72.8 um square in the stock flow (sky130_fd_sc_hd). Area gates nothing.
 

@@ -374,7 +374,7 @@ We split the idle macro's standby current into its parts and estimated the verti
 | Out of VB: deep n-well diode | VB | 0.099 | 0.099 | -0.004 | -0.004 |
 | VB (mV) | | 356.8 | 356.8 | 332.2 | 332.2 |
 
-Currents in nA, `make standby-split`. The rows above the totals add up to them, and the four rows below them carry the same current out of VB that the first two bring in. The standby bench gives 7.012 uA at ff (`signoff sim signoff/woonap.toml standby --corner ff`) and 0.092 and 0.087 uA in its two windows at tt (the same with `--corner tt`). The bench still uses the trapezoidal method and `linearize`, which accounts for its first window at tt.
+Currents in nA, `make standby-split`. The rows above the totals add up to them, and the four rows below them carry the same current out of VB that the first two bring in. The standby bench gives 7.012 uA at ff (`signoff sim signoff/woonap.toml standby --corner ff`) and 0.092 and 0.087 uA in its two windows at tt (the same with `--corner tt`). The bench then used the trapezoidal method, which accounts for its first window at tt. It now uses gear, and gives 0.0865 uA in both windows at tt and 7.077 uA at ff on the extracted array.
 
 At ff 70 C two parts make up 91% of the 7.0 uA:
 
@@ -434,7 +434,7 @@ The model bench (scripts/model_bench.tcl, a command bench of signoff/woonap.toml
 | benches/model/read_path.sp | control and row decoder, sense enable gate driven by an RBL ramp at the replica's rates, four sense amplifiers at splits of 50 and 200 mV read both ways, four shifters each with a flip-flop load, a line of RBL's capacitance behind a precharge device | T_LOGIC, V_TRIP (DC), T_SAE, τ and T_LATCH, shifter delays, the PCH kick |
 | benches/model/macro_read.sp | whole macro with the extracted array and the bench's flip-flops, one read of word 0 (benches/model.pattern) | the transistor reference: CLK to the last Q bit, CLK to the wordline and to SAE, split at SAE, from ngspice's measures on native time points, and Q checked by scripts/measure/macro_check.tcl |
 
-The model then runs in Icarus (benches/model/model_tb.sv), reading word 15 and then word 0, and its CLK to the last Q change is compared with the reference. The reference runs beside the array deck, so a corner takes about 2.5 minutes of wall time and about 4 core-minutes.
+The model then runs in Icarus (benches/model/model_tb.sv), reading word 15 and then word 0, and its CLK to the last Q change is compared with the reference. The reference runs beside the array deck, so a corner takes about 3 minutes of wall time (189 s on average in the sign-off run) and about 4 core-minutes.
 
 | Corner | Model access | Transistors | Error | Model SAE | Transistors SAE | Model split | Transistors split |
 |---|---|---|---|---|---|---|---|
@@ -444,7 +444,7 @@ The model then runs in Icarus (benches/model/model_tb.sv), reading word 15 and t
 | sf 0 C 0.5 V | 638.41 ns | 602.77 ns | 5.91% | 181.75 ns | 148.06 ns | 500.0 mV | 494.4 mV |
 | fs 70 C 0.5 V | 150.59 ns | 166.61 ns | 9.62% | 120.00 ns | 136.17 ns | 76.4 mV | 83.0 mV |
 
-`signoff sim signoff/woonap.toml model --corner C` at each corner, on the working tree that became this release. The model's wordline time is within 0.4 ns of the transistors' at every corner but sf (50.8 against 47.8 ns).
+From the model bench in the whole sign-off run that `.ci/run` made on a clean clone of commit dd1e707 (build/signoff/woonap/spec/model). The model's wordline time is within 0.4 ns of the transistors' at every corner but sf (50.8 against 47.8 ns).
 
 The stage that the model gets most wrong is the split to SAE. At ss 0 C SAE comes 57 ns early (12%). In the reference RBL falls at about 1.6 V/us between 0.45 and 0.35 V, against 1.77 V/us from the replica's steady current, RWL's own coupling lifts RBL about 10 mV above the PCH kick, and below the trip RBL falls more slowly than the ramp on which the detector is timed. At sf 0 C SAE comes 34 ns late (23%): the fast NMOS conduct well before their wordline settles, so the two time constants of settling are too long there. The same early conduction makes the split at ff 70 C 255 mV against 386 mV, but there the sense delay hardly depends on the split, and the access agrees within 2%.
 
