@@ -454,7 +454,7 @@ The stage that the model gets most wrong is the split to SAE. At ss 0 C SAE come
 - **Bitline capacitance from a fast ramp.** A 50 mV step in 20 ns gave 26 fF at ss against 37 fF at 1 MHz, since the sense amplifier's nodes follow the bitline through its pass gates only slowly at ss. At ff 70 C a slow ramp's current was swamped by leakage (the capacitance came out negative). Two opposite ramps at 0.67 V/us, whose currents are subtracted, give 32.6 fF at ss and 39.2 fF at ff.
 - **Shifter delay below zero at fs.** Timed from DL at VDDL/2, the shifter's delay for a falling Q was -8.7 ns at fs 70 C, because the shifter responds to DLB as well. Its delay is now taken from the crossing of DL and DLB.
 - **Reference timing after linearize.** At ff the reference's access after `linearize` onto 5 ns points was 15.8 ns, and 19.2 ns from ngspice's own measures on the native points. The reference now takes every time from `meas` before `linearize`, which only serves the pattern check and the plot.
-- **Model 12 to 17% fast at first.** With the split starting at the wordline's half swing from VDDL, and the detector measured on a straight ramp, SAE came 106 ns early at ss and the fs error was 17%. The wordline's settling, the replica current at three levels and the PCH kick brought every corner within 10%.
+- **Model 12 to 17% fast at first.** With the split starting at the wordline's half swing from VDDL, and the detector measured on a straight ramp, SAE came 106 ns early at ss and the fs error was 17%. The wordline's settling, the replica current at three levels for the detector's ramp, the PCH kick and the bitline's conductance brought every corner within 10%.
 
 ## Self-test controller
 
