@@ -39,8 +39,8 @@ if {[catch {
     set vddh [environment SIGNOFF_VDDH]
 
     # DECKS
-    # The reference read of the whole macro is the longest run, so it starts
-    # with the array's operating point and runs beside the read path deck.
+    # The reference read of the whole macro is the longest run, so it runs
+    # beside the array deck, whose figures the read path deck needs.
     set spice [file join $root spice]
     set benches [file join $root benches]
     set reference [file join $directory reference]
@@ -73,8 +73,11 @@ if {[catch {
     set parameters [model::parameters $lines $blocks $vdd $vddh]
     set icarus [file join $directory icarus]
     file mkdir $icarus
-    set overrides [lmap {name value} $parameters {format -Pmodel_tb.%s=%.6g $name $value}]
-    exec iverilog -g2012 -o [file join $icarus model_tb.vvp] {*}$overrides \
+    set corner_file [file join $icarus corner.vh]
+    wells::write_file $corner_file [join [lmap {name value} $parameters {
+        format "defparam dut.%s = %.6g;" $name $value
+    }] \n]\n
+    exec iverilog -g2012 -o [file join $icarus model_tb.vvp] "-DCORNER_FILE=\"$corner_file\"" \
         [file join $benches model model_tb.sv] [file join $root model woonap.sv] 2>@1
     set output [exec vvp -n [file join $icarus model_tb.vvp] 2>@1]
     wells::write_file [file join $icarus vvp.log] $output

@@ -2,27 +2,6 @@
 `timescale 1ns / 1ps
 
 module model_tb;
-    parameter real VDDL = 0.5;
-    parameter real VDDH = 1.62;
-    parameter real T_LOGIC_NS = 14.23;
-    parameter real C_WL_FF = 33.06;
-    parameter real I_WL_NA = 482.7;
-    parameter real C_RBL_FF = 14.55;
-    parameter real I_RBL_NA = 25.78;
-    parameter real I_RBL_HALF_NA = 19.56;
-    parameter real V_TRIP = 0.2466;
-    parameter real V_KICK = 0.006642;
-    parameter real T_SAE_NS = 215.2;
-    parameter real C_BL_FF = 32.63;
-    parameter real G_BL_NS = 0.5998;
-    parameter real I_CELL_NA = 12.88;
-    parameter real TAU_RISE_NS = 40.22;
-    parameter real T_LATCH_RISE_NS = 185.2;
-    parameter real TAU_FALL_NS = 40.23;
-    parameter real T_LATCH_FALL_NS = 182.4;
-    parameter real T_SHIFT_RISE_NS = 91.57;
-    parameter real T_SHIFT_FALL_NS = 79.92;
-
     real high_ns;
 
     reg clk = 1'b0;
@@ -35,18 +14,16 @@ module model_tb;
     realtime last_change;
     integer changes;
 
-    woonap #(
-        .VDDL(VDDL), .VDDH(VDDH),
-        .T_LOGIC_NS(T_LOGIC_NS), .C_WL_FF(C_WL_FF), .I_WL_NA(I_WL_NA),
-        .C_RBL_FF(C_RBL_FF), .I_RBL_NA(I_RBL_NA), .I_RBL_HALF_NA(I_RBL_HALF_NA),
-        .V_TRIP(V_TRIP), .V_KICK(V_KICK), .T_SAE_NS(T_SAE_NS),
-        .C_BL_FF(C_BL_FF), .G_BL_NS(G_BL_NS), .I_CELL_NA(I_CELL_NA),
-        .TAU_RISE_NS(TAU_RISE_NS), .T_LATCH_RISE_NS(T_LATCH_RISE_NS),
-        .TAU_FALL_NS(TAU_FALL_NS), .T_LATCH_FALL_NS(T_LATCH_FALL_NS),
-        .T_SHIFT_RISE_NS(T_SHIFT_RISE_NS), .T_SHIFT_FALL_NS(T_SHIFT_FALL_NS)
-    ) dut (
+    woonap dut (
         .CLK(clk), .CE(ce), .WE(we), .A(address), .D(data), .Q(q)
     );
+
+    // PARAMETERS OF THE CORNER
+    // The model bench writes one defparam a parameter into this file, so a
+    // name that the model lacks stops the elaboration.
+`ifdef CORNER_FILE
+    `include `CORNER_FILE
+`endif
 
     // The clock is slowed below 500 kHz where the model's read needs a
     // longer high phase, so that its access is measured however slow.
