@@ -41,12 +41,7 @@ set cases {
 }
 
 # RUN FOLDER
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work $env(SIGNOFF_DIR)
-} else {
-    set work [file join $root build bist]
-}
-file mkdir $work
+set work [selftest::work_folder $root bist]
 
 set sources [list \
     [file join $root model woonap.sv] \

@@ -3,11 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts selftest.tcl]
 
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build flow]
-}
+set work [selftest::work_folder $root flow]
 
 if {[catch {
     foreach name {FLOW_HOME PDK_ROOT} {

@@ -3,12 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts selftest.tcl]
 
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work $env(SIGNOFF_DIR)
-} else {
-    set work [file join $root build reset]
-}
-file mkdir $work
+set work [selftest::work_folder $root reset]
 
 set binary [file join $work reset_tb.vvp]
 if {[catch {

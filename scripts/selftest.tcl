@@ -18,6 +18,17 @@ proc selftest::read_file {path} {
     return $text
 }
 
+# Run folder: signoff's, or build/NAME when run by hand
+proc selftest::work_folder {root name} {
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set work [file normalize $::env(SIGNOFF_DIR)]
+    } else {
+        set work [file join $root build $name]
+    }
+    file mkdir $work
+    return $work
+}
+
 # Command output with stderr folded in, and an error if the command fails
 proc selftest::run {args} {
     if {[catch {exec {*}$args 2>@1} output options]} {
