@@ -89,7 +89,7 @@ Wall times of one run, from the file times of each run's deck and log (or comman
 | reset | the controller's reset in Icarus | unknown_outputs | 1 | 0.0 s |
 | flow | stock OpenROAD flow of the controller on sky130hd, slack read at the slow and fast libraries | router_violations, setup_slack_ns, hold_slack_ns | 1 | 139 s |
 
-The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 29.8 minutes of wall time and 184.7 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against the budget of 180 core-minutes, 2.6% over it. The run of commit 77561f1, one commit earlier with the column bench's step capped at 10 ns (about 1.4 core-minutes less over its 60 runs), took 31.1 minutes and 178.9 core-minutes, so the two differ mostly by the spread between runs of the same benches. The run of 4542d25, whose benches are those of dd1e707, took 29.7 minutes and 182.5 core-minutes. This stands in signoff/pending.
+The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 29.8 minutes of wall time and 184.7 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against the budget of 180 core-minutes, 2.6% over it. The run of commit 77561f1, one commit earlier with the column bench's step capped at 10 ns (about 1.4 core-minutes less over its 60 runs), took 31.1 minutes and 178.9 core-minutes, so the two differ mostly by the spread between runs of the same benches. The runs of 4542d25 and 5768977, whose benches are those of dd1e707, took 29.7 and 29.6 minutes and 182.5 and 182.0 core-minutes. This stands in signoff/pending.
 
 ## Layout of the project
 
