@@ -73,10 +73,10 @@ xpre_bl bl spare_bl pch vpre_bl precharge
 xpre_blb spare_blb blb pch vpre_blb precharge
 xpre_replica rbl rblb pch vddl precharge
 xwrite bl blb vss vss vss vss write_driver
-xsense bl blb sae saen dl dlb vddl vss sense_amp
+xsense bl blb pass hdr sae saed rst dl dlb vddl vddh_bench vss sense_amp
 xshift dl dlb q vddl vddh_bench vss level_shifter
 xqload vss q vss vss vddh_bench vddh_bench qload sky130_fd_sc_hd__dfxtp_1
-xsae rbl rden sae saen vddl vddh_bench vss sae_gate
+xsae rbl rden pass hdr sae saed rst vddl vddh_bench vss sae_gate
 
 * CONTROL, through kit drivers with real edges
 vpch_src pch_src 0 pwl(0 0 1000n 0 1001n {vddh} 2010n {vddh} 2011n 0 3000n 0 3001n {vddh} 4010n {vddh} 4011n 0 5000n 0 5001n {vddh} 6010n {vddh} 6011n 0 7000n 0 7001n {vddh} 8010n {vddh} 8011n 0)
@@ -138,7 +138,7 @@ xwl3 wl3_in wl3 vwl_weak vss wl_driver
 * of SAE rang in the latch nodes, and at fs 70 C, 0.6 V the column read all
 * four bits wrong. With gear and a 10 ns cap the stressed reads there still
 * resolved the wrong way in 15 of 20 mismatch samples.
-.option klu method=gear
+.option klu method=gear chgtol=1e-16
 .control
 set num_threads=1
 set wr_singlescale

@@ -45,7 +45,7 @@ set spec {
     column column_split {
         Xprecharge columns {}
         Xwrite     columns {}
-        Xsense     columns {}
+        Xsense     sense_amplifiers {}
         Xshift     level_shifters {}
     }
     woonap woonap_split {

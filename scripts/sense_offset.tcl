@@ -22,10 +22,9 @@ for {set split -40} {$split <= 40} {incr split 2} {
     lappend splits $split
 }
 # Each step precharges for 1000 ns, as long as the low clock phase of the
-# macro bench, so that the low side left by the last decision is restored at
-# ss 0 C before the next one. SAE then stays high for 560 ns, since a split
-# near the offset regenerates slowly there (150 ns leave OUTR only 0.3 V down).
-set period 1600
+# macro bench. RDEN then rises, and RBL falls 10 ns later, so that the sense
+# enable gate fires the 16 amplifiers as in a read.
+set period 1200
 set precharge 1000
 set common_mv 30
 
@@ -37,7 +36,8 @@ proc pwl {points} {
 set bl [list 0 {{vdd}}]
 set blb [list 0 {{vdd}}]
 set pch {0 0}
-set sae {0 0}
+set rden {0 0}
+set rbl [list 0 {{vdd}}]
 set samples {}
 set index 0
 foreach split $splits {
@@ -49,8 +49,10 @@ foreach split $splits {
     lappend blb [expr {$start + 1}]n $blb_level [expr {$start + $period}]n $blb_level
     lappend pch [expr {$start + $precharge}]n 0 [expr {$start + $precharge + 1}]n {{vddh}} \
         [expr {$start + $period - 1}]n {{vddh}} [expr {$start + $period}]n 0
-    lappend sae [expr {$start + $precharge + 20}]n 0 [expr {$start + $precharge + 21}]n {{vddh}} \
+    lappend rden [expr {$start + $precharge + 10}]n 0 [expr {$start + $precharge + 11}]n {{vddh}} \
         [expr {$start + $period - 20}]n {{vddh}} [expr {$start + $period - 19}]n 0
+    lappend rbl [expr {$start + $precharge + 20}]n {{vdd}} [expr {$start + $precharge + 25}]n 0 \
+        [expr {$start + $period - 10}]n 0 [expr {$start + $period - 9}]n {{vdd}}
     lappend samples [expr {$start + $period - 30}]
 }
 set stop [expr {[llength $splits] * $period}]
@@ -58,7 +60,8 @@ set steps "* Written by scripts/sense_offset.tcl: splits [lindex $splits 0] to [
 append steps "vbl bl_level 0 [pwl $bl]\n"
 append steps "vblb blb_level 0 [pwl $blb]\n"
 append steps "vpch pch_src 0 [pwl $pch]\n"
-append steps "vsae sae_src 0 [pwl $sae]\n"
+append steps "vrden rden_src 0 [pwl $rden]\n"
+append steps "vrbl rbl 0 [pwl $rbl]\n"
 
 set measures "* Written by scripts/sense_offset.tcl\n.control\nset num_threads=1\n"
 set saved {}

@@ -1,5 +1,5 @@
 .subckt control CLK CE WE A0 A1 A2 A3 RBL LOPEN WLEN PCH WEN RDEN WRITE
-+ A0T A0C A1T A1C A2T A2C A3T A3C SAE SAEN VDDL VDDH VSS
++ A0T A0C A1T A1C A2T A2C A3T A3C PASS HDR SAE SAED RST VDDL VDDH VSS
 
 * CLOCK BUFFER AND DELAY LINE
 XCLK1 CLK CLKB VDDH VSS inv_h
@@ -44,6 +44,6 @@ XRD1 WLEN WELB RDENB VDDH VSS nand2_h
 XRD2 RDENB RDEN VDDH VSS inv_h
 
 * SENSE ENABLE
-XSAE RBL RDEN SAE SAEN VDDL VDDH VSS sae_gate
+XSAE RBL RDEN PASS HDR SAE SAED RST VDDL VDDH VSS sae_gate
 
 .ends control

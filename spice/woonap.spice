@@ -3,7 +3,7 @@
 
 * CONTROL AND DECODE
 xcontrol CLK CE WE A0 A1 A2 A3 RBL LOPEN WLEN PCH WEN RDEN WRITE
-+ A0T A0C A1T A1C A2T A2C A3T A3C SAE SAEN VDDL VDDH VSS control
++ A0T A0C A1T A1C A2T A2C A3T A3C PASS HDR SAE SAED RST VDDL VDDH VSS control
 xdecoder A0T A0C A1T A1C A2T A2C A3T A3C WLEN RDEN WRITE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDL VDDH VSS row_decoder
 
@@ -33,20 +33,20 @@ xdata14 D14 LOPEN DL14 DLB14 VDDH VSS input_latch
 xdata15 D15 LOPEN DL15 DLB15 VDDH VSS input_latch
 
 * COLUMNS
-xcolumn0 BL0 BLB0 PCH WEN DL0 DLB0 SAE SAEN Q0 VDDL VDDH VSS column
-xcolumn1 BL1 BLB1 PCH WEN DL1 DLB1 SAE SAEN Q1 VDDL VDDH VSS column
-xcolumn2 BL2 BLB2 PCH WEN DL2 DLB2 SAE SAEN Q2 VDDL VDDH VSS column
-xcolumn3 BL3 BLB3 PCH WEN DL3 DLB3 SAE SAEN Q3 VDDL VDDH VSS column
-xcolumn4 BL4 BLB4 PCH WEN DL4 DLB4 SAE SAEN Q4 VDDL VDDH VSS column
-xcolumn5 BL5 BLB5 PCH WEN DL5 DLB5 SAE SAEN Q5 VDDL VDDH VSS column
-xcolumn6 BL6 BLB6 PCH WEN DL6 DLB6 SAE SAEN Q6 VDDL VDDH VSS column
-xcolumn7 BL7 BLB7 PCH WEN DL7 DLB7 SAE SAEN Q7 VDDL VDDH VSS column
-xcolumn8 BL8 BLB8 PCH WEN DL8 DLB8 SAE SAEN Q8 VDDL VDDH VSS column
-xcolumn9 BL9 BLB9 PCH WEN DL9 DLB9 SAE SAEN Q9 VDDL VDDH VSS column
-xcolumn10 BL10 BLB10 PCH WEN DL10 DLB10 SAE SAEN Q10 VDDL VDDH VSS column
-xcolumn11 BL11 BLB11 PCH WEN DL11 DLB11 SAE SAEN Q11 VDDL VDDH VSS column
-xcolumn12 BL12 BLB12 PCH WEN DL12 DLB12 SAE SAEN Q12 VDDL VDDH VSS column
-xcolumn13 BL13 BLB13 PCH WEN DL13 DLB13 SAE SAEN Q13 VDDL VDDH VSS column
-xcolumn14 BL14 BLB14 PCH WEN DL14 DLB14 SAE SAEN Q14 VDDL VDDH VSS column
-xcolumn15 BL15 BLB15 PCH WEN DL15 DLB15 SAE SAEN Q15 VDDL VDDH VSS column
+xcolumn0 BL0 BLB0 PCH WEN DL0 DLB0 PASS HDR SAE SAED RST Q0 VDDL VDDH VSS column
+xcolumn1 BL1 BLB1 PCH WEN DL1 DLB1 PASS HDR SAE SAED RST Q1 VDDL VDDH VSS column
+xcolumn2 BL2 BLB2 PCH WEN DL2 DLB2 PASS HDR SAE SAED RST Q2 VDDL VDDH VSS column
+xcolumn3 BL3 BLB3 PCH WEN DL3 DLB3 PASS HDR SAE SAED RST Q3 VDDL VDDH VSS column
+xcolumn4 BL4 BLB4 PCH WEN DL4 DLB4 PASS HDR SAE SAED RST Q4 VDDL VDDH VSS column
+xcolumn5 BL5 BLB5 PCH WEN DL5 DLB5 PASS HDR SAE SAED RST Q5 VDDL VDDH VSS column
+xcolumn6 BL6 BLB6 PCH WEN DL6 DLB6 PASS HDR SAE SAED RST Q6 VDDL VDDH VSS column
+xcolumn7 BL7 BLB7 PCH WEN DL7 DLB7 PASS HDR SAE SAED RST Q7 VDDL VDDH VSS column
+xcolumn8 BL8 BLB8 PCH WEN DL8 DLB8 PASS HDR SAE SAED RST Q8 VDDL VDDH VSS column
+xcolumn9 BL9 BLB9 PCH WEN DL9 DLB9 PASS HDR SAE SAED RST Q9 VDDL VDDH VSS column
+xcolumn10 BL10 BLB10 PCH WEN DL10 DLB10 PASS HDR SAE SAED RST Q10 VDDL VDDH VSS column
+xcolumn11 BL11 BLB11 PCH WEN DL11 DLB11 PASS HDR SAE SAED RST Q11 VDDL VDDH VSS column
+xcolumn12 BL12 BLB12 PCH WEN DL12 DLB12 PASS HDR SAE SAED RST Q12 VDDL VDDH VSS column
+xcolumn13 BL13 BLB13 PCH WEN DL13 DLB13 PASS HDR SAE SAED RST Q13 VDDL VDDH VSS column
+xcolumn14 BL14 BLB14 PCH WEN DL14 DLB14 PASS HDR SAE SAED RST Q14 VDDL VDDH VSS column
+xcolumn15 BL15 BLB15 PCH WEN DL15 DLB15 PASS HDR SAE SAED RST Q15 VDDL VDDH VSS column
 .ends woonap
