@@ -8,14 +8,15 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts cells.tcl]
-source [file join $root scripts wells.tcl]
+source [file join $root scripts files.tcl]
+source [file join $root scripts rail_split.tcl]
 set work [file join $root build study energy_split]
 file mkdir $work
 set reference_log [lindex $argv 0]
 
 # BLOCKS
 # Each leaf instance of the macro's SPICE levels by block, children first,
-# for wells::split_rails. An instance that no pattern or two patterns match
+# for rail_split::split_rails. An instance that no pattern or two patterns match
 # stops the run, so a new block must be placed here.
 set spec {
     control control_split {
@@ -61,9 +62,9 @@ set spec {
 
 set text ""
 foreach name {control row_decoder column woonap} {
-    append text [wells::read_file [file join $root spice $name.spice]] \n
+    append text [files::read_file [file join $root spice $name.spice]] \n
 }
-if {[catch {wells::split_rails $text $spec} split]} {
+if {[catch {rail_split::split_rails $text $spec} split]} {
     puts stderr "energy_split: $split"
     exit 1
 }
@@ -114,7 +115,7 @@ foreach rail $rails {
     lappend deck "print pj_$rail"
 }
 lappend deck ".endc" ".end"
-wells::write_file [file join $work split.spice] "* Written by scripts/energy_split.tcl\n[dict get $split text]"
+files::write_file [file join $work split.spice] "* Written by scripts/energy_split.tcl\n[dict get $split text]"
 set channel [open [file join $work deck.sp] w]
 puts $channel [join $deck \n]
 close $channel

@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts wells.tcl]
+source [file join $root scripts files.tcl]
+source [file join $root scripts netlist_reader.tcl]
+source [file join $root scripts runs.tcl]
+source [file join $root scripts tables.tcl]
 
 namespace eval flipflops {
     variable cell sky130_fd_sc_hd__dfxtp_1
@@ -19,7 +22,7 @@ proc flipflops::fail {message} {
 # Devices of one subcircuit as dicts of name, nodes (d g s b), model and
 # params, with sizes in microns whatever their suffix
 proc flipflops::devices {text cell} {
-    if {[catch {wells::subckts $text} circuits]} {
+    if {[catch {netlist_reader::subckts $text} circuits]} {
         fail $circuits
     }
     set key [string tolower $cell]
@@ -116,7 +119,7 @@ proc flipflops::with_areas {kit layout cell} {
         fail "the layout of $cell has $left devices more than its netlist"
     }
 
-    set ports [dict get [dict get [wells::subckts $kit] [string tolower $cell]] ports]
+    set ports [dict get [dict get [netlist_reader::subckts $kit] [string tolower $cell]] ports]
     return ".subckt $cell [join $ports]\n[join $lines \n]\n.ends $cell\n"
 }
 
@@ -159,7 +162,7 @@ proc flipflops::extract {folder} {
     variable cell
     set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     file mkdir $folder
-    wells::write_file [file join $folder extract.tcl] [join [list \
+    files::write_file [file join $folder extract.tcl] [join [list \
         "load $cell" "extract all" "ext2spice lvs" "ext2spice format ngspice" \
         "ext2spice scale off" "ext2spice -o layout.spice" "quit -noprompt"] \n]\n
     set magic [expr {[info exists ::env(MAGIC)] ? $::env(MAGIC) : "magic"}]
@@ -167,7 +170,7 @@ proc flipflops::extract {folder} {
             || ![file exists [file join $folder layout.spice]]} {
         fail "Magic did not extract $cell (see [file join $folder extract.log])"
     }
-    return [wells::read_file [file join $folder layout.spice]]
+    return [files::read_file [file join $folder layout.spice]]
 }
 
 proc flipflops::run {root labels jobs} {
@@ -175,29 +178,29 @@ proc flipflops::run {root labels jobs} {
     variable currents
     variable levels
     set work [file join $root build study flipflop]
-    set kit [wells::read_file [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+    set kit [files::read_file [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
     set netlist "* Written by scripts/flipflop_standby.tcl\n[with_areas $kit [extract [file join $work extract]] $cell]"
-    set deck [wells::read_file [file join $root benches study flipflop_standby.sp]]
+    set deck [files::read_file [file join $root benches study flipflop_standby.sp]]
 
     set folders {}
     foreach label $labels {
-        lassign [wells::corner $label] process temperature vddl vddh
+        lassign [runs::corner $label] process temperature vddl vddh
         set folder [file join $work $label]
         file mkdir $folder
         exec [info nameofexecutable] [file join $root scripts header.tcl] $process $temperature $vddl $vddh \
             > [file join $folder hdr.spice]
-        wells::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-        wells::write_file [file join $folder flipflop.spice] $netlist
-        wells::write_file [file join $folder deck.sp] $deck
+        files::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+        files::write_file [file join $folder flipflop.spice] $netlist
+        files::write_file [file join $folder deck.sp] $deck
         file delete [file join $folder deck.log]
         lappend folders $folder
     }
-    wells::run_decks $folders $jobs
+    runs::run_decks $folders $jobs
 
     set result [dict create]
     foreach label $labels folder $folders {
-        lassign [wells::corner $label] process temperature vddl vddh
-        set figures [wells::figures [wells::read_file [file join $folder deck.log]] [concat $currents $levels]]
+        lassign [runs::corner $label] process temperature vddl vddh
+        set figures [runs::figures [files::read_file [file join $folder deck.log]] [concat $currents $levels]]
         check_states $figures $vddh
         dict set result $label [dict merge $figures [standby $figures]]
     }
@@ -207,9 +210,9 @@ proc flipflops::run {root labels jobs} {
 # MAIN
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    set labels [lmap {label process temperature vddl vddh} $wells::corners {set label}]
+    set labels [lmap {label process temperature vddl vddh} $runs::corners {set label}]
     if {[catch {
-        set jobs [wells::jobs_option $argv 4]
+        set jobs [runs::jobs_option $argv 4]
         set results [flipflops::run $root $labels $jobs]
     } message]} {
         puts stderr "flipflop_standby: $message"
@@ -221,7 +224,7 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
     set rows {}
     set data "# corner flipflops_na clock low_na high_na, from scripts/flipflop_standby.tcl\n"
     foreach label $labels {
-        lassign [wells::corner $label] process temperature vddl vddh
+        lassign [runs::corner $label] process temperature vddl vddh
         set figures [dict get $results $label]
         lassign [dict get $figures worst] clock worst
         set row [list "$label $temperature C" $vddh]
@@ -234,7 +237,7 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
         append data [format "%s %.6g %s %.6g %.6g\n" $label $worst $clock \
             [dict get $figures low] [dict get $figures high]]
     }
-    wells::write_file [file join $root build study flipflop standby.dat] $data
+    files::write_file [file join $root build study flipflop standby.dat] $data
     puts "Currents in nA, one flip-flop, then 256 as the mean of the two stored values"
-    puts [wells::table $header $rows]
+    puts [tables::table $header $rows]
 }

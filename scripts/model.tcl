@@ -18,7 +18,7 @@ proc model::fail {message} {
 
 # Figures printed as 'name = value', each exactly once, every one positive
 proc model::positive_figures {text names} {
-    if {[catch {wells::figures $text $names} figures]} {
+    if {[catch {runs::figures $text $names} figures]} {
         fail $figures
     }
     dict for {name value} $figures {
@@ -55,7 +55,7 @@ proc model::array_figures {text} {
     for {set column 0} {$column < $columns} {incr column} {
         lappend names i_bl$column i_blb$column
     }
-    if {[catch {wells::figures $text $names} figures]} {
+    if {[catch {runs::figures $text $names} figures]} {
         fail $figures
     }
     foreach name $array_names {
@@ -143,7 +143,7 @@ proc model::model_figures {text} {
 
 # Errors of the reference read, from the pattern check of its waveforms
 proc model::reference_errors {text} {
-    if {[catch {wells::figures $text {errors}} figures]} {
+    if {[catch {runs::figures $text {errors}} figures]} {
         fail "reference read: $figures"
     }
     return [expr {int([dict get $figures errors])}]
@@ -156,7 +156,7 @@ proc model::reference_stages {text} {
     for {set bit 0} {$bit < 16} {incr bit} {
         lappend names t_q$bit
     }
-    if {[catch {wells::figures $text $names} figures]} {
+    if {[catch {runs::figures $text $names} figures]} {
         fail "reference read: $figures"
     }
     set clock [dict get $figures t_clk]

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] model.tcl]
-source [file join [file dirname [info script]] wells.tcl]
+source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [info script]] runs.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -20,13 +21,13 @@ proc write_deck {folder title includes params body} {
         append text ".param [join [lmap {name value} $params {format %s=%.6g $name $value}]]\n"
     }
     append text ".include $body\n.end\n"
-    wells::write_file [file join $folder deck.sp] $text
+    files::write_file [file join $folder deck.sp] $text
 }
 
 proc run_ngspice {folders jobs {measures_may_fail {}}} {
-    wells::run_decks $folders $jobs
+    runs::run_decks $folders $jobs
     foreach folder $folders {
-        model::check_log [wells::read_file [file join $folder deck.log]] \
+        model::check_log [files::read_file [file join $folder deck.log]] \
             [expr {$folder in $measures_may_fail}]
     }
 }
@@ -58,7 +59,7 @@ if {[catch {
     # pattern check below then stops the comparison.
     run_ngspice [list $reference $array] 2 [list $reference]
 
-    set lines [model::array_figures [wells::read_file [file join $array deck.log]]]
+    set lines [model::array_figures [files::read_file [file join $array deck.log]]]
     lassign [model::rbl_slopes $lines] slope slope_half slope_quarter
     write_deck $path "model read path blocks" \
         [list $header $netlist $spice/control.spice $spice/row_decoder.spice] \
@@ -67,24 +68,24 @@ if {[catch {
             split_small $model::split_small split_large $model::split_large] \
         $benches/model/read_path.sp
     run_ngspice [list $path] 1
-    set blocks [model::path_figures [wells::read_file [file join $path deck.log]]]
+    set blocks [model::path_figures [files::read_file [file join $path deck.log]]]
 
     # MODEL
     set parameters [model::parameters $lines $blocks $vdd $vddh]
     set icarus [file join $directory icarus]
     file mkdir $icarus
     set corner_file [file join $icarus corner.vh]
-    wells::write_file $corner_file [join [lmap {name value} $parameters {
+    files::write_file $corner_file [join [lmap {name value} $parameters {
         format "defparam dut.%s = %.6g;" $name $value
     }] \n]\n
     exec iverilog -g2012 -o [file join $icarus model_tb.vvp] "-DCORNER_FILE=\"$corner_file\"" \
         [file join $benches model model_tb.sv] [file join $root model woonap.sv] 2>@1
     set output [exec vvp -n [file join $icarus model_tb.vvp] 2>@1]
-    wells::write_file [file join $icarus vvp.log] $output
+    files::write_file [file join $icarus vvp.log] $output
     set model [model::model_figures $output]
 
     # TRANSISTORS
-    set reference_log [wells::read_file [file join $reference deck.log]]
+    set reference_log [files::read_file [file join $reference deck.log]]
     set check [exec [info nameofexecutable] [file join $root scripts measure macro_check.tcl] \
         --data [file join $reference read.dat] --pattern [file join $benches model.pattern] \
         --vdd $vdd --vddh $vddh 2>@1]

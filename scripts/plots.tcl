@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts wells.tcl]
+source [file join $root scripts files.tcl]
+source [file join $root scripts runs.tcl]
 source [file join $root scripts offsets.tcl]
 
 namespace eval plots {
@@ -46,7 +47,7 @@ proc plots::single {pattern what} {
 # name with or without v(). Lines starting with # are skipped.
 proc plots::columns {path names} {
     set lines {}
-    foreach line [split [string map {\r {}} [wells::read_file $path]] \n] {
+    foreach line [split [string map {\r {}} [files::read_file $path]] \n] {
         if {[string trim $line] ne "" && [string index [string trim $line] 0] ne "#"} {
             lappend lines $line
         }
@@ -86,7 +87,7 @@ proc plots::columns {path names} {
 }
 
 proc plots::figure {path name} {
-    if {[catch {dict get [wells::figures [wells::read_file $path] [list $name]] $name} value]} {
+    if {[catch {dict get [runs::figures [files::read_file $path] [list $name]] $name} value]} {
         fail "$path: $value"
     }
     return $value
@@ -116,7 +117,7 @@ proc plots::macro_standby {folders labels} {
 proc plots::flipflop_standby {path} {
     set rows {}
     set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
-    foreach line [split [wells::read_file [need $path "flip-flop standby (make flipflop-standby)"]] \n] {
+    foreach line [split [files::read_file [need $path "flip-flop standby (make flipflop-standby)"]] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -161,9 +162,9 @@ proc plots::draw {work name out script data} {
     set png [file join $out $name.png]
     set text "set terminal pngcairo size [join $size ,] font 'Sans,10'\nset output '$png'\n$script"
     foreach {file rows} $data {
-        wells::write_file [file join $work $file] [join $rows \n]\n
+        files::write_file [file join $work $file] [join $rows \n]\n
     }
-    wells::write_file [file join $work $name.gp] $text
+    files::write_file [file join $work $name.gp] $text
     if {[catch {exec sh -c "cd '$work' && exec gnuplot $name.gp" 2>@1} message]} {
         fail "gnuplot failed on [file join $work $name.gp]: $message"
     }
@@ -284,7 +285,7 @@ proc plots::standby_flipflops {work out folders flipflop_path} {
     set rows [standby_rows $flipflops [macro_standby $folders $labels]]
     set data [lmap row $rows {
         lassign $row label macro flipflop
-        lassign [wells::corner $label] process temperature vddl vddh
+        lassign [runs::corner $label] process temperature vddl vddh
         format "\"%s %s C\" %.6g %.6g" $label $temperature $macro $flipflop
     }]
     set script {set title 'Standby current, macro against 256 dfxtp_1 flip-flops' noenhanced

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] wells.tcl]
+source [file join [file dirname [info script]] files.tcl]
 
 namespace eval selftest {
     # Reads and writes of one whole run, two backgrounds of 80 each
@@ -12,7 +12,7 @@ proc selftest::fail {message} {
 }
 
 proc selftest::read_file {path} {
-    if {[catch {wells::read_file $path} text]} {
+    if {[catch {files::read_file $path} text]} {
         fail $text
     }
     return $text

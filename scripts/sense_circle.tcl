@@ -9,9 +9,10 @@
 # fails to read or a run fails.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts wells.tcl]
+source [file join $root scripts files.tcl]
+source [file join $root scripts runs.tcl]
 
-if {[catch {wells::jobs_option $argv 4} jobs]} {
+if {[catch {runs::jobs_option $argv 4} jobs]} {
     puts stderr "usage: sense_circle.tcl ?--jobs N? ($jobs)"
     exit 2
 }
@@ -23,13 +24,13 @@ set pass_gate_sigma_mv 21.7
 # the run of scripts/sense_offset.tcl recorded in doc/design_notes.md
 set offset_sigma_mv 8.96
 
-set deck [wells::read_file [file join $root benches column.sp]]
+set deck [files::read_file [file join $root benches column.sp]]
 set pattern {(?n)^\.param wl_weak_mv=\S+ offset_mv=\S+$}
 if {[llength [regexp -all -inline $pattern $deck]] != 1} {
     puts stderr "sense_circle: benches/column.sp has no single '.param wl_weak_mv=... offset_mv=...' line"
     exit 1
 }
-if {[catch {wells::leaf_design $root scripts/sense_circle.tcl} design]} {
+if {[catch {runs::leaf_design $root scripts/sense_circle.tcl} design]} {
     puts stderr "sense_circle: $design"
     exit 1
 }
@@ -45,17 +46,17 @@ foreach {process temperature vddl vddh} $conditions {
         set folder [file join $base ${process}_${temperature}_pg${pg}_os$os]
         file mkdir $folder
         set header [exec [info nameofexecutable] [file join $root scripts header.tcl] $process $temperature $vddl $vddh]
-        wells::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
-        wells::write_file [file join $folder design.spice] $design
+        files::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
+        files::write_file [file join $folder design.spice] $design
         set text [regsub $pattern $deck ".param wl_weak_mv=$wl_mv offset_mv=$os_mv"]
         # The bench's title line stays first; models and cells follow it.
         set first [string first \n $text]
-        wells::write_file [file join $folder deck.sp] \
+        files::write_file [file join $folder deck.sp] \
             "[string range $text 0 $first]$header\n.include design.spice\n[string range $text [expr {$first + 1}] end]"
         lappend runs [list $process $temperature $vddl $pg $os $wl_mv $os_mv $folder]
     }
 }
-if {[catch {wells::run_decks [lmap run $runs {lindex $run end}] $jobs} message]} {
+if {[catch {runs::run_decks [lmap run $runs {lindex $run end}] $jobs} message]} {
     puts stderr "sense_circle: $message"
     exit 1
 }
@@ -82,6 +83,6 @@ foreach run $runs {
     lappend lines "| $process $temperature C $vddl V | $pg | $os | $wl_mv | $os_mv | $errors | $split |"
 }
 set table [join $lines \n]
-wells::write_file [file join $base table.md] "$table\n"
+files::write_file [file join $base table.md] "$table\n"
 puts $table
 exit $failed

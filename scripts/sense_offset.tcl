@@ -5,10 +5,11 @@
 # Writes build/study/sense_offset/table.md and prints it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts wells.tcl]
+source [file join $root scripts files.tcl]
+source [file join $root scripts runs.tcl]
 source [file join $root scripts offsets.tcl]
 
-if {[catch {wells::jobs_option $argv 4} jobs]} {
+if {[catch {runs::jobs_option $argv 4} jobs]} {
     puts stderr "usage: sense_offset.tcl ?--jobs N? ($jobs)"
     exit 2
 }
@@ -76,11 +77,11 @@ for {set site 0} {$site < $sites} {incr site} {
 }
 append measures ".endc\n"
 
-if {[catch {wells::leaf_design $root scripts/sense_offset.tcl} design]} {
+if {[catch {runs::leaf_design $root scripts/sense_offset.tcl} design]} {
     puts stderr "sense_offset: $design"
     exit 1
 }
-set deck [wells::read_file [file join $root benches study sense_offset.sp]]
+set deck [files::read_file [file join $root benches study sense_offset.sp]]
 
 set base [file join $root build study sense_offset]
 file delete -force $base
@@ -91,15 +92,15 @@ foreach {process temperature vddl vddh} $conditions {
         file mkdir $folder
         exec [info nameofexecutable] [file join $root scripts header.tcl] $process $temperature $vddl $vddh 1 $seed \
             > [file join $folder hdr.spice]
-        wells::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
-        wells::write_file [file join $folder design.spice] $design
-        wells::write_file [file join $folder steps.spice] $steps
-        wells::write_file [file join $folder measures.spice] $measures
-        wells::write_file [file join $folder deck.sp] $deck
+        files::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
+        files::write_file [file join $folder design.spice] $design
+        files::write_file [file join $folder steps.spice] $steps
+        files::write_file [file join $folder measures.spice] $measures
+        files::write_file [file join $folder deck.sp] $deck
         lappend folders $folder
     }
 }
-if {[catch {wells::run_decks $folders $jobs} message]} {
+if {[catch {runs::run_decks $folders $jobs} message]} {
     puts stderr "sense_offset: $message"
     exit 1
 }
@@ -113,7 +114,7 @@ foreach {process temperature vddl vddh} $conditions {
     foreach seed $seeds {
         set folder [file join $base ${process}_${temperature}_s$seed]
         if {[catch {
-            set decisions [offsets::read_decisions [wells::read_file [file join $folder deck.log]] \
+            set decisions [offsets::read_decisions [files::read_file [file join $folder deck.log]] \
                 $sites [llength $splits] $vddl]
             foreach row $decisions {
                 lappend values [offsets::from_decisions $splits $row]
@@ -132,6 +133,6 @@ foreach {process temperature vddl vddh} $conditions {
         [dict get $s n] [dict get $s mean] [dict get $s sigma] [dict get $s min] [dict get $s max]]
 }
 set table [join $lines \n]
-wells::write_file [file join $base table.md] "$table\n"
+files::write_file [file join $base table.md] "$table\n"
 puts $table
 exit $failed

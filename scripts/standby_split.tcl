@@ -3,7 +3,8 @@
 # Usage: tclsh scripts/standby_split.tcl ?--jobs N? ?CORNER ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts wells.tcl]
+source [file join $root scripts standby_parts.tcl]
+source [file join $root scripts tables.tcl]
 
 set jobs 2
 set labels {}
@@ -23,7 +24,7 @@ if {[llength $labels] == 0} {
     set labels {ff tt}
 }
 
-if {[catch {wells::run_split $root $labels $jobs} results]} {
+if {[catch {standby_parts::run_split $root $labels $jobs} results]} {
     puts stderr "standby_split: $results"
     exit 1
 }
@@ -65,9 +66,9 @@ foreach {figure rail title} $rows {
             if {[string match off_* $figure]} {
                 # Summed over the devices at the last point, which lies in the second window
                 set name channels_${figure}_na
-                lappend row [expr {$window eq "high" ? [wells::nanoamps [dict get $results $label $name]] : ""}]
+                lappend row [expr {$window eq "high" ? [tables::nanoamps [dict get $results $label $name]] : ""}]
             } else {
-                lappend row [wells::nanoamps [dict get $results $label ${figure}_${window}_na]]
+                lappend row [tables::nanoamps [dict get $results $label ${figure}_${window}_na]]
             }
         }
     }
@@ -81,4 +82,4 @@ foreach label $labels {
 }
 lappend table $row
 puts "Currents in nA"
-puts [wells::table $header $table]
+puts [tables::table $header $table]

@@ -5,22 +5,22 @@ source [file join $::root scripts flipflop_standby.tcl]
 
 proc rejects {script} {
     set caught [catch {uplevel 1 $script} message options]
-    return [expr {$caught == 1 && [dict get $options -errorcode] in {{FLIPFLOPS FAIL} {WELLS FAIL}}}]
+    return [expr {$caught == 1 && [dict get $options -errorcode] in {{FLIPFLOPS FAIL} {FILES FAIL} {RUNS FAIL}}}]
 }
 
 proc deck_figures {{text {}}} {
     if {$text eq ""} {
-        set text [wells::read_file [case_file flipflop_deck.out]]
+        set text [files::read_file [case_file flipflop_deck.out]]
     }
-    return [wells::figures $text [concat $flipflops::currents $flipflops::levels]]
+    return [runs::figures $text [concat $flipflops::currents $flipflops::levels]]
 }
 
 proc kit_text {} {
-    return [wells::read_file [case_file flipflop_kit.spice]]
+    return [files::read_file [case_file flipflop_kit.spice]]
 }
 
 proc layout_text {} {
-    return [wells::read_file [case_file flipflop_layout.spice]]
+    return [files::read_file [case_file flipflop_layout.spice]]
 }
 
 # STANDBY OF 256
@@ -46,12 +46,12 @@ test flipflop-1.4 {a flip-flop drawing no current or current the wrong way} -bod
 } -result {1 1}
 
 test flipflop-1.5 {a current missing from the log} -body {
-    set text [string map {"i1_low_na = 3.000000e+00" ""} [wells::read_file [case_file flipflop_deck.out]]]
+    set text [string map {"i1_low_na = 3.000000e+00" ""} [files::read_file [case_file flipflop_deck.out]]]
     rejects {deck_figures $text}
 } -result 1
 
 test flipflop-1.6 {a garbled current} -body {
-    set text [string map {"i0_high_na = 2.000000e+00" "i0_high_na = 2.0.0"} [wells::read_file [case_file flipflop_deck.out]]]
+    set text [string map {"i0_high_na = 2.000000e+00" "i0_high_na = 2.0.0"} [files::read_file [case_file flipflop_deck.out]]]
     rejects {deck_figures $text}
 } -result 1
 

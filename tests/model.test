@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts wells.tcl]
+source [file join $::root scripts runs.tcl]
 source [file join $::root scripts model.tcl]
 
 proc refuses {script} {

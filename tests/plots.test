@@ -7,20 +7,20 @@ testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 
 proc rejected {script} {
     set caught [catch {uplevel 1 $script} message options]
-    return [expr {$caught == 1 && [dict get $options -errorcode] in {{PLOTS FAIL} {WELLS FAIL}}}]
+    return [expr {$caught == 1 && [dict get $options -errorcode] in {{PLOTS FAIL} {FILES FAIL} {RUNS FAIL}}}]
 }
 
 proc read_variant {from to} {
-    return [write_file read_variant.dat [string map [list $from $to] [wells::read_file [case_file read_ss.dat]]]]
+    return [write_file read_variant.dat [string map [list $from $to] [files::read_file [case_file read_ss.dat]]]]
 }
 
 # A sign-off folder with one standby run at each corner given as {CORNER UA ...}
 proc standby_folder {name runs} {
-    set log [wells::read_file [case_file standby_run.out]]
+    set log [files::read_file [case_file standby_run.out]]
     foreach {label ua} $runs {
         set folder [file join [temporaryDirectory] $name spec standby $label]
         file mkdir $folder
-        wells::write_file [file join $folder run.log] [string map [list "idd_ua = 8.700000e-02" "idd_ua = $ua"] $log]
+        files::write_file [file join $folder run.log] [string map [list "idd_ua = 8.700000e-02" "idd_ua = $ua"] $log]
     }
     return [file join [temporaryDirectory] $name]
 }
@@ -47,12 +47,12 @@ test plots-1.4 {a field that is not a number} -body {
 } -result 1
 
 test plots-1.5 {a row with a field missing} -body {
-    set path [write_file short.dat "[wells::read_file [case_file read_ss.dat]] 1.21e-06  0  0  0.5  0.5  0\n"]
+    set path [write_file short.dat "[files::read_file [case_file read_ss.dat]] 1.21e-06  0  0  0.5  0.5  0\n"]
     rejected {plots::columns $path $plots::read_columns}
 } -result 1
 
 test plots-1.6 {no line of names} -body {
-    set text [join [lrange [split [wells::read_file [case_file read_ss.dat]] \n] 3 end] \n]
+    set text [join [lrange [split [files::read_file [case_file read_ss.dat]] \n] 3 end] \n]
     rejected {plots::columns [write_file bare.dat $text] $plots::read_columns}
 } -result 1
 
@@ -85,7 +85,7 @@ test plots-2.5 {a flip-flop corner with no macro figure} -body {
 
 test plots-2.6 {a garbled flip-flop line} -body {
     set path [write_file garbled.dat [string map {"ss 3 low" "ss three low"} \
-        [wells::read_file [case_file flipflop_standby.dat]]]]
+        [files::read_file [case_file flipflop_standby.dat]]]]
     rejected {plots::flipflop_standby $path}
 } -result 1
 
@@ -111,12 +111,12 @@ test plots-3.2 {no read data} -body {
 
 # A cell run folder for each {NAME SNM} under spec/cell of a made-up run
 proc cell_run {name runs} {
-    set data [wells::read_file [case_file butterfly_coarse.dat]]
+    set data [files::read_file [case_file butterfly_coarse.dat]]
     foreach {folder snm} $runs {
         set path [file join [temporaryDirectory] $name spec cell $folder]
         file mkdir $path
-        wells::write_file [file join $path cell_read.dat] $data
-        wells::write_file [file join $path post.log] "read_snm_mv = $snm\nwrite_margin_mv = 500.000\n"
+        files::write_file [file join $path cell_read.dat] $data
+        files::write_file [file join $path post.log] "read_snm_mv = $snm\nwrite_margin_mv = 500.000\n"
     }
     return [file join [temporaryDirectory] $name]
 }
@@ -148,14 +148,14 @@ test plots-4.6 {the butterfly drawn with the lowest sample picked} -constraints 
     set work [file join [temporaryDirectory] butterfly]
     file mkdir $work
     set png [plots::read_butterfly $work $work $run]
-    set script [wells::read_file [file join $work read_butterfly.gp]]
+    set script [files::read_file [file join $work read_butterfly.gp]]
     list [file exists $png] [string match "*lowest read SNM, 61.5 mV*" $script] \
         [string match "*'2 samples'*" $script]
 } -result {1 1 1}
 
 test plots-4.7 {a sample whose SNM is missing} -body {
     set run [cell_run unmeasured {sf_temp_0.0_vdd_0.5_sample_1 72.5}]
-    wells::write_file [file join $run spec cell sf_temp_0.0_vdd_0.5_sample_1 post.log] "write_margin_mv = 500.000\n"
+    files::write_file [file join $run spec cell sf_temp_0.0_vdd_0.5_sample_1 post.log] "write_margin_mv = 500.000\n"
     rejected {plots::read_butterfly [temporaryDirectory] [temporaryDirectory] $run}
 } -result 1
 
