@@ -14,7 +14,7 @@ all: netlist
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
-	$(TCLSH) scripts/netlist.tcl $*
+	$(TCLSH) scripts/generate/netlist.tcl $*
 
 # Drawn array: array.gds and the .mag files in build/layout, remade every time
 MAGIC ?= magic
@@ -31,17 +31,17 @@ extract: netlist layout
 
 # Picture of the drawn array for the documents
 picture: layout
-	klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array.png -r scripts/layout_picture.py
+	klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array.png -r scripts/studies/layout_picture.py
 
 # Committed generated files, remade on request only
 generate:
-	$(TCLSH) scripts/gen_array.tcl > spice/array.spice
-	$(TCLSH) scripts/gen_ic.tcl xlow 0x5555 0xaaaa 0x3c3c > benches/ic/startup.spice
-	$(TCLSH) scripts/gen_ic.tcl xhigh 0x5555 0xaaaa 0x3c3c >> benches/ic/startup.spice
-	$(TCLSH) scripts/gen_ic.tcl xarray 0x5555 0xaaaa 0x3c3c > benches/ic/retention.spice
-	for bench in macro energy standby model; do $(TCLSH) scripts/gen_stimulus.tcl benches/$$bench.pattern > benches/stimulus/$$bench.spice; done
-	$(TCLSH) scripts/gen_probes.tcl xdut.xarray "0 15" q=n > benches/probes/macro.spice
-	$(TCLSH) scripts/gen_probes.tcl xarray all q=q qb=qb > benches/probes/retention.spice
+	$(TCLSH) scripts/generate/gen_array.tcl > spice/array.spice
+	$(TCLSH) scripts/generate/gen_ic.tcl xlow 0x5555 0xaaaa 0x3c3c > benches/ic/startup.spice
+	$(TCLSH) scripts/generate/gen_ic.tcl xhigh 0x5555 0xaaaa 0x3c3c >> benches/ic/startup.spice
+	$(TCLSH) scripts/generate/gen_ic.tcl xarray 0x5555 0xaaaa 0x3c3c > benches/ic/retention.spice
+	for bench in macro energy standby model; do $(TCLSH) scripts/generate/gen_stimulus.tcl benches/$$bench.pattern > benches/stimulus/$$bench.spice; done
+	$(TCLSH) scripts/generate/gen_probes.tcl xdut.xarray "0 15" q=n > benches/probes/macro.spice
+	$(TCLSH) scripts/generate/gen_probes.tcl xarray all q=q qb=qb > benches/probes/retention.spice
 
 test:
 	$(TCLSH) tests/run.tcl
@@ -65,52 +65,52 @@ pending:
 clean:
 	rm -rf build
 cell-study: netlist
-	$(TCLSH) scripts/cell_study.tcl
+	$(TCLSH) scripts/studies/cell_study.tcl
 
 # Read energy of every block at tt, matched to the energy bench within 5%
 energy-split: extract
 	$(SIGNOFF) sim $(CONFIG) energy --corner tt
-	$(TCLSH) scripts/energy_split.tcl build/signoff/woonap.sim.energy/spec/energy/tt/run.log
+	$(TCLSH) scripts/studies/energy_split.tcl build/signoff/woonap.sim.energy/spec/energy/tt/run.log
 
 # Standby current split into its parts at ff 70 C and tt, and the vertical
 # bipolars of the forward-biased junctions at every corner
 .PHONY: standby-split bipolar
 standby-split: netlist
-	$(TCLSH) scripts/standby_split.tcl
+	$(TCLSH) scripts/studies/standby_split.tcl
 
 bipolar: netlist
-	$(TCLSH) scripts/bipolar_study.tcl
+	$(TCLSH) scripts/studies/bipolar_study.tcl
 
 # Offset sigma of the sense amplifier under mismatch, and the column bench at
 # five points of the joint 4 sigma circle without mismatch
 .PHONY: sense-offset sense-circle
 sense-offset: netlist
-	$(TCLSH) scripts/sense_offset.tcl --jobs 4
+	$(TCLSH) scripts/studies/sense_offset.tcl --jobs 4
 
 sense-circle: netlist
-	$(TCLSH) scripts/sense_circle.tcl --jobs 4
+	$(TCLSH) scripts/studies/sense_circle.tcl --jobs 4
 
 # Each block's shortest bench at the crossings of the specification's ranges
 crossings: extract
-	$(TCLSH) scripts/crossings.tcl
+	$(TCLSH) scripts/studies/crossings.tcl
 
 # Standby of 256 kit flip-flops on VDDH at every corner, against the macro's
 .PHONY: flipflop-standby plots
 flipflop-standby:
-	$(TCLSH) scripts/flipflop_standby.tcl --jobs 4
+	$(TCLSH) scripts/studies/flipflop_standby.tcl --jobs 4
 
 # Datasheet figures in doc/ from the sign-off run and the study outputs
 plots:
-	$(TCLSH) scripts/plots.tcl
+	$(TCLSH) scripts/studies/plots.tcl
 
 # Self-test controller: March C- bench around the timed model, reset test and
 # the stock OpenROAD flow, with their runs in build/bist, build/reset and build/flow
 .PHONY: bist reset-test flow
 bist:
-	$(TCLSH) scripts/bist_bench.tcl
+	$(TCLSH) scripts/bench/bist_bench.tcl
 
 reset-test:
-	$(TCLSH) scripts/reset_test.tcl
+	$(TCLSH) scripts/bench/reset_test.tcl
 
 flow:
-	$(TCLSH) scripts/flow.tcl
+	$(TCLSH) scripts/bench/flow.tcl

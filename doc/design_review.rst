@@ -45,7 +45,7 @@ shown to hold at every corner.
      - A background equal to the written data hides a failed write, a failed measure keeps a stale write time, and Q was checked only after reads.
      - Medium
      - Cells start from the inverse of each word's first write, Q is checked after every cycle (a CE-low cycle included) at the next rising edge, and a write with no flip leaves write_ns unmeasured. A last read of word 0 makes every read of the sequence change Q.
-     - macro bench, tests of scripts/measure/macro_check.tcl
+     - macro bench, tests of scripts/bench/measure/macro_check.tcl
    * - 7
      - The locked rows imply about 140 core-minutes before standby, energy, start-up, retention and the faults.
      - Medium
@@ -114,7 +114,7 @@ shown to hold at every corner.
    * - 20
      - The extracted array is flat, so start values and probes of the schematic's node names miss, and LVS fails on VB and the dummy column.
      - Medium
-     - VB is a port of the array, the dummy column is in the schematic, scripts/cells.tcl gives every .ic and probe its node name for the view that signoff/woonap.toml sets, and a test fails when a bench names a node that its deck does not have. The model bench's array deck starts its cells from the same .ic values and reads each column's current on whichever bitline its cell pulls down.
+     - VB is a port of the array, the dummy column is in the schematic, scripts/lib/cells.tcl gives every .ic and probe its node name for the view that signoff/woonap.toml sets, and a test fails when a bench names a node that its deck does not have. The model bench's array deck starts its cells from the same .ic values and reads each column's current on whichever bitline its cell pulls down.
      - nodes-benches test (tests/spice_nodes.test), macro bench and model bench on the extracted array
    * - 21
      - Rail-current figures integrated the trapezoidal method's ringing: 5.57 pJ of read energy against 2.32 pJ with gear.

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts bipolars.tcl]
+source [file join $::root scripts lib bipolars.tcl]
 
 proc refuses {script} {
     set caught [catch {uplevel 1 $script} message options]

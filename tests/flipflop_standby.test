@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts flipflop_standby.tcl]
+source [file join $::root scripts studies flipflop_standby.tcl]
 
 proc rejects {script} {
     set caught [catch {uplevel 1 $script} message options]

@@ -1,9 +1,9 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts files.tcl]
-source [file join $::root scripts netlist_reader.tcl]
-source [file join $::root scripts junction_currents.tcl]
+source [file join $::root scripts lib files.tcl]
+source [file join $::root scripts lib netlist_reader.tcl]
+source [file join $::root scripts lib junction_currents.tcl]
 
 proc refuses {script} {
     set caught [catch {uplevel 1 $script} message options]

@@ -1,8 +1,8 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts runs.tcl]
-source [file join $::root scripts model.tcl]
+source [file join $::root scripts lib runs.tcl]
+source [file join $::root scripts bench model.tcl]
 
 proc refuses {script} {
     set caught [catch {uplevel 1 $script} message options]

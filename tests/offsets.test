@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts offsets.tcl]
+source [file join $::root scripts lib offsets.tcl]
 
 # A decision list that turns between the fourth and fifth of nine splits
 set splits {-8 -6 -4 -2 0 2 4 6 8}

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts plots.tcl]
+source [file join $::root scripts studies plots.tcl]
 
 testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 

@@ -1,8 +1,8 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts files.tcl]
-source [file join $::root scripts rail_split.tcl]
+source [file join $::root scripts lib files.tcl]
+source [file join $::root scripts lib rail_split.tcl]
 
 proc refuses {script} {
     set caught [catch {uplevel 1 $script} message options]

@@ -25,7 +25,7 @@ proc measure {script args} {
     set out [file join $scratch stdout.txt]
     set err [file join $scratch stderr.txt]
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $root scripts measure $script.tcl] {*}$args >$out 2>$err} message options]} {
+    if {[catch {exec [info nameofexecutable] [file join $root scripts bench measure $script.tcl] {*}$args >$out 2>$err} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return -code error $message

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts selftest.tcl]
+source [file join $::root scripts bench selftest.tcl]
 
 proc refuses {script} {
     set caught [catch {uplevel 1 $script} message options]

@@ -1,8 +1,8 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $root scripts spice_nodes.tcl]
-source [file join $root scripts cells.tcl]
+source [file join $root scripts lib spice_nodes.tcl]
+source [file join $root scripts lib cells.tcl]
 
 proc design_of {deck} {
     return [spice::read_deck {} $deck]

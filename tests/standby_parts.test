@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts standby_parts.tcl]
+source [file join $::root scripts lib standby_parts.tcl]
 
 proc refuses {script} {
     set caught [catch {uplevel 1 $script} message options]

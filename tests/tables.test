@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $::root scripts tables.tcl]
+source [file join $::root scripts lib tables.tcl]
 
 # FORMAT
 

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-source [file join $root scripts measure wave.tcl]
+source [file join $root scripts bench measure wave.tcl]
 
 proc read_text {text} {
     return [wave::read [write_file wave.dat $text]]

@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # Vertical bipolars of the forward-biased junctions at every corner, against
 # a tenth of the standby current, outside signoff.
-# Usage: tclsh scripts/bipolar_study.tcl ?--jobs N?
+# Usage: tclsh scripts/studies/bipolar_study.tcl ?--jobs N?
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts runs.tcl]
-source [file join $root scripts standby_parts.tcl]
-source [file join $root scripts bipolars.tcl]
-source [file join $root scripts tables.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts lib runs.tcl]
+source [file join $root scripts lib standby_parts.tcl]
+source [file join $root scripts lib bipolars.tcl]
+source [file join $root scripts lib tables.tcl]
 
 set jobs 2
 if {[llength $argv] == 2 && [lindex $argv 0] eq "--jobs" && [lindex $argv 1] in {1 2}} {

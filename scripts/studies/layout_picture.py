@@ -1,5 +1,5 @@
 # Picture of the drawn array for the documents, through KLayout's own viewer.
-# Usage: klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array.png -r scripts/layout_picture.py
+# Usage: klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array.png -r scripts/studies/layout_picture.py
 
 import os
 import pya

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts selftest.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts bench selftest.tcl]
 
 set work [selftest::work_folder $root reset]
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts selftest.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts bench selftest.tcl]
 
 set work [selftest::work_folder $root flow]
 
@@ -59,7 +59,7 @@ if {[catch {
         set env(CORNER_NAME) $corner
         set env(CORNER_LIBRARIES) [dict get $settings [string toupper $corner]_LIB_FILES]
         set output [selftest::run openroad -exit -no_init -threads 1 \
-            [file join $root scripts flow_slack.tcl]]
+            [file join $root scripts bench flow_slack.tcl]]
         set log [open [file join $work slack_$corner.log] w]
         puts $log $output
         close $log

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] files.tcl]
+source [file join [file dirname [info script]] .. lib files.tcl]
 
 namespace eval selftest {
     # Reads and writes of one whole run, two backgrounds of 80 each
@@ -155,7 +155,7 @@ proc selftest::router_violations {text} {
 }
 
 # Worst setup and hold slack in ns from the lines 'CORNER setup|hold X'
-# that scripts/flow_slack.tcl prints, one run for each corner in CORNERS
+# that scripts/bench/flow_slack.tcl prints, one run for each corner in CORNERS
 proc selftest::worst_slack {text corners} {
     set worst [dict create]
     foreach corner $corners {

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts files.tcl]
-source [file join $root scripts runs.tcl]
-source [file join $root scripts offsets.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts lib files.tcl]
+source [file join $root scripts lib runs.tcl]
+source [file join $root scripts lib offsets.tcl]
 
 namespace eval plots {
     variable names {read_butterfly vb_corners standby_flipflops read_ss}

@@ -2,9 +2,9 @@
 # Each block's shortest bench once at every crossing corner of
 # benches/crossings/crossings.toml, at that corner's own supply and
 # temperature. Writes build/crossings/table.md with what each run printed.
-# Usage: tclsh scripts/crossings.tcl ?BENCH ...?
+# Usage: tclsh scripts/studies/crossings.tcl ?BENCH ...?
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set config benches/crossings/crossings.toml
 set work [file join $root build crossings]
 file mkdir $work

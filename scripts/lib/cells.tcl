@@ -3,7 +3,7 @@
 # every bench simulates its flat extraction, where x1/n is written x1_n.
 
 namespace eval cells {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable config [file join $root signoff woonap.toml]
     variable drawn ""
 }

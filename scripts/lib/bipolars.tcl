@@ -43,7 +43,7 @@ proc bipolars::run_bipolar {root splits jobs} {
         file copy -force [file join $corner_folder hdr.spice] [file join $folder hdr.spice]
         files::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
         files::write_file [file join $folder bias.spice] [format \
-            "* Written by scripts/bipolar_study.tcl\n.param vb=%.6g area_n=%.6g perim_n=%.6g area_p=%.6g perim_p=%.6g\n" \
+            "* Written by scripts/studies/bipolar_study.tcl\n.param vb=%.6g area_n=%.6g perim_n=%.6g area_p=%.6g perim_p=%.6g\n" \
             [expr {[dict get $figures vb_high_mv] / 1e3}] \
             [dict get $figures area_n_um2] [dict get $figures perim_n_um] \
             [dict get $figures area_p_um2] [dict get $figures perim_p_um]]

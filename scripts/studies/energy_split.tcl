@@ -2,14 +2,14 @@
 # Read energy of every block at tt, 27 C, 0.55 V, outside signoff. Copies of
 # the macro's SPICE levels give every block rails of its own, and the energy
 # bench's stimulus, window and method are run on them.
-# Usage: tclsh scripts/energy_split.tcl ?REFERENCE_LOG?
+# Usage: tclsh scripts/studies/energy_split.tcl ?REFERENCE_LOG?
 #   REFERENCE_LOG  run.log of the energy bench at tt, whose read_pj the sum
 #                  of the blocks must match within 5%
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts cells.tcl]
-source [file join $root scripts files.tcl]
-source [file join $root scripts rail_split.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts lib cells.tcl]
+source [file join $root scripts lib files.tcl]
+source [file join $root scripts lib rail_split.tcl]
 set work [file join $root build study energy_split]
 file mkdir $work
 set reference_log [lindex $argv 0]
@@ -82,7 +82,7 @@ if {![regexp {integ i\(vddl\) from=(\S+) to=(\S+)} $energy_deck -> from to]
 }
 
 # DECK
-exec tclsh [file join $root scripts header.tcl] tt 27 0.55 1.8 > [file join $work header.spice]
+exec tclsh [file join $root scripts lib header.tcl] tt 27 0.55 1.8 > [file join $work header.spice]
 set channel [open [file join $work .spiceinit] w]
 puts $channel "set ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 close $channel
@@ -115,7 +115,7 @@ foreach rail $rails {
     lappend deck "print pj_$rail"
 }
 lappend deck ".endc" ".end"
-files::write_file [file join $work split.spice] "* Written by scripts/energy_split.tcl\n[dict get $split text]"
+files::write_file [file join $work split.spice] "* Written by scripts/studies/energy_split.tcl\n[dict get $split text]"
 set channel [open [file join $work deck.sp] w]
 puts $channel [join $deck \n]
 close $channel

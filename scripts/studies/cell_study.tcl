@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # One-column DC sizing study of the bitcell and generator, outside signoff.
 # Prints read SNM, VB and the column's hold current for each size set and
-# corner. Usage: tclsh scripts/cell_study.tcl ?JOBS?
+# corner. Usage: tclsh scripts/studies/cell_study.tcl ?JOBS?
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set jobs [expr {[llength $argv] ? [lindex $argv 0] : 4}]
 set work [file join $root build study]
 file mkdir $work
@@ -44,7 +44,7 @@ proc run_point {name sizes corner} {
     lassign $corner label process temp vdd vddh
     set dir [file join $work $name $label]
     file mkdir $dir
-    exec tclsh [file join $root scripts header.tcl] $process $temp $vdd $vddh > [file join $dir hdr.spice]
+    exec tclsh [file join $root scripts lib header.tcl] $process $temp $vdd $vddh > [file join $dir hdr.spice]
     set fh [open [file join $dir sizes.spice] w]
     puts $fh ".include hdr.spice\n.param [join $sizes]"
     close $fh
@@ -76,9 +76,9 @@ puts [format "%-18s %-5s %8s %8s %8s %10s" set corner snm_mv wm_mv vb_mv column_
 foreach {name sizes} $sets {
     foreach {label process temp vdd vddh} $corners {
         set dir [file join $work $name $label]
-        set snm [catch {exec tclsh [file join $root scripts measure butterfly.tcl] --data [file join $dir cell_read.dat]} out]
+        set snm [catch {exec tclsh [file join $root scripts bench measure butterfly.tcl] --data [file join $dir cell_read.dat]} out]
         set snm [expr {$snm ? "fail" : [lindex $out end]}]
-        set wm [catch {exec tclsh [file join $root scripts measure write_margin.tcl] --vdd $vdd --data [file join $dir cell_write.dat]} out]
+        set wm [catch {exec tclsh [file join $root scripts bench measure write_margin.tcl] --vdd $vdd --data [file join $dir cell_write.dat]} out]
         set wm [expr {$wm ? "fail" : [lindex $out end]}]
         set log [read [set fh [open [file join $dir deck.log]]]]
         close $fh

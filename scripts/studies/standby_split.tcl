@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # Standby current of the idle macro split into its parts, outside signoff.
-# Usage: tclsh scripts/standby_split.tcl ?--jobs N? ?CORNER ...?
+# Usage: tclsh scripts/studies/standby_split.tcl ?--jobs N? ?CORNER ...?
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts standby_parts.tcl]
-source [file join $root scripts tables.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts lib standby_parts.tcl]
+source [file join $root scripts lib tables.tcl]
 
 set jobs 2
 set labels {}

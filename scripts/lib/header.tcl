@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Model header for plain ngspice runs outside signoff (unit decks and recorded sweeps).
-# Usage: tclsh scripts/header.tcl PROCESS TEMP VDD VDDH ?MISMATCH? ?SEED?
+# Usage: tclsh scripts/lib/header.tcl PROCESS TEMP VDD VDDH ?MISMATCH? ?SEED?
 
 lassign $argv process temp vdd vddh mismatch seed
 if {$vddh eq ""} {

@@ -136,7 +136,7 @@ proc standby_parts::run_split {root labels jobs} {
     set circuits [dict merge $circuits [netlist_reader::subckts [files::read_file [file join $root spice well_junction.spice]]]]
     lappend devices {*}[junction_currents::devices $circuits well_junction xdut.xwell $array_leaves]
 
-    set design "* Written by scripts/standby_split.tcl\n"
+    set design "* Written by scripts/studies/standby_split.tcl\n"
     foreach path [lsort $netlists] {
         append design ".include $path\n"
     }
@@ -152,15 +152,15 @@ proc standby_parts::run_split {root labels jobs} {
         lassign [runs::corner $label] process temperature vddl vddh
         set folder [file join $root build study wells $label]
         file mkdir $folder
-        exec [info nameofexecutable] [file join $root scripts header.tcl] $process $temperature $vddl $vddh \
+        exec [info nameofexecutable] [file join $root scripts lib header.tcl] $process $temperature $vddl $vddh \
             > [file join $folder hdr.spice]
         files::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
         files::write_file [file join $folder design.spice] $design
         # The split simulates the schematic array, so its start values take
         # the schematic's node names even once the array is drawn.
-        exec [info nameofexecutable] [file join $root scripts gen_stimulus.tcl] --view schematic \
+        exec [info nameofexecutable] [file join $root scripts generate gen_stimulus.tcl] --view schematic \
             [file join $root benches standby.pattern] > [file join $folder stimulus.spice]
-        files::write_file [file join $folder split.spice] "* Written by scripts/standby_split.tcl\n[dict get $split text]"
+        files::write_file [file join $folder split.spice] "* Written by scripts/studies/standby_split.tcl\n[dict get $split text]"
         files::write_file [file join $folder probes.spice] [junction_currents::probe_lines $devices]
         files::write_file [file join $folder sums.spice] [junction_currents::sum_lines $devices]
         files::write_file [file join $folder deck.sp] $deck

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Netlist every xschem leaf cell into build/netlist, one subcircuit a file.
-# Usage: tclsh scripts/netlist.tcl ?CELL ...?
+# Usage: tclsh scripts/generate/netlist.tcl ?CELL ...?
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set out [file join $root build netlist]
 file mkdir $out
 

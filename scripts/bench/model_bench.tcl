@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] model.tcl]
-source [file join [file dirname [info script]] files.tcl]
-source [file join [file dirname [info script]] runs.tcl]
+source [file join [file dirname [info script]] .. lib files.tcl]
+source [file join [file dirname [info script]] .. lib runs.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -86,7 +86,7 @@ if {[catch {
 
     # TRANSISTORS
     set reference_log [files::read_file [file join $reference deck.log]]
-    set check [exec [info nameofexecutable] [file join $root scripts measure macro_check.tcl] \
+    set check [exec [info nameofexecutable] [file join $root scripts bench measure macro_check.tcl] \
         --data [file join $reference read.dat] --pattern [file join $benches model.pattern] \
         --vdd $vdd --vddh $vddh 2>@1]
     set errors [model::reference_errors $check]

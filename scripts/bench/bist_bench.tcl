@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts selftest.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts bench selftest.tcl]
 
 # READ TIMINGS
 # T_SAE_NS of the model. 215.2, its default from the ss corner, gives a read

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts files.tcl]
-source [file join $root scripts netlist_reader.tcl]
-source [file join $root scripts runs.tcl]
-source [file join $root scripts tables.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts lib files.tcl]
+source [file join $root scripts lib netlist_reader.tcl]
+source [file join $root scripts lib runs.tcl]
+source [file join $root scripts lib tables.tcl]
 
 namespace eval flipflops {
     variable cell sky130_fd_sc_hd__dfxtp_1
@@ -179,7 +179,7 @@ proc flipflops::run {root labels jobs} {
     variable levels
     set work [file join $root build study flipflop]
     set kit [files::read_file [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
-    set netlist "* Written by scripts/flipflop_standby.tcl\n[with_areas $kit [extract [file join $work extract]] $cell]"
+    set netlist "* Written by scripts/studies/flipflop_standby.tcl\n[with_areas $kit [extract [file join $work extract]] $cell]"
     set deck [files::read_file [file join $root benches study flipflop_standby.sp]]
 
     set folders {}
@@ -187,7 +187,7 @@ proc flipflops::run {root labels jobs} {
         lassign [runs::corner $label] process temperature vddl vddh
         set folder [file join $work $label]
         file mkdir $folder
-        exec [info nameofexecutable] [file join $root scripts header.tcl] $process $temperature $vddl $vddh \
+        exec [info nameofexecutable] [file join $root scripts lib header.tcl] $process $temperature $vddl $vddh \
             > [file join $folder hdr.spice]
         files::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
         files::write_file [file join $folder flipflop.spice] $netlist
@@ -222,7 +222,7 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
     set header {Corner {VDDH (V)} {Hold 0, CLK low} {Hold 1, CLK low} {Hold 0, CLK high} {Hold 1, CLK high}
         {256, CLK low} {256, CLK high} {256, worse level}}
     set rows {}
-    set data "# corner flipflops_na clock low_na high_na, from scripts/flipflop_standby.tcl\n"
+    set data "# corner flipflops_na clock low_na high_na, from scripts/studies/flipflop_standby.tcl\n"
     foreach label $labels {
         lassign [runs::corner $label] process temperature vddl vddh
         set figures [dict get $results $label]

@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # Offset sigma of the sense amplifier under mismatch, outside signoff: 16 sites
 # and 4 fixed seeds, 64 samples, at each condition of the column bench's row.
-# Usage: tclsh scripts/sense_offset.tcl ?--jobs N?
+# Usage: tclsh scripts/studies/sense_offset.tcl ?--jobs N?
 # Writes build/study/sense_offset/table.md and prints it.
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts files.tcl]
-source [file join $root scripts runs.tcl]
-source [file join $root scripts offsets.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts lib files.tcl]
+source [file join $root scripts lib runs.tcl]
+source [file join $root scripts lib offsets.tcl]
 
 if {[catch {runs::jobs_option $argv 4} jobs]} {
     puts stderr "usage: sense_offset.tcl ?--jobs N? ($jobs)"
@@ -55,13 +55,13 @@ foreach split $splits {
     lappend samples [expr {$start + $period - 30}]
 }
 set stop [expr {[llength $splits] * $period}]
-set steps "* Written by scripts/sense_offset.tcl: splits [lindex $splits 0] to [lindex $splits end] mV, $period ns a step\n"
+set steps "* Written by scripts/studies/sense_offset.tcl: splits [lindex $splits 0] to [lindex $splits end] mV, $period ns a step\n"
 append steps "vbl bl_level 0 [pwl $bl]\n"
 append steps "vblb blb_level 0 [pwl $blb]\n"
 append steps "vpch pch_src 0 [pwl $pch]\n"
 append steps "vsae sae_src 0 [pwl $sae]\n"
 
-set measures "* Written by scripts/sense_offset.tcl\n.control\nset num_threads=1\n"
+set measures "* Written by scripts/studies/sense_offset.tcl\n.control\nset num_threads=1\n"
 set saved {}
 for {set site 0} {$site < $sites} {incr site} {
     lappend saved v(x$site.dl)
@@ -77,7 +77,7 @@ for {set site 0} {$site < $sites} {incr site} {
 }
 append measures ".endc\n"
 
-if {[catch {runs::leaf_design $root scripts/sense_offset.tcl} design]} {
+if {[catch {runs::leaf_design $root scripts/studies/sense_offset.tcl} design]} {
     puts stderr "sense_offset: $design"
     exit 1
 }
@@ -90,7 +90,7 @@ foreach {process temperature vddl vddh} $conditions {
     foreach seed $seeds {
         set folder [file join $base ${process}_${temperature}_s$seed]
         file mkdir $folder
-        exec [info nameofexecutable] [file join $root scripts header.tcl] $process $temperature $vddl $vddh 1 $seed \
+        exec [info nameofexecutable] [file join $root scripts lib header.tcl] $process $temperature $vddl $vddh 1 $seed \
             > [file join $folder hdr.spice]
         files::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
         files::write_file [file join $folder design.spice] $design
@@ -106,7 +106,7 @@ if {[catch {runs::run_decks $folders $jobs} message]} {
 }
 
 # TABLE
-set lines [list "Sense amplifier offset under mismatch, $sites sites x [llength $seeds] seeds, splits [lindex $splits 0] to [lindex $splits end] mV in steps of 2 mV (scripts/sense_offset.tcl, schematic)" ""]
+set lines [list "Sense amplifier offset under mismatch, $sites sites x [llength $seeds] seeds, splits [lindex $splits 0] to [lindex $splits end] mV in steps of 2 mV (scripts/studies/sense_offset.tcl, schematic)" ""]
 lappend lines "| Condition | Samples | Mean (mV) | Sigma (mV) | Lowest (mV) | Highest (mV) |" "|---|---|---|---|---|---|"
 set failed 0
 foreach {process temperature vddl vddh} $conditions {

@@ -95,7 +95,7 @@ Rows 1 to 7 of the specification are met. The sense amplifier under mismatch is 
 
 ## Read path
 
-The plots of this datasheet are drawn by `make plots` (scripts/plots.tcl) from the sign-off run above and from the studies named under each.
+The plots of this datasheet are drawn by `make plots` (scripts/studies/plots.tcl) from the sign-off run above and from the studies named under each.
 
 ![Read at ss 0 C](read_ss.png)
 

@@ -4,7 +4,7 @@ These notes keep the sizing studies and every design failure met so far, with it
 
 ## Bitcell and generator sizing
 
-We sized the 6T cell on one column of 16 cells with its generator and its share of the deep n-well junction, in DC, with each storage node of the cell under test forced in turn for the butterfly. The deck is `benches/study/cell_sizing.sp` and `make cell-study` (scripts/cell_study.tcl) reruns every point below. PD and PG are nfet_01v8_lvt 1.68/0.15 and 0.42/0.15 throughout, and the PU is pfet_01v8_lvt 0.42 um wide.
+We sized the 6T cell on one column of 16 cells with its generator and its share of the deep n-well junction, in DC, with each storage node of the cell under test forced in turn for the butterfly. The deck is `benches/study/cell_sizing.sp` and `make cell-study` (scripts/studies/cell_study.tcl) reruns every point below. PD and PG are nfet_01v8_lvt 1.68/0.15 and 0.42/0.15 throughout, and the PU is pfet_01v8_lvt 0.42 um wide.
 
 ### Pull-up length at a fixed well bias
 
@@ -61,7 +61,7 @@ One column of 16 cells with its generator draws 4.9 nA from VDDL at tt, 0.55 V (
 
 ### Bitcell and array
 
-- **Metastable cells in a DC operating point.** The first one-column study drew 400 nA from VDDL. The neighbour cells had no start value and the operating point left them at their metastable point, where each draws crowbar current and biases the wells. Every cell now gets a `.nodeset` for the operating point and an `.ic` for the transient, written by scripts/gen_ic.tcl.
+- **Metastable cells in a DC operating point.** The first one-column study drew 400 nA from VDDL. The neighbour cells had no start value and the operating point left them at their metastable point, where each draws crowbar current and biases the wells. Every cell now gets a `.nodeset` for the operating point and an `.ic` for the transient, written by scripts/generate/gen_ic.tcl.
 - **fs read with a short lvt pull-up.** Read SNM of 5 mV at fs 0 C and 9 mV at fs 70 C with L 0.35 um, from inverters switching near VDDL. Fixed by L 0.6 um and the generator above.
 - **Write margin undefined with the assisted wordline.** The first rule (the first crossing of Q below QB) found no crossing when Q started a few microvolts below QB. The measurement now takes the first BL voltage at which Q is at or below QB, which is the physical write margin of a cell that holds no state against the wordline.
 
@@ -127,7 +127,7 @@ The split at SAE is 156 mV there. SAE to DL and DL to Q are over their budget li
 
 ### Sense amplifier offset
 
-`make sense-offset` (scripts/sense_offset.tcl, benches/study/sense_offset.sp) places 16 sense amplifiers with mismatch on, each with its own precharged bitline pair of 30 fF, and steps the split from -40 to +40 mV by 2 mV, 1000 ns of precharge and 560 ns of SAE a step, with 4 fixed seeds. A site's offset is the split at which its decision turns (scripts/offsets.tcl, tests/offsets.test). Run on the schematic of this release, with gear:
+`make sense-offset` (scripts/studies/sense_offset.tcl, benches/study/sense_offset.sp) places 16 sense amplifiers with mismatch on, each with its own precharged bitline pair of 30 fF, and steps the split from -40 to +40 mV by 2 mV, 1000 ns of precharge and 560 ns of SAE a step, with 4 fixed seeds. A site's offset is the split at which its decision turns (scripts/lib/offsets.tcl, tests/offsets.test). Run on the schematic of this release, with gear:
 
 | Condition | Samples | Mean (mV) | Sigma (mV) | Lowest (mV) | Highest (mV) |
 |---|---|---|---|---|---|
@@ -139,7 +139,7 @@ The run before the last two changes of this release (set path enable at 2/0.35 u
 
 ### Sense circle
 
-`make sense-circle` (scripts/sense_circle.tcl) runs the column bench without mismatch at five points of the joint 4 sigma circle: the read cell's wordline low by 21.7 mV a pass-gate sigma, and the bitline that must stay high precharged low by the offset sigma of 8.96 mV times the point's offset sigmas. Errors count the four reads of the bench (two plain reads and two at the point). Run on the schematic of this release, with gear and the column bench's 5 ns step cap:
+`make sense-circle` (scripts/studies/sense_circle.tcl) runs the column bench without mismatch at five points of the joint 4 sigma circle: the read cell's wordline low by 21.7 mV a pass-gate sigma, and the bitline that must stay high precharged low by the offset sigma of 8.96 mV times the point's offset sigmas. Errors count the four reads of the bench (two plain reads and two at the point). Run on the schematic of this release, with gear and the column bench's 5 ns step cap:
 
 | Condition | Pass gate (sigma) | Offset (sigma) | Wordline low (mV) | Offset (mV) | Errors | Smallest split at SAE (mV) |
 |---|---|---|---|---|---|---|
@@ -195,7 +195,7 @@ A short latch PMOS regenerates faster at ss 0 C but leaks enough at fs 70 C to h
 
 The first cut's 5.57 pJ of read energy integrated the trapezoidal method's ringing after `linearize` (finding 21 of the review). The energy bench now runs with gear and takes its charge with ngspice's own `meas tran ... integ` on the native time points of each rail, inside the deck: 2.32 pJ at tt on the schematic of the first cut and 2.351 pJ with the drawn array extracted, before the read path changes. The standby bench measures each window's average the same way and prints each rail's peak-to-peak in its windows (VDDH 0.8 nA at tt), and the Tcl integration and averaging that did this before are gone.
 
-`make energy-split` (scripts/energy_split.tcl) runs the energy bench at tt, then a copy of its macro in which every block has rails of its own, with the same stimulus, window and method, on the extracted array. Run on this release:
+`make energy-split` (scripts/studies/energy_split.tcl) runs the energy bench at tt, then a copy of its macro in which every block has rails of its own, with the same stimulus, window and method, on the extracted array. Run on this release:
 
 | Block | VDDL (pJ) | VDDH (pJ) |
 |---|---|---|
@@ -216,11 +216,11 @@ The first cut's 5.57 pJ of read energy integrated the trapezoidal method's ringi
 
 The energy bench read 2.916 pJ in the same run, and the sum of the blocks is 2.7% below it. That run predates the set path enable's return to 0.84/0.5 um, after which the energy bench reads 2.80 pJ. Before the read path changes the split was 2.351 pJ, with the shifters at 0.757 pJ and the sense enable at 0.105 pJ. The 4 um shifter input costs 0.09 pJ over the first cut's 2 um, and a 6 um input cost 0.8 pJ (1.562 pJ in an earlier split).
 
-Simulations at the flat node names of the extracted array do not run on the schematic view: a run with the array's schematic needs the stimulus and probes written with `--view schematic` (scripts/gen_stimulus.tcl), as the standby split does.
+Simulations at the flat node names of the extracted array do not run on the schematic view: a run with the array's schematic needs the stimulus and probes written with `--view schematic` (scripts/generate/gen_stimulus.tcl), as the standby split does.
 
 ## Crossings
 
-`make crossings` (scripts/crossings.tcl, corners in benches/crossings/crossings.toml) runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, with the drawn array extracted for the macro, start-up and retention benches and the cell and column benches on the schematic without mismatch. Slow and cold is the locked ss corner itself (ss 0 C, 0.5 V, VDDH 1.62 V). The column runs are from `tclsh scripts/crossings.tcl column` with gear and a 5 ns step cap; of the macro runs, fast_hot_low to sf_high ran under the trapezoidal method before the change to gear, and fs_high was run again with gear (`signoff sim benches/crossings/crossings.toml macro --corner fs_high --at temp=70 --at vdd=0.6`).
+`make crossings` (scripts/studies/crossings.tcl, corners in benches/crossings/crossings.toml) runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, with the drawn array extracted for the macro, start-up and retention benches and the cell and column benches on the schematic without mismatch. Slow and cold is the locked ss corner itself (ss 0 C, 0.5 V, VDDH 1.62 V). The column runs are from `tclsh scripts/studies/crossings.tcl column` with gear and a 5 ns step cap; of the macro runs, fast_hot_low to sf_high ran under the trapezoidal method before the change to gear, and fs_high was run again with gear (`signoff sim benches/crossings/crossings.toml macro --corner fs_high --at temp=70 --at vdd=0.6`).
 
 | Crossing | cell | column | startup | retention (0.4 V) | macro |
 |---|---|---|---|---|---|
@@ -340,7 +340,7 @@ We split the idle macro's standby current into its parts and estimated the verti
 
 ### How the split is measured
 
-- `make standby-split` (scripts/standby_split.tcl) runs benches/study/standby_split.sp at ff 70 C 0.6 V and tt 27 C 0.55 V. The deck runs the standby bench's harness and stimulus on a copy of the macro in which every block has supplies of its own. The script writes that copy from spice/woonap.spice and spice/column.spice at each run and refuses an instance that belongs to no block, so the copy follows the product netlist.
+- `make standby-split` (scripts/studies/standby_split.tcl) runs benches/study/standby_split.sp at ff 70 C 0.6 V and tt 27 C 0.55 V. The deck runs the standby bench's harness and stimulus on a copy of the macro in which every block has supplies of its own. The script writes that copy from spice/woonap.spice and spice/column.spice at each run and refuses an instance that belongs to no block, so the copy follows the product netlist.
 - Every current is ngspice's `meas tran ... avg` on its own time points, with the gear method, over the standby bench's two windows: CLK parked low (10 to 25 us) and parked high (36 to 50 us), each after a read.
 - Inside the array, ngspice sums the junction currents (ibs, ibd) of every device whose body is on VB and the channel currents of the generators. The cells' channel leakage is the array's current to VSS less the current through VB. It includes the pass-gate leakage that the precharge feeds through the bit lines, which is taken out of the columns' share. Gate current and GIDL are zero in these models (igcmod, igbmod and agidl are 0).
 - The script fails unless the parts add up to the rails, the current into VB equals the current out of it, and the channel share equals the sum over the array's off devices at the end of the run, each within 1%.
@@ -407,7 +407,7 @@ The emitters are every junction forward biased by more than 25 mV at the end of 
 | sf 0 C 0.5 V | 138.3 | 3.9e-06 | 6.2e-06 | 361.7 | 0.005 | 0.010 | 2.71 | 0.271 | npn 0.0%, pnp 0.4% |
 | fs 70 C 0.5 V | 367.7 | 77.6 | 112 | 132.3 | 0.055 | 0.114 | 9626 | 963 | npn 1.2%, pnp 0.0% |
 
-Collector currents and standby in nA, `make bipolar` (scripts/bipolar_study.tcl, which runs the split deck at every corner and then benches/study/bipolar.sp). Standby is the larger of the split's two windows.
+Collector currents and standby in nA, `make bipolar` (scripts/studies/bipolar_study.tcl, which runs the split deck at every corner and then benches/study/bipolar.sp). Standby is the larger of the split's two windows.
 
 No estimate comes near a tenth of the standby current. The largest is the npn at ff 70 C, 97 nA fitted against 701 nA, under 5% of what the same n+ junctions already pass as diodes. The devices therefore stay out of the netlist.
 
@@ -426,13 +426,13 @@ model/woonap.sv is a behavioural model of the macro with the macro's ports. Its 
 
 Writes, reads, CE low and Q held between reads behave as on the transistors. A read whose high phase ends before SAE would fire, a read overtaken by the next rising edge, a write cut short, and an unknown CE, WE, A or CLK give X on Q (and an unknown word for a write).
 
-The model bench (scripts/model_bench.tcl, a command bench of signoff/woonap.toml) makes the parameters at each corner from three decks through signoff's model header and netlist:
+The model bench (scripts/bench/model_bench.tcl, a command bench of signoff/woonap.toml) makes the parameters at each corner from three decks through signoff's model header and netlist:
 
 | Deck | Circuit | Figures |
 |---|---|---|
 | benches/model/array_lines.sp | drawn array extracted, with column 0's circuits, RBL's precharge and sense enable gate, every line held by a source | C_BL, C_RBL, C_WL from two opposite ramps (their leakage cancels), G_BL, the read current of the weakest column, the replica current at VDDL, VDDL/2 and VDDL/4, I_WL of one driver at half swing |
 | benches/model/read_path.sp | control and row decoder, sense enable gate driven by an RBL ramp at the replica's rates, four sense amplifiers at splits of 50 and 200 mV read both ways, four shifters each with a flip-flop load, a line of RBL's capacitance behind a precharge device | T_LOGIC, V_TRIP (DC), T_SAE, τ and T_LATCH, shifter delays, the PCH kick |
-| benches/model/macro_read.sp | whole macro with the extracted array and the bench's flip-flops, one read of word 0 (benches/model.pattern) | the transistor reference: CLK to the last Q bit, CLK to the wordline and to SAE, split at SAE, from ngspice's measures on native time points, and Q checked by scripts/measure/macro_check.tcl |
+| benches/model/macro_read.sp | whole macro with the extracted array and the bench's flip-flops, one read of word 0 (benches/model.pattern) | the transistor reference: CLK to the last Q bit, CLK to the wordline and to SAE, split at SAE, from ngspice's measures on native time points, and Q checked by scripts/bench/measure/macro_check.tcl |
 
 The model then runs in Icarus (benches/model/model_tb.sv), reading word 15 and then word 0, and its CLK to the last Q change is compared with the reference. The reference runs beside the array deck, so a corner takes about 3 minutes of wall time (189 s on average in the sign-off run) and about 4 core-minutes.
 
@@ -473,13 +473,13 @@ rtl/woonap_bist.sv is a March C- controller on VDDH in sky130_fd_sc_hd: up w0, u
 
 Reset is asserted asynchronously so that CE falls even with CLK stopped.
 
-- `make bist` (scripts/bist_bench.tcl, benches/bist/bist_tb.sv) runs the controller against the timed model in Icarus, with a good memory and eleven faults that the bench writes into the model's words after each access: stuck-at 0 and 1, a cell that cannot rise and one that cannot fall, two addresses on one word, an address on no word, four coupling faults between words and a state coupling within a word. Each case runs at two read timings (the model's ss default, about 730 ns, and about 970 ns) and must give its expected verdict, first failing address, element and background. One coupling fault is caught only by a descending element, and the state coupling only by the checkerboard.
+- `make bist` (scripts/bench/bist_bench.tcl, benches/bist/bist_tb.sv) runs the controller against the timed model in Icarus, with a good memory and eleven faults that the bench writes into the model's words after each access: stuck-at 0 and 1, a cell that cannot rise and one that cannot fall, two addresses on one word, an address on no word, four coupling faults between words and a state coupling within a word. Each case runs at two read timings (the model's ss default, about 730 ns, and about 970 ns) and must give its expected verdict, first failing address, element and background. One coupling fault is caught only by a descending element, and the state coupling only by the checkerboard.
 - `make reset-test` (benches/bist/reset_tb.sv) counts every output bit that is X or Z after reset, first with CLK stopped.
-- `make flow` (scripts/flow.tcl, flow/) runs the stock OpenROAD flow on sky130hd with its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries, a clock of 20 ns, a hundred times the macro's rate, and a 5% derate, and reads the router's violations and the worst setup and hold slack of each corner with the final parasitics.
+- `make flow` (scripts/bench/flow.tcl, flow/) runs the stock OpenROAD flow on sky130hd with its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries, a clock of 20 ns, a hundred times the macro's rate, and a 5% derate, and reads the router's violations and the worst setup and hold slack of each corner with the final parasitics.
 
 ## Standby against flip-flops
 
-`make flipflop-standby` (scripts/flipflop_standby.tcl, benches/study/flipflop_standby.sp) simulates one sky130_fd_sc_hd__dfxtp_1 on VDDH at each corner, holding a 0 and a 1 with CLK parked low and then high, and scales its current to 256 flip-flops. The currents are ngspice's `meas tran ... avg` over a window after the state is clocked in, with gear, and the script fails unless Q holds its value within VDDH/10.
+`make flipflop-standby` (scripts/studies/flipflop_standby.tcl, benches/study/flipflop_standby.sp) simulates one sky130_fd_sc_hd__dfxtp_1 on VDDH at each corner, holding a 0 and a 1 with CLK parked low and then high, and scales its current to 256 flip-flops. The currents are ngspice's `meas tran ... avg` over a window after the state is clocked in, with gear, and the script fails unless Q holds its value within VDDH/10.
 
 - The kit's SPICE netlist of the cell gives only W and L, so the model would leave every junction out. The script extracts the kit's own layout of the cell with Magic at each run and gives every device of the netlist the areas and perimeters of its match in the layout. It fails unless both hold exactly the same devices.
 - The deck sets gmin to 1e-18 S, as the other study decks do. With ngspice's default gmin one flip-flop drew 24 pA at ss and 33 pA at tt instead of 2.5 to 5 pA and 9 to 12 pA (a run once, not kept).
