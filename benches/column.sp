@@ -134,11 +134,12 @@ xwl3 wl3_in wl3 vwl_weak vss wl_driver
 .nodeset v(dl)=0 v(dlb)={vdd}
 .ic v(dl)=0 v(dlb)={vdd}
 
-* Gear and a 5 ns step cap. Under the trapezoidal method the sharp VDDH edge
-* of SAE rang in the latch nodes, and at fs 70 C, 0.6 V the column read all
-* four bits wrong. With gear and a 10 ns cap the stressed reads there still
-* resolved the wrong way in 15 of 20 mismatch samples.
-.option klu method=gear chgtol=1e-16
+* Gear and a 5 ns step cap. Under the trapezoidal method the sharp VDDH edges
+* of the sense enables rang in the latch nodes.
+* trtol=1: the sense latch regenerates from VDDH within a nanosecond, and with
+* the default of 7 a step could cross the whole regeneration and leave both
+* sense nodes at the latch's balance point.
+.option klu method=gear trtol=1
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,10 +24,12 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 .csparam vdd={vdd}
 .csparam vddh={vddh}
 
-* Gear: under the trapezoidal method the sharp VDDH edge of SAE rang in the
-* latch nodes, and at fs 70 C, 0.6 V the column read all four bits wrong
-* with a 10 ns step cap, while gear and a 0.05 ns step both read them right.
-.option klu method=gear
+* Gear, since the trapezoidal method rang in the latch nodes at the sharp
+* VDDH edges of the sense enables.
+* trtol=1: the sense latch regenerates from VDDH within a nanosecond, and with
+* the default of 7 a step could cross the whole regeneration and leave both
+* sense nodes at the latch's balance point.
+.option klu method=gear trtol=1
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,11 +24,14 @@ module woonap #(
     parameter real G_BL_NS = 0.5998,        // bitline conductance to VDDL
     parameter real I_CELL_NA = 12.88,       // one read cell, bitline at VDDL
 
-    // SENSE AMPLIFIER AND SR LATCH, for a Q bit that rises and one that falls
-    parameter real TAU_RISE_NS = 40.22,     // regeneration time constant
-    parameter real T_LATCH_RISE_NS = 185.2,
-    parameter real TAU_FALL_NS = 40.23,
-    parameter real T_LATCH_FALL_NS = 182.4,
+    // SENSE LATCH AND OUTPUT LATCH, for a Q bit that rises and one that falls
+    parameter real TAU_RISE_NS = 0.5,       // regeneration from VDDH, time constant
+    parameter real T_REGEN_RISE_NS = 1.0,   // SAE to the start of regeneration
+    parameter real TAU_FALL_NS = 0.5,
+    parameter real T_REGEN_FALL_NS = 1.0,
+    parameter real T_ENABLE_NS = 8.0,       // SAE to SAED, the output latch enable
+    parameter real T_OUT_RISE_NS = 4.0,     // output latch, from SAED or the decision
+    parameter real T_OUT_FALL_NS = 4.0,
 
     // LEVEL SHIFTER
     parameter real T_SHIFT_RISE_NS = 91.57,
@@ -69,9 +72,15 @@ module woonap #(
         ? (I_CELL_NA / G_BL_NS) * (1.0 - $exp(-G_BL_NS * T_SPLIT_NS / (1000.0 * C_BL_FF)))
         : SPLIT_LINEAR_V;
     localparam real SPLIT_V = SPLIT_FREE_V < VDDL ? SPLIT_FREE_V : VDDL;
-    localparam real GAIN = SPLIT_V < VDDL / 2.0 ? (VDDL / 2.0) / SPLIT_V : 1.0;
-    localparam real T_RISE_NS = T_LATCH_RISE_NS + TAU_RISE_NS * $ln(GAIN) + T_SHIFT_RISE_NS;
-    localparam real T_FALL_NS = T_LATCH_FALL_NS + TAU_FALL_NS * $ln(GAIN) + T_SHIFT_FALL_NS;
+    // The latch grows the split to VDDH/2 as e^(t / tau), and the output
+    // latch moves once that is done and SAED has risen.
+    localparam real GAIN = SPLIT_V < VDDH / 2.0 ? (VDDH / 2.0) / SPLIT_V : 1.0;
+    localparam real T_REGEN_RISE = T_REGEN_RISE_NS + TAU_RISE_NS * $ln(GAIN);
+    localparam real T_REGEN_FALL = T_REGEN_FALL_NS + TAU_FALL_NS * $ln(GAIN);
+    localparam real T_DECIDE_RISE = T_REGEN_RISE > T_ENABLE_NS ? T_REGEN_RISE : T_ENABLE_NS;
+    localparam real T_DECIDE_FALL = T_REGEN_FALL > T_ENABLE_NS ? T_REGEN_FALL : T_ENABLE_NS;
+    localparam real T_RISE_NS = T_DECIDE_RISE + T_OUT_RISE_NS + T_SHIFT_RISE_NS;
+    localparam real T_FALL_NS = T_DECIDE_FALL + T_OUT_FALL_NS + T_SHIFT_FALL_NS;
     localparam real T_SAE_FIRE_NS = T_FULL_NS + T_SPLIT_NS;
     localparam real T_FIRST_NS = T_RISE_NS < T_FALL_NS ? T_RISE_NS : T_FALL_NS;
     localparam real T_LAST_NS = T_RISE_NS < T_FALL_NS ? T_FALL_NS : T_RISE_NS;

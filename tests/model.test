@@ -28,10 +28,13 @@ proc path_text {} {
 t_logic = 1.4e-08
 t_sae_gate = 1.706e-07
 v_kick = 3.2e-02
-sense_small_rise = 1.6438e-07
-sense_small_fall = 3.0e-07
-sense_large_rise = 1.0893e-07
-sense_large_fall = 2.5e-07
+t_enable = 8.0e-09
+regen_small_rise = 2.8505e-09
+regen_small_fall = 3.8505e-09
+regen_large_rise = 2.0459e-09
+regen_large_fall = 3.0459e-09
+sense_large_rise = 1.2e-08
+sense_large_fall = 1.5e-08
 shift_rise = 1.8e-07
 shift_fall = 2.4e-08
 "
@@ -39,18 +42,30 @@ shift_fall = 2.4e-08
 
 # REGENERATION
 
-test model-1.1 {tau and latch delay from two splits} -body {
-    # t = 100 ns + 40 ns ln(0.25 V / split), at 50 and 200 mV
-    lassign [model::regeneration 0.5 0.05 164.3775e-9 0.2 108.9257e-9] tau latch
-    list [near [expr {1e9 * $tau}] 40 0.01] [near [expr {1e9 * $latch}] 100 0.01]
+test model-1.1 {tau and start of the regeneration from two splits} -body {
+    # t = 1 ns + 0.5 ns ln(0.81 V / split), at 20 and 100 mV, VDDH 1.62 V
+    lassign [model::regeneration 1.62 0.02 2.8505e-9 0.1 2.0459e-9] tau start
+    list [near [expr {1e9 * $tau}] 0.5 0.01] [near [expr {1e9 * $start}] 1.0 0.01]
 } -result {1 1}
 
-test model-1.2 {a delay that grows with the split is refused} -body {
-    refuses {model::regeneration 0.5 0.05 108.9257e-9 0.2 164.3775e-9}
+test model-1.2 {a regeneration time that grows with the split is refused} -body {
+    refuses {model::regeneration 1.62 0.02 2.0459e-9 0.1 2.8505e-9}
 } -result 1
 
 test model-1.3 {splits in the wrong order are refused} -body {
-    refuses {model::regeneration 0.5 0.2 164.3775e-9 0.05 108.9257e-9}
+    refuses {model::regeneration 1.62 0.1 2.8505e-9 0.02 2.0459e-9}
+} -result 1
+
+test model-1.4 {the output delay counts from SAED when it comes after the regeneration} -body {
+    format %.2f [expr {1e9 * [model::output_delay 12e-9 8e-9 2e-9]}]
+} -result 4.00
+
+test model-1.5 {the output delay counts from the regeneration when it comes after SAED} -body {
+    format %.2f [expr {1e9 * [model::output_delay 12e-9 2e-9 5e-9]}]
+} -result 7.00
+
+test model-1.6 {an output that moves before SAED is refused} -body {
+    refuses {model::output_delay 7e-9 8e-9 2e-9}
 } -result 1
 
 # ARRAY FIGURES
@@ -87,11 +102,11 @@ test model-3.1 {units of the model's parameters, rise and fall kept apart} -body
     set lines [model::array_figures [array_text 3 11e-9]]
     set blocks [model::path_figures [path_text]]
     set parameters [model::parameters $lines $blocks 0.5 1.62]
-    lmap name {C_BL_FF I_CELL_NA I_WL_NA T_LOGIC_NS T_SAE_NS V_TRIP TAU_RISE_NS T_LATCH_RISE_NS
-            T_SHIFT_RISE_NS T_SHIFT_FALL_NS} {
+    lmap name {C_BL_FF I_CELL_NA I_WL_NA T_LOGIC_NS T_SAE_NS V_TRIP TAU_RISE_NS T_REGEN_RISE_NS
+            T_REGEN_FALL_NS T_ENABLE_NS T_OUT_RISE_NS T_OUT_FALL_NS T_SHIFT_RISE_NS T_SHIFT_FALL_NS} {
         format %.2f [dict get $parameters $name]
     }
-} -result {36.70 11.00 480.00 14.00 170.60 0.25 40.00 100.00 180.00 24.00}
+} -result {36.70 11.00 480.00 14.00 170.60 0.25 0.50 1.00 2.00 8.00 4.00 7.00 180.00 24.00}
 
 test model-3.4 {a bitline conductance a little below zero is taken as none} -body {
     set lines [model::array_figures [array_text 3 11e-9]]

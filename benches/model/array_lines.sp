@@ -64,9 +64,9 @@ xwell vb vss well_junction
 
 * LOADS OF THE LINES
 * Precharge off and sense pass gates on, as during the split.
-xcolumn0 bl0 blb0 vddh vss vss vss vss vddl q0 vddl vddh vss column
+xcolumn0 bl0 blb0 vddh vss vss vss vddh vddh vss vss vss q0 vddl vddh vss column
 xreplica_precharge rbl rblb vddh vddl precharge
-xsae rbl vddh sae saen vddl vddh vss sae_gate
+xsae rbl vddh pass_idle hdr_idle sae_idle saed_idle rst_idle vddl vddh vss sae_gate
 
 * WORDLINE DRIVER
 * One driver with its input low, its output held at half swing.

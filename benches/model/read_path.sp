@@ -35,7 +35,7 @@ vrbl rbl 0 pwl(0 {vdd} 300n {vdd} {300n + vdd / 2 / rbl_slope} {vdd / 2}
 * CONTROL AND DECODER
 * Wordlines carry the drawn array's wordline capacitance.
 xcontrol clk ce we a0 a1 a2 a3 rbl lopen wlen pch wen rden write
-+ a0t a0c a1t a1c a2t a2c a3t a3c sae saen vddl vddh vss control
++ a0t a0c a1t a1c a2t a2c a3t a3c pass hdr sae saed rst vddl vddh vss control
 xdecoder a0t a0c a1t a1c a2t a2c a3t a3c wlen rden write
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddl vddh vss row_decoder
 cwl0 wl0 vss {c_wl}
@@ -59,10 +59,10 @@ cwl15 wl15 vss {c_wl}
 vhigh bl_high 0 {vdd}
 vsmall bl_small 0 pwl(0 {vdd} 250n {vdd} 270n {vdd - split_small})
 vlarge bl_large 0 pwl(0 {vdd} 250n {vdd} 270n {vdd - split_large})
-xsense_small_rise bl_high bl_small sae saen dl1 dlb1 vddl vss sense_amp
-xsense_small_fall bl_small bl_high sae saen dl2 dlb2 vddl vss sense_amp
-xsense_large_rise bl_high bl_large sae saen dl3 dlb3 vddl vss sense_amp
-xsense_large_fall bl_large bl_high sae saen dl4 dlb4 vddl vss sense_amp
+xsense_small_rise bl_high bl_small pass hdr sae saed rst dl1 dlb1 vddl vddh vss sense_amp
+xsense_small_fall bl_small bl_high pass hdr sae saed rst dl2 dlb2 vddl vddh vss sense_amp
+xsense_large_rise bl_high bl_large pass hdr sae saed rst dl3 dlb3 vddl vddh vss sense_amp
+xsense_large_fall bl_large bl_high pass hdr sae saed rst dl4 dlb4 vddl vddh vss sense_amp
 
 * LEVEL SHIFTERS, each with one flip-flop D pin
 xshift1 dl1 dlb1 q1 vddl vddh vss level_shifter
@@ -75,10 +75,10 @@ xload3 vss q3 vss vss vddh vddh qload3 sky130_fd_sc_hd__dfxtp_1
 xload4 vss q4 vss vss vddh vddh qload4 sky130_fd_sc_hd__dfxtp_1
 
 * DETECTOR TRIP
-* A second gate with RDEN low holds SAEB at VDDH, so its detector is
-* static and its trip is read in DC.
+* A second gate with RDEN low holds its dynamic node at VDDH, so its
+* detector is static and its trip is read in DC.
 vdet rbl_det 0 {vdd}
-xdetector rbl_det vss sae_det saen_det vddl vddh vss sae_gate
+xdetector rbl_det vss pass_det hdr_det sae_det saed_det rst_det vddl vddh vss sae_gate
 
 * START
 * Each latch starts against the value that its split will set.
@@ -87,7 +87,8 @@ xdetector rbl_det vss sae_det saen_det vddl vddh vss sae_gate
 
 .csparam vdd={vdd}
 .csparam vddh={vddh}
-.option klu method=gear
+* trtol=1, as in the macro bench, so that no step crosses a regeneration
+.option klu method=gear trtol=1
 .control
 set num_threads=1
 let half_vdd = vdd / 2
@@ -105,7 +106,22 @@ meas tran t_wlb when v(xdecoder.wlb0)=$&half_vddh fall=1
 let t_logic = t_wlb - t_clk
 meas tran t_rbl_trip when v(rbl)=$trip fall=1
 meas tran t_sae when v(sae)=$&half_vddh rise=1
+meas tran t_saed when v(saed)=$&half_vddh rise=1
 let t_sae_gate = t_sae - t_rbl_trip
+let t_enable = t_saed - t_sae
+* Regeneration: the winning sense node half VDDH above the losing one
+let d1 = v(xsense_small_rise.sl) - v(xsense_small_rise.sr)
+let d2 = v(xsense_small_fall.sr) - v(xsense_small_fall.sl)
+let d3 = v(xsense_large_rise.sl) - v(xsense_large_rise.sr)
+let d4 = v(xsense_large_fall.sr) - v(xsense_large_fall.sl)
+meas tran t_res1 when d1=$&half_vddh rise=1
+meas tran t_res2 when d2=$&half_vddh rise=1
+meas tran t_res3 when d3=$&half_vddh rise=1
+meas tran t_res4 when d4=$&half_vddh rise=1
+let regen_small_rise = t_res1 - t_sae
+let regen_small_fall = t_res2 - t_sae
+let regen_large_rise = t_res3 - t_sae
+let regen_large_fall = t_res4 - t_sae
 * The latch's outputs cross where the shifter's input pair is balanced.
 meas tran t_dl1 when v(dl1)=v(dlb1) cross=1
 meas tran t_dl2 when v(dl2)=v(dlb2) cross=1
@@ -121,7 +137,8 @@ let sense_large_rise = t_dl3 - t_sae
 let sense_large_fall = t_dl4 - t_sae
 let shift_rise = t_q3 - t_dl3
 let shift_fall = t_q4 - t_dl4
-print t_logic t_sae_gate v_kick
+print t_logic t_sae_gate t_enable v_kick
+print regen_small_rise regen_small_fall regen_large_rise regen_large_fall
 print sense_small_rise sense_small_fall sense_large_rise sense_large_fall
 print shift_rise shift_fall
 .endc

@@ -52,9 +52,10 @@ x15 bl_level blb_level pch pass hdr sae saed rst vddl vddh vss offset_site
 .ic v(x0.dl)=0 v(x1.dl)=0 v(x2.dl)=0 v(x3.dl)=0 v(x4.dl)=0 v(x5.dl)=0 v(x6.dl)=0 v(x7.dl)=0
 .ic v(x8.dl)=0 v(x9.dl)=0 v(x10.dl)=0 v(x11.dl)=0 v(x12.dl)=0 v(x13.dl)=0 v(x14.dl)=0 v(x15.dl)=0
 
-* Gear, and a charge tolerance far below the default 1e-14 C, which is the
-* whole swing of a sense node: with the default the step control let the
-* latch regenerate inside one step and resolve the wrong way.
-.option klu method=gear chgtol=1e-16
+* Gear, as in the column bench.
+* trtol=1: the sense latch regenerates from VDDH within a nanosecond, and with
+* the default of 7 a step could cross the whole regeneration and leave both
+* sense nodes at the latch's balance point.
+.option klu method=gear trtol=1
 .include measures.spice
 .end

@@ -1,14 +1,15 @@
 namespace eval model {
     # Bitline splits at which the sense amplifier's delay is simulated (V)
-    variable split_small 0.05
-    variable split_large 0.2
+    variable split_small 0.02
+    variable split_large 0.1
 
     variable array_names {vb i_wl c_bl c_rbl c_wl i_rbl i_rbl_half i_rbl_quarter}
 
     # Figures that may be zero or a little below it
     variable array_signed {g_bl}
     variable columns 16
-    variable path_names {v_trip t_logic t_sae_gate v_kick sense_small_rise sense_small_fall
+    variable path_names {v_trip t_logic t_sae_gate t_enable v_kick
+        regen_small_rise regen_small_fall regen_large_rise regen_large_fall
         sense_large_rise sense_large_fall shift_rise shift_fall}
 }
 
@@ -89,18 +90,29 @@ proc model::path_figures {text} {
     return [positive_figures $text $path_names]
 }
 
-# Regeneration of the sense amplifier and SR latch from two splits:
-# t = latch + tau ln((VDDL/2) / split). Returns tau and latch in seconds.
-proc model::regeneration {vdd small small_time large large_time} {
+# Regeneration of the sense latch from VDDH, from the times at which two
+# splits have grown to VDDH/2: t = start + tau ln((VDDH/2) / split).
+# Returns tau and start in seconds.
+proc model::regeneration {vddh small small_time large large_time} {
     if {!($small > 0 && $large > $small)} {
         fail "splits $small and $large V are not two rising positive values"
     }
     set tau [expr {($small_time - $large_time) / log($large / $small)}]
     if {!($tau > 0)} {
-        fail "the sense delay does not fall as the split grows ($small_time s at $small V, $large_time s at $large V)"
+        fail "the regeneration time does not fall as the split grows ($small_time s at $small V, $large_time s at $large V)"
     }
-    set latch [expr {$large_time - $tau * log($vdd / 2.0 / $large)}]
-    return [list $tau $latch]
+    set start [expr {$large_time - $tau * log($vddh / 2.0 / $large)}]
+    return [list $tau $start]
+}
+
+# The output latch moves once SAED has risen and the latch has resolved,
+# whichever is later. Its own delay is what the large split leaves over.
+proc model::output_delay {sense enable regenerated} {
+    set delay [expr {$sense - max($enable, $regenerated)}]
+    if {!($delay > 0)} {
+        fail "the output latch moves before SAED and the regenerated latch ($sense s)"
+    }
+    return $delay
 }
 
 # PARAMETERS OF THE TIMED MODEL, in its units (V, ns, fF, nA)
@@ -108,10 +120,13 @@ proc model::regeneration {vdd small small_time large large_time} {
 proc model::parameters {lines blocks vdd vddh} {
     variable split_small
     variable split_large
-    lassign [regeneration $vdd $split_small [dict get $blocks sense_small_rise] \
-        $split_large [dict get $blocks sense_large_rise]] tau_rise latch_rise
-    lassign [regeneration $vdd $split_small [dict get $blocks sense_small_fall] \
-        $split_large [dict get $blocks sense_large_fall]] tau_fall latch_fall
+    lassign [regeneration $vddh $split_small [dict get $blocks regen_small_rise] \
+        $split_large [dict get $blocks regen_large_rise]] tau_rise start_rise
+    lassign [regeneration $vddh $split_small [dict get $blocks regen_small_fall] \
+        $split_large [dict get $blocks regen_large_fall]] tau_fall start_fall
+    set enable [dict get $blocks t_enable]
+    set out_rise [output_delay [dict get $blocks sense_large_rise] $enable [dict get $blocks regen_large_rise]]
+    set out_fall [output_delay [dict get $blocks sense_large_fall] $enable [dict get $blocks regen_large_fall]]
     return [list \
         VDDL $vdd \
         VDDH $vddh \
@@ -128,9 +143,12 @@ proc model::parameters {lines blocks vdd vddh} {
         G_BL_NS [expr {max(0.0, 1e9 * [dict get $lines g_bl])}] \
         I_CELL_NA [expr {1e9 * [dict get $lines i_cell]}] \
         TAU_RISE_NS [expr {1e9 * $tau_rise}] \
-        T_LATCH_RISE_NS [expr {1e9 * $latch_rise}] \
+        T_REGEN_RISE_NS [expr {1e9 * $start_rise}] \
         TAU_FALL_NS [expr {1e9 * $tau_fall}] \
-        T_LATCH_FALL_NS [expr {1e9 * $latch_fall}] \
+        T_REGEN_FALL_NS [expr {1e9 * $start_fall}] \
+        T_ENABLE_NS [expr {1e9 * $enable}] \
+        T_OUT_RISE_NS [expr {1e9 * $out_rise}] \
+        T_OUT_FALL_NS [expr {1e9 * $out_fall}] \
         T_SHIFT_RISE_NS [expr {1e9 * [dict get $blocks shift_rise]}] \
         T_SHIFT_FALL_NS [expr {1e9 * [dict get $blocks shift_fall]}]]
 }

@@ -1,6 +1,3 @@
-# Vertical bipolars of the forward-biased junctions: the bipolar deck run at
-# each corner from its standby split, and each type's share of standby.
-
 source [file join [file dirname [info script]] files.tcl]
 source [file join [file dirname [info script]] runs.tcl]
 

@@ -1,5 +1,3 @@
-# Whole text files read and written, with a clear error for a missing one.
-
 namespace eval files {}
 
 proc files::fail {message} {

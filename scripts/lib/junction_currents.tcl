@@ -1,6 +1,3 @@
-# Every device on VB under a subcircuit, and the ngspice control lines that
-# save and sum their junction and channel currents into and out of VB.
-
 source [file join [file dirname [info script]] netlist_reader.tcl]
 
 namespace eval junction_currents {

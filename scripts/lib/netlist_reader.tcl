@@ -1,7 +1,3 @@
-# Subcircuits of a SPICE netlist read into a dictionary: lines with
-# continuations joined, the words of a line up to its parameters, and each
-# .subckt as its ports and body.
-
 namespace eval netlist_reader {}
 
 proc netlist_reader::fail {message} {

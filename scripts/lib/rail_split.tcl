@@ -1,6 +1,3 @@
-# Supply rails split by block, for the studies that measure each block's
-# current or energy on rails of its own (standby and energy splits).
-
 source [file join [file dirname [info script]] netlist_reader.tcl]
 
 namespace eval rail_split {

@@ -1,7 +1,3 @@
-# Runs of ngspice decks outside signoff: the corners of the studies, the
-# --jobs option, the design file of leaf netlists, decks run a few at a time,
-# and the figures that a run prints.
-
 namespace eval runs {
     # label process temperature VDDL VDDH
     variable corners {

@@ -1,6 +1,3 @@
-# Standby current of the idle macro split into its parts: the split deck of
-# each corner written and run, and its figures checked in both clock windows.
-
 source [file join [file dirname [info script]] files.tcl]
 source [file join [file dirname [info script]] netlist_reader.tcl]
 source [file join [file dirname [info script]] runs.tcl]

@@ -1,5 +1,3 @@
-# Markdown tables of the studies and their currents in nA.
-
 namespace eval tables {}
 
 proc tables::nanoamps {value} {
