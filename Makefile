@@ -25,9 +25,14 @@ layout:
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/array.tcl < /dev/null > magic.log 2>&1
 	@test -s build/layout/array.gds || { tail -5 build/layout/magic.log; echo "layout: no array.gds written" >&2; exit 1; }
 
-# Flat extraction of the drawn array, which the node check of make test reads
+# Flat extraction of the drawn array by Magic (build/extracted/array.spice),
+# and the project's own copy with its small couplings merged to ground
+# (array_grounded.spice), which the array's extracted key gives every bench
+# and which the node check of make test reads. With that key set, signoff
+# extract would copy the own netlist, so it is emptied here.
 extract: netlist layout
-	$(SIGNOFF) extract signoff/array.toml array
+	$(SIGNOFF) extract -D own_netlist= signoff/array.toml array
+	$(TCLSH) scripts/ground_couplings.tcl build/extracted/array.spice build/extracted/array_grounded.spice
 
 # Picture of the drawn array for the documents
 picture: layout

@@ -58,6 +58,42 @@ proc cells::drawn {} {
     return $drawn
 }
 
+# The netlist that signoff simulates for the drawn array: the array's
+# extracted key in the configuration, or else Magic's extraction.
+proc cells::read_extracted {path} {
+    if {![file isfile $path]} {
+        return -code error "cells: no configuration $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set table ""
+    set name ""
+    set extracted ""
+    set found ""
+    foreach line [concat $lines {{[end]}}] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[regexp {^\[} $line]} {
+            if {$table eq "cell" && $name eq "array"} {
+                set found $extracted
+            }
+            set table [expr {$line eq "\[\[cell\]\]" ? "cell" : ""}]
+            set name ""
+            set extracted ""
+        } elseif {$table eq "cell"} {
+            regexp {^name\s*=\s*"([^"]*)"$} $line -> name
+            regexp {^extracted\s*=\s*"([^"]*)"$} $line -> extracted
+        }
+    }
+    return [expr {$found eq "" ? "build/extracted/array.spice" : $found}]
+}
+
+proc cells::extracted {} {
+    variable config
+    return [read_extracted $config]
+}
+
 # NAMES
 
 # Node of a cell: prefix is the array instance path (xdut.xarray), name the

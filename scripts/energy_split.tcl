@@ -91,7 +91,7 @@ foreach path [lsort [glob [file join $root build netlist *.spice]]] {
     lappend deck ".include $path"
 }
 lappend deck ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
-set array [expr {[cells::drawn] ? "build/extracted/array.spice" : "spice/array.spice"}]
+set array [expr {[cells::drawn] ? [cells::extracted] : "spice/array.spice"}]
 foreach path [list $array spice/well_junction.spice benches/harness.spice benches/stimulus/energy.spice] {
     lappend deck ".include [file join $root $path]"
 }

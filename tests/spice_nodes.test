@@ -95,6 +95,12 @@ test cells-config {the array counts as drawn only with a layout in its own cell 
     list [cells::read_drawn $plain] [cells::read_drawn $drawn]
 } -result {0 1}
 
+test cells-extracted {the array's extracted key names its netlist, Magic's by default} -body {
+    set plain [write_file plain.toml "\[\[cell\]\]\nname = \"array\"\nlayout = \"a.gds\"\n\[\[cell\]\]\nname = \"bitcell\"\nextracted = \"b.spice\"\n"]
+    set own [write_file own.toml "\[\[cell\]\]\nextracted = \"build/extracted/array_grounded.spice\" # own\nname = \"array\"\n\[vars\]\n"]
+    list [cells::read_extracted $plain] [cells::read_extracted $own]
+} -result {build/extracted/array.spice build/extracted/array_grounded.spice}
+
 test cells-no-config {a missing configuration fails} -body {
     cells::read_drawn [file join [temporaryDirectory] none.toml]
 } -returnCodes error -match glob -result {cells: no configuration *}
@@ -111,7 +117,7 @@ test nodes-benches {every bench names only nodes that its netlist has} -body {
     }
     lappend library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     if {[cells::drawn]} {
-        lappend library [file join $root build extracted array.spice]
+        lappend library [file join $root [cells::extracted]]
     }
     set missing {}
     foreach deck [lsort [glob [file join $root benches *.sp]]] {
