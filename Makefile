@@ -32,7 +32,7 @@ layout:
 # extract would copy the own netlist, so it is emptied here.
 extract: netlist layout
 	$(SIGNOFF) extract -D own_netlist= signoff/array.toml array
-	$(TCLSH) scripts/ground_couplings.tcl build/extracted/array.spice build/extracted/array_grounded.spice
+	$(TCLSH) scripts/generate/ground_couplings.tcl build/extracted/array.spice build/extracted/array_grounded.spice
 
 # Picture of the drawn array for the documents
 picture: layout

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
-# Runs scripts/ground_couplings.tcl on IN with the given options and returns
+# Runs scripts/generate/ground_couplings.tcl on IN with the given options and returns
 # a dict of status, stdout, stderr and, when it wrote one, the netlist.
 proc ground {in args} {
     set dir [temporaryDirectory]
@@ -10,7 +10,7 @@ proc ground {in args} {
     set stderr [file join $dir ground_stderr.txt]
     file delete $out
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts ground_couplings.tcl] \
+    if {[catch {exec [info nameofexecutable] [file join $::root scripts generate ground_couplings.tcl] \
             {*}$args $in $out >$stdout 2>$stderr} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
@@ -146,7 +146,7 @@ test ground-2.9 {a failed run leaves no netlist of an earlier run} -body {
     set channel [open $out w]
     puts $channel [dict get $earlier netlist]
     close $channel
-    exec [info nameofexecutable] [file join $::root scripts ground_couplings.tcl] \
+    exec [info nameofexecutable] [file join $::root scripts generate ground_couplings.tcl] \
         [garbled "C3 VSS B 3e-15" "C3 VSS B"] $out 2>@1
 } -returnCodes error -match glob -result {ground_couplings: *cannot read capacitor*}
 

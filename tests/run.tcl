@@ -16,6 +16,14 @@ close [file tempfile scratch measure_tests]
 file delete $scratch
 file mkdir $scratch
 tcltest::configure -tmpdir $scratch
+
+# Whatever a test file wrote into the temporary folder goes when the file
+# ends, so that no file is left behind for the next one.
+proc tcltest::cleanupTestsHook {} {
+    foreach path [glob -nocomplain -directory [temporaryDirectory] *] {
+        file delete -force -- $path
+    }
+}
 tcltest::testConstraint knownMiss 1
 
 # HELPERS

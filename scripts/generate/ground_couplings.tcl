@@ -1,29 +1,13 @@
 #!/usr/bin/env tclsh
-# Writes the extracted array with its coupling capacitors merged to ground,
-# for the benches that signoff runs on the project's own netlist.
-# Usage: tclsh scripts/ground_couplings.tcl [--keep FF] IN OUT
-#   IN    Magic's flat netlist, build/extracted/array.spice
-#   OUT   the same subcircuit and devices, build/extracted/array_grounded.spice
-#   FF    couplings of at least this many fF stay couplings (default
-#         keep_fF below); Inf grounds them all
-#
-# Every capacitor between two nets that are not the ground net VSS, and
-# smaller than the threshold, is replaced by its value to VSS on each of its
-# two nets. Then all the capacitors to VSS of a net are lumped into one. So
-# every net keeps the whole capacitance it sees, and a coupling of C between
-# two nets counts as 2 C in the total after. The output is read back
-# and each net's total is checked against the input's.
-#
-# The threshold comes from the macro bench run by hand on both netlists, at
-# sf 0.5 V 70 C, ss 0.5 V 0 C and ff 0.6 V 70 C. With every coupling
-# grounded, the replica wordline's kick on RBL (its 0.35 fF coupling) halves,
-# SAE fires early and access_ns came out 4.7% short at sf 70 C and 10% at ff;
-# with the wordline to qb couplings (0.28 fF) grounded too, write_ns came out
-# 11 to 15% short. Keeping every coupling of 0.25 fF or more, which sits in
-# the gap between the 0.22 and the 0.28 fF groups of the drawn array, brought
-# both within 2% of Magic's netlist (798 of 6801 capacitors kept as couplings).
+# Usage: tclsh scripts/generate/ground_couplings.tcl [--keep FF] IN OUT
+# Couplings under FF fF (default keep_fF) become their value to VSS on both
+# nets, and each net's capacitors to VSS are lumped into one.
 
-# The one threshold, in fF: couplings of at least this stay couplings.
+# Couplings of at least 0.25 fF stay couplings. With every coupling grounded
+# the replica wordline's 0.35 fF kick on RBL halved and SAE fired early
+# (access 4.7% short at sf 70 C, 10% at ff), and grounding the 0.28 fF
+# wordline to QB couplings shortened write_ns by 11 to 15%. 0.25 fF lies in
+# the gap between the drawn array's 0.22 and 0.28 fF groups.
 set keep_fF 0.25
 
 set ground VSS
