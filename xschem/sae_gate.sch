@@ -140,7 +140,7 @@ C {lab_pin.sym} 480 800 0 0 {name=l54 sig_type=std_logic lab=RDEN}
 C {lab_pin.sym} 520 830 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 800 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {minimum} 570 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPA1 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPA1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 980 800 0 0 {name=l58 sig_type=std_logic lab=FIRE}
 C {lab_pin.sym} 1020 830 0 1 {name=l59 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 1020 800 0 1 {name=l60 sig_type=std_logic lab=VDDH}
 T {PASS, high from RDEN until the latch fires. It drives 32 pass gates and falls before the header opens} 1070 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPA2 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPA2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -212,7 +212,7 @@ C {lab_pin.sym} -20 1400 0 0 {name=l86 sig_type=std_logic lab=PASSB}
 C {lab_pin.sym} 20 1430 0 1 {name=l87 sig_type=std_logic lab=HDR}
 C {lab_pin.sym} 20 1400 0 1 {name=l88 sig_type=std_logic lab=VDDH}
 T {as MPH1} 70 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=MNH1 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=MNH1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -220,8 +220,8 @@ C {lab_pin.sym} 520 1370 0 1 {name=l89 sig_type=std_logic lab=HDR}
 C {lab_pin.sym} 480 1400 0 0 {name=l90 sig_type=std_logic lab=FIRE}
 C {lab_pin.sym} 520 1430 0 1 {name=l91 sig_type=std_logic lab=HN}
 C {lab_pin.sym} 520 1400 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {pulls the header gates, about 40 fF, down within about 1 ns} 570 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MNH2 L=0.15 W=2 nf=1 mult=1
+T {pulls the 16 header gates down within about 1 ns} 570 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MNH2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 980 1400 0 0 {name=l94 sig_type=std_logic lab=PASSB}
 C {lab_pin.sym} 1020 1430 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1400 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {second of the stack} 1070 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPO L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPO L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -239,7 +239,7 @@ C {lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=HDR}
 C {lab_pin.sym} 20 1630 0 1 {name=l99 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 1600 0 1 {name=l100 sig_type=std_logic lab=VDDH}
 T {SAE, the 16 tails, on with the headers} 70 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=MNO L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=MNO L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -329,7 +329,7 @@ C {lab_pin.sym} 480 2200 0 0 {name=l138 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 520 2230 0 1 {name=l139 sig_type=std_logic lab=SX3}
 C {lab_pin.sym} 520 2200 0 1 {name=l140 sig_type=std_logic lab=VSS}
 T {as MNSS1} 570 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=MPE L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=MPE L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 980 2200 0 0 {name=l142 sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 1020 2230 0 1 {name=l143 sig_type=std_logic lab=SAED}
 C {lab_pin.sym} 1020 2200 0 1 {name=l144 sig_type=std_logic lab=VDDH}
 T {SAED, the 32 output latch enables} 1070 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MNE L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MNE L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -347,7 +347,7 @@ C {lab_pin.sym} -20 2400 0 0 {name=l146 sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 20 2430 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2400 0 1 {name=l148 sig_type=std_logic lab=VSS}
 T {SAED reset} 70 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2400 0 0 {name=MPT1 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 2400 0 0 {name=MPT1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 480 2400 0 0 {name=l150 sig_type=std_logic lab=RDEN}
 C {lab_pin.sym} 520 2430 0 1 {name=l151 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 520 2400 0 1 {name=l152 sig_type=std_logic lab=VDDH}
 T {RST, high only while RDEN and SAED are both low, so that the sense nodes return to VDDL after the output latch has closed} 570 2390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MPT2 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MPT2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -52,7 +52,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 20 230 0 1 {name=l15 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 20 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {as MNRL} 70 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=MPXL L=0.3 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=MPXL L=0.3 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -60,8 +60,8 @@ C {lab_pin.sym} 520 170 0 1 {name=l17 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 480 200 0 0 {name=l18 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 520 230 0 1 {name=l19 sig_type=std_logic lab=SL}
 C {lab_pin.sym} 520 200 0 1 {name=l20 sig_type=std_logic lab=VDDH}
-T {regenerating pair in the VDDH well. It acts first, with 1.1 V of gate drive at ss 0 C, so its matching sets the offset: 1.2 um2 each} 570 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MPXR L=0.3 W=4 nf=1 mult=1
+T {regenerating pair in the VDDH well. It acts first, with 1.1 V of gate drive at ss 0 C, so its matching sets most of the offset. 0.9 um2 each, since every fF on SL is charged from VDDH in every read} 570 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MPXR L=0.3 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 480 400 0 0 {name=l30 sig_type=std_logic lab=SL}
 C {lab_pin.sym} 520 430 0 1 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 520 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {as MNXL} 570 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPH L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPH L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -96,8 +96,8 @@ C {lab_pin.sym} 1020 370 0 1 {name=l33 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 980 400 0 0 {name=l34 sig_type=std_logic lab=HDR}
 C {lab_pin.sym} 1020 430 0 1 {name=l35 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1020 400 0 1 {name=l36 sig_type=std_logic lab=VDDH}
-T {header, off between reads while SL and SR sit at VDDL} 1070 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNT L=0.15 W=1 nf=1 mult=1
+T {header, off between reads while SL and SR sit at VDDL. 1 um, since HDR swings at VDDH in every read} 1070 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNT L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l37 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 630 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {tail, on with the header} 70 590 0 0 0.2 0.2 {}
+T {tail, on with the header, minimum beside the small latch NMOS} 70 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MNUL L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -22,7 +22,7 @@ set points {{4 0} {3.5 1.9} {3 2.6} {2 3.5} {0 4}}
 set pass_gate_sigma_mv 21.7
 # Offset sigma of the sense amplifier, the largest of the three conditions in
 # the run of scripts/studies/sense_offset.tcl recorded in doc/design_notes.md
-set offset_sigma_mv 8.96
+set offset_sigma_mv 10.63
 
 set deck [files::read_file [file join $root benches column.sp]]
 set pattern {(?n)^\.param wl_weak_mv=\S+ offset_mv=\S+$}
