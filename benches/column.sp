@@ -136,10 +136,12 @@ xwl3 wl3_in wl3 vwl_weak vss wl_driver
 
 * Gear and a 5 ns step cap. Under the trapezoidal method the sharp VDDH edges
 * of the sense enables rang in the latch nodes.
-* trtol=1: the sense latch regenerates from VDDH within a nanosecond, and with
-* the default of 7 a step could cross the whole regeneration and leave both
-* sense nodes at the latch's balance point.
-.option klu method=gear trtol=1
+* chgtol=1e-16 C: the sense latch regenerates from VDDH within a nanosecond on
+* nodes of a few fF, whose whole swing is near the default tolerance of 1e-14
+* C. With the default, and with trtol=1 at fs 70 C, one step crossed the sense
+* enables and the regeneration, and the latch ended at its balance point or
+* on the wrong side.
+.option klu method=gear chgtol=1e-16
 .control
 set num_threads=1
 set wr_singlescale

@@ -25,10 +25,12 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 .csparam vddh={vddh}
 
 * The trapezoidal method rings the VDDH current at its own step, so gear.
-* trtol=1: the sense latch regenerates from VDDH within a nanosecond, and with
-* the default of 7 a step could cross the whole regeneration and leave both
-* sense nodes at the latch's balance point.
-.option klu method=gear trtol=1
+* chgtol=1e-16 C: the sense latch regenerates from VDDH within a nanosecond on
+* nodes of a few fF, whose whole swing is near the default tolerance of 1e-14
+* C. With the default, and with trtol=1 at fs 70 C, one step crossed the sense
+* enables and the regeneration, and the latch ended at its balance point or
+* on the wrong side.
+.option klu method=gear chgtol=1e-16
 .control
 set num_threads=1
 save i(vddl) i(vddh)

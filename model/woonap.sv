@@ -9,33 +9,34 @@ module woonap #(
     parameter real VDDH = 1.62,
 
     // CLOCK AND WORDLINE
-    parameter real T_LOGIC_NS = 14.23,      // CLK to wordline driver input, VDDH logic
-    parameter real C_WL_FF = 33.06,         // wordline, its wire and pass gates
+    parameter real T_LOGIC_NS = 15.55,      // CLK to wordline driver input, VDDH logic
+    parameter real C_WL_FF = 32.97,         // wordline, its wire and pass gates
     parameter real I_WL_NA = 482.7,         // driver pull-up from VDDL at half swing
+    parameter real T_SETTLE_NS = 50.76,     // CLK to wordline within 10% of VDDL
 
     // BITLINE SPLIT TO SAE
     parameter real C_RBL_FF = 14.55,        // replica bitline
     parameter real I_RBL_NA = 25.78,        // replica cells on RWL, RBL at VDDL
     parameter real I_RBL_HALF_NA = 19.56,   // the same, RBL at VDDL/2
     parameter real V_TRIP = 0.2466,         // RBL level that trips the detector
-    parameter real V_KICK = 0.006642,       // RBL above VDDL once precharge is cut off
-    parameter real T_SAE_NS = 215.2,        // detector and SAE drivers past the trip
-    parameter real C_BL_FF = 32.63,         // data bitline
-    parameter real G_BL_NS = 0.5998,        // bitline conductance to VDDL
+    parameter real V_KICK = 0.006412,       // RBL above VDDL once precharge is cut off
+    parameter real T_SAE_NS = 216.9,        // detector and SAE drivers past the trip
+    parameter real C_BL_FF = 20.25,         // data bitline
+    parameter real G_BL_NS = 0.1505,        // bitline conductance to VDDL
     parameter real I_CELL_NA = 12.88,       // one read cell, bitline at VDDL
 
     // SENSE LATCH AND OUTPUT LATCH, for a Q bit that rises and one that falls
-    parameter real TAU_RISE_NS = 0.5,       // regeneration from VDDH, time constant
-    parameter real T_REGEN_RISE_NS = 1.0,   // SAE to the start of regeneration
-    parameter real TAU_FALL_NS = 0.5,
-    parameter real T_REGEN_FALL_NS = 1.0,
-    parameter real T_ENABLE_NS = 8.0,       // SAE to SAED, the output latch enable
-    parameter real T_OUT_RISE_NS = 4.0,     // output latch, from SAED or the decision
-    parameter real T_OUT_FALL_NS = 4.0,
+    parameter real TAU_RISE_NS = 0.357,     // regeneration from VDDH, time constant
+    parameter real T_REGEN_RISE_NS = 0.060, // SAE to the start of regeneration
+    parameter real TAU_FALL_NS = 0.357,
+    parameter real T_REGEN_FALL_NS = 0.060,
+    parameter real T_ENABLE_NS = 7.62,      // SAE to SAED, the output latch enable
+    parameter real T_OUT_RISE_NS = 0.224,   // output latch, from SAED or the decision
+    parameter real T_OUT_FALL_NS = 0.223,
 
     // LEVEL SHIFTER
-    parameter real T_SHIFT_RISE_NS = 91.57,
-    parameter real T_SHIFT_FALL_NS = 79.92,
+    parameter real T_SHIFT_RISE_NS = 76.69,
+    parameter real T_SHIFT_FALL_NS = 79.51,
 
     // WRITE
     parameter real T_WRITE_NS = 10.0        // wordline rise to cell flip
@@ -58,8 +59,8 @@ module woonap #(
     localparam real TAU_WL_NS = 1000.0 * C_WL_FF * (VDDL / 2.0) / I_WL_NA;
     localparam real T_WL_NS = T_LOGIC_NS + TAU_WL_NS;
     // The cells conduct fully only once their wordline is within a few
-    // thermal voltages of VDDL, about two more time constants of its driver.
-    localparam real T_FULL_NS = T_WL_NS + 2.0 * TAU_WL_NS;
+    // thermal voltages of VDDL.
+    localparam real T_FULL_NS = T_SETTLE_NS;
     // RBL falls from its precharge kick at the replica current of its upper
     // half down to VDDL/2, and at that of its lower half below.
     localparam real V_KNEE = V_TRIP > VDDL / 2.0 ? V_TRIP : VDDL / 2.0;

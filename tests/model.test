@@ -26,6 +26,7 @@ proc array_text {low current} {
 proc path_text {} {
     return "v_trip              =  2.465e-01
 t_logic = 1.4e-08
+t_settle = 5.1e-08
 t_sae_gate = 1.706e-07
 v_kick = 3.2e-02
 t_enable = 8.0e-09
@@ -102,11 +103,11 @@ test model-3.1 {units of the model's parameters, rise and fall kept apart} -body
     set lines [model::array_figures [array_text 3 11e-9]]
     set blocks [model::path_figures [path_text]]
     set parameters [model::parameters $lines $blocks 0.5 1.62]
-    lmap name {C_BL_FF I_CELL_NA I_WL_NA T_LOGIC_NS T_SAE_NS V_TRIP TAU_RISE_NS T_REGEN_RISE_NS
+    lmap name {C_BL_FF I_CELL_NA I_WL_NA T_LOGIC_NS T_SETTLE_NS T_SAE_NS V_TRIP TAU_RISE_NS T_REGEN_RISE_NS
             T_REGEN_FALL_NS T_ENABLE_NS T_OUT_RISE_NS T_OUT_FALL_NS T_SHIFT_RISE_NS T_SHIFT_FALL_NS} {
         format %.2f [dict get $parameters $name]
     }
-} -result {36.70 11.00 480.00 14.00 170.60 0.25 0.50 1.00 2.00 8.00 4.00 7.00 180.00 24.00}
+} -result {36.70 11.00 480.00 14.00 51.00 170.60 0.25 0.50 1.00 2.00 8.00 4.00 7.00 180.00 24.00}
 
 test model-3.4 {a bitline conductance a little below zero is taken as none} -body {
     set lines [model::array_figures [array_text 3 11e-9]]

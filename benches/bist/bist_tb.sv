@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module bist_tb #(
-    parameter real T_SAE_NS = 215.2
+    parameter real T_SAE_NS = 216.9
 );
     localparam real HALF_PERIOD_NS = 1000.0;
     localparam integer CYCLE_LIMIT = 400;

@@ -17,8 +17,8 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 
 .csparam vdd={vdd}
 .csparam vddh={vddh}
-* trtol=1, as in the macro bench
-.option klu method=gear trtol=1
+* chgtol as in the macro bench, so that no step crosses a regeneration
+.option klu method=gear chgtol=1e-16
 .control
 set num_threads=1
 set wr_singlescale

@@ -87,8 +87,8 @@ xdetector rbl_det vss pass_det hdr_det sae_det saed_det rst_det vddl vddh vss sa
 
 .csparam vdd={vdd}
 .csparam vddh={vddh}
-* trtol=1, as in the macro bench, so that no step crosses a regeneration
-.option klu method=gear trtol=1
+* chgtol as in the macro bench, so that no step crosses a regeneration
+.option klu method=gear chgtol=1e-16
 .control
 set num_threads=1
 let half_vdd = vdd / 2
@@ -104,6 +104,9 @@ meas tran kick_top max v(kick) from=200n to=300n
 let v_kick = kick_top - vdd
 meas tran t_wlb when v(xdecoder.wlb0)=$&half_vddh fall=1
 let t_logic = t_wlb - t_clk
+let wl_full = 0.9 * vdd
+meas tran t_wl_full when v(wl0)=$&wl_full rise=1
+let t_settle = t_wl_full - t_clk
 meas tran t_rbl_trip when v(rbl)=$trip fall=1
 meas tran t_sae when v(sae)=$&half_vddh rise=1
 meas tran t_saed when v(saed)=$&half_vddh rise=1
@@ -137,7 +140,7 @@ let sense_large_rise = t_dl3 - t_sae
 let sense_large_fall = t_dl4 - t_sae
 let shift_rise = t_q3 - t_dl3
 let shift_fall = t_q4 - t_dl4
-print t_logic t_sae_gate t_enable v_kick
+print t_logic t_settle t_sae_gate t_enable v_kick
 print regen_small_rise regen_small_fall regen_large_rise regen_large_fall
 print sense_small_rise sense_small_fall sense_large_rise sense_large_fall
 print shift_rise shift_fall

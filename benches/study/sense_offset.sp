@@ -53,9 +53,11 @@ x15 bl_level blb_level pch pass hdr sae saed rst vddl vddh vss offset_site
 .ic v(x8.dl)=0 v(x9.dl)=0 v(x10.dl)=0 v(x11.dl)=0 v(x12.dl)=0 v(x13.dl)=0 v(x14.dl)=0 v(x15.dl)=0
 
 * Gear, as in the column bench.
-* trtol=1: the sense latch regenerates from VDDH within a nanosecond, and with
-* the default of 7 a step could cross the whole regeneration and leave both
-* sense nodes at the latch's balance point.
-.option klu method=gear trtol=1
+* chgtol=1e-16 C: the sense latch regenerates from VDDH within a nanosecond on
+* nodes of a few fF, whose whole swing is near the default tolerance of 1e-14
+* C. With the default, and with trtol=1 at fs 70 C, one step crossed the sense
+* enables and the regeneration, and the latch ended at its balance point or
+* on the wrong side.
+.option klu method=gear chgtol=1e-16
 .include measures.spice
 .end

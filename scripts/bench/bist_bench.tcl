@@ -4,9 +4,9 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root scripts bench selftest.tcl]
 
 # READ TIMINGS
-# T_SAE_NS of the model. 215.2, its default from the ss corner, gives a read
-# access of about 730 ns, and 475 about 970 ns, just inside the 1 us limit.
-set timings {215.2 475}
+# T_SAE_NS of the model. 216.9, its default from the ss corner, gives a read
+# access of about 502 ns, and 680 about 965 ns, just inside the 1 us limit.
+set timings {216.9 680}
 
 # MEMORY CASES
 # name, plusargs of benches/bist/bist_tb.sv, expected outcome. Words are

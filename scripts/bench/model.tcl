@@ -8,7 +8,7 @@ namespace eval model {
     # Figures that may be zero or a little below it
     variable array_signed {g_bl}
     variable columns 16
-    variable path_names {v_trip t_logic t_sae_gate t_enable v_kick
+    variable path_names {v_trip t_logic t_settle t_sae_gate t_enable v_kick
         regen_small_rise regen_small_fall regen_large_rise regen_large_fall
         sense_large_rise sense_large_fall shift_rise shift_fall}
 }
@@ -131,6 +131,7 @@ proc model::parameters {lines blocks vdd vddh} {
         VDDL $vdd \
         VDDH $vddh \
         T_LOGIC_NS [expr {1e9 * [dict get $blocks t_logic]}] \
+        T_SETTLE_NS [expr {1e9 * [dict get $blocks t_settle]}] \
         C_WL_FF [expr {1e15 * [dict get $lines c_wl]}] \
         I_WL_NA [expr {1e9 * [dict get $lines i_wl]}] \
         C_RBL_FF [expr {1e15 * [dict get $lines c_rbl]}] \
