@@ -94,7 +94,7 @@ shown to hold at every corner.
    * - 16
      - The stressed read of finding 5 is a 5.7 sigma event: with the cell 4 sigma weak and 50 mV of offset against it the first cut failed 58 of 60 samples.
      - High
-     - The column bench's stressed read sits at radius 2 (wordline 33 mV low, 1.5 sigma of the pass gate, and 11.6 mV of offset against the read, 1.3 times the largest offset sigma measured, 8.96 mV at fs 70 C), and the samples add the rest. The five points of the 4 sigma circle are read without mismatch at ss 0 C, tt 27 C and fs 70 C. The latch PMOS is 4 um wide so that a small split regenerates faster at ss 0 C. Open: at ss 0 C three points of the circle and 5 of the row's 20 samples still read a wrong bit (signoff/pending).
+     - The column bench's stressed read sits at radius 2 (wordline 33 mV low, 1.5 sigma of the pass gate, and 13.8 mV of offset against the read, 1.3 times the largest offset sigma measured, 10.63 mV), and the samples add the rest. The five points of the 4 sigma circle are read without mismatch at ss 0 C, tt 27 C and fs 70 C. Since the sense path regenerates from VDDH (finding 22), every point of the circle and every sample of the row reads right at the three conditions.
      - sense_mismatch row; ``make sense-offset`` and ``make sense-circle``, whose results are in doc/design_notes.md
    * - 17
      - With no substrate tap on VSS a column drawn without deep n-well merges the substrate into VB, and netgen still matches.
@@ -104,12 +104,12 @@ shown to hold at every corner.
    * - 18
      - The revised energy budget did not add up, and a sense enable at VDDH adds energy.
      - Medium
-     - Every block has its line, and the per-block split is measured again with each change and matched to the energy bench within 5% (``make energy-split``). SAE at VDDH drives only the pass gates, the tail switch and its precharge device; the output latches take SAEN, its VDDL complement, from one inverter.
+     - Every block has its line, and the per-block split is measured again with each change and matched to the energy bench within 5% (``make energy-split``). The sense enable gate's five lines at VDDH (PASS, HDR, SAE, SAED, RST) and the latch's swing to VDDH cost about 0.7 pJ over the VDDL latch, and the latch PMOS, header, tail and line drivers were sized down to 3.49 pJ at tt against the 3.6 pJ target.
      - read_energy row, the split in doc/design_notes.md
    * - 19
      - The CPU budget has no room for the extracted array.
      - Medium
-     - One extracted macro run was timed as soon as the array extracted (three conditions in 11 min 50 s at tt), and the whole run of both configurations is timed against 180 core-minutes. The model takes its parameters from short block decks and compares itself with one read of the whole macro, not the full pattern, about 4 core-minutes a corner. Open: the whole run of commit dd1e707 took 184.7 core-minutes, 2.6% over the budget, and that of 77561f1 178.9.
+     - One extracted macro run was timed as soon as the array extracted (three conditions in 11 min 50 s at tt), and the whole run of both configurations is timed against the budget. The model takes its parameters from short block decks and compares itself with one read of the whole macro, not the full pattern. Open, with finding 25: the whole run is over its budget (signoff/pending).
      - bench table and CPU time in README.md, from a whole run of .ci/run; cpu_budget in signoff/pending
    * - 20
      - The extracted array is flat, so start values and probes of the schematic's node names miss, and LVS fails on VB and the dummy column.
@@ -121,3 +121,13 @@ shown to hold at every corner.
      - High
      - Energy and standby come from ngspice's own measures on native time points inside the decks, with gear, and the standby bench prints each rail's peak-to-peak in its windows. The Tcl integration that this made redundant is gone.
      - energy and standby benches, standby.test
+   * - 22
+     - A sense node that swings to VDDH cannot keep PMOS pass gates: a p+ drain in the VDDL n-well is forward biased by 1.12 V at ss (1.38 V at ff), and in the VDDH well the same device's threshold rises by about 0.27 V, so at ss 0 C the sense node would follow its bitline with a time constant near 10 us.
+     - High
+     - NMOS pass gates (0.42/0.15 um) gated by PASS at VDDH sample the bitlines and isolate them, NMOS gated by RST at VDDH return the sense nodes to VDDL after every read, and every PMOS on a node that reaches VDDH (the latch pair and its header) sits in the VDDH well. The output latch takes the decision through NMOS. The offset's mean is within 1.31 mV of zero, so no decision carries into the next read.
+     - sense_mismatch row of the sign-off run (column bench, 20 samples at each of tt, ss and fs); ``make sense-circle`` at ss 0 C, tt 27 C and fs 70 C and ``make sense-offset`` (doc/design_notes.md)
+   * - 25
+     - The CPU target had no working lever: the step cap is already below what the latches need, and a whole run on a slower 8-core machine took 80.5 minutes against CI's limit of 120.
+     - Medium
+     - The locked function row adds only tt and ff, so the macro bench runs 12 times instead of 15. The array's netlist is the project's own with couplings under 0.25 fF merged to ground, which took 252 CPU s against 303 s for one macro run at sf 0 C. The sense path that regenerates from VDDH needs a charge tolerance of 1e-16 C, which costs 1.6 times the macro bench's CPU, and ngspice's subcircuit expansion takes a third of a macro run and grows faster than the number of kit devices in the deck. Open: the whole run is over its budget, with the attempts in signoff/pending.
+     - bench table and CPU time in README.md, from a whole run of .ci/run; cpu_budget in signoff/pending

@@ -4,7 +4,7 @@ snap internal
 # SIZES
 set rows 16
 set columns 16
-set replica_on 2        ;# replica rows on RWL; LVS fails unless scripts/gen_array.tcl agrees
+set replica_on 2        ;# replica rows on RWL; LVS fails unless scripts/generate/gen_array.tcl agrees
 
 set W 6.44              ;# cell width
 set H 1.7               ;# cell height

@@ -27,6 +27,7 @@ proc path_text {} {
     return "v_trip              =  2.465e-01
 t_logic = 1.4e-08
 t_settle = 5.1e-08
+wl_settled = 1
 t_sae_gate = 1.706e-07
 v_kick = 3.2e-02
 t_enable = 8.0e-09
@@ -121,6 +122,19 @@ test model-3.2 {a missing path figure is refused} -body {
 
 test model-3.3 {a figure printed twice is refused} -body {
     refuses {model::path_figures "[path_text]t_logic = 1.5e-08\n"}
+} -result 1
+
+test model-3.5 {a settled wordline is read as 1, an unsettled one as 0} -body {
+    list [dict get [model::path_figures [path_text]] wl_settled] \
+        [dict get [model::path_figures [string map {"wl_settled = 1" "wl_settled = 0"} [path_text]]] wl_settled]
+} -result {1 0}
+
+test model-3.6 {a settling flag other than 0 or 1 is refused} -body {
+    refuses {model::path_figures [string map {"wl_settled = 1" "wl_settled = 0.5"} [path_text]]}
+} -result 1
+
+test model-3.7 {a missing settling flag is refused} -body {
+    refuses {model::path_figures [string map {"wl_settled = 1\n" ""} [path_text]]}
 } -result 1
 
 # RESULTS

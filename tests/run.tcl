@@ -168,7 +168,15 @@ proc ::tcltest::test {name description args} {
 
 # RUN
 
-foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+set files [lsort [glob -directory [file join $root tests] *.test]]
+# A name that matches no test file is an error, never a run of nothing.
+foreach name $selection {
+    if {$name ni [lmap file $files {file rootname [file tail $file]}]} {
+        puts "no test file tests/$name.test (give names without .test)"
+        exit 1
+    }
+}
+foreach file $files {
     if {[llength $selection] > 0 && [file rootname [file tail $file]] ni $selection} {
         continue
     }

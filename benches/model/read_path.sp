@@ -105,7 +105,18 @@ let v_kick = kick_top - vdd
 meas tran t_wlb when v(xdecoder.wlb0)=$&half_vddh fall=1
 let t_logic = t_wlb - t_clk
 let wl_full = 0.9 * vdd
-meas tran t_wl_full when v(wl0)=$&wl_full rise=1
+* A wordline that is not within 10% of VDDL when the clock falls again has
+* no settling time in the window. t_settle is then the window after the
+* clock edge (998 ns), a lower bound to which the model adds the rest of
+* the read, and wl_settled = 0 says so.
+meas tran wl_end find v(wl0) at=1199n
+if wl_end ge wl_full
+  meas tran t_wl_full when v(wl0)=$&wl_full rise=1
+  let wl_settled = 1
+else
+  let t_wl_full = 1199n
+  let wl_settled = 0
+end
 let t_settle = t_wl_full - t_clk
 meas tran t_rbl_trip when v(rbl)=$trip fall=1
 meas tran t_sae when v(sae)=$&half_vddh rise=1
@@ -140,7 +151,7 @@ let sense_large_rise = t_dl3 - t_sae
 let sense_large_fall = t_dl4 - t_sae
 let shift_rise = t_q3 - t_dl3
 let shift_fall = t_q4 - t_dl4
-print t_logic t_settle t_sae_gate t_enable v_kick
+print t_logic t_settle wl_settled t_sae_gate t_enable v_kick
 print regen_small_rise regen_small_fall regen_large_rise regen_large_fall
 print sense_small_rise sense_small_fall sense_large_rise sense_large_fall
 print shift_rise shift_fall

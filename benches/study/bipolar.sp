@@ -1,5 +1,5 @@
 bipolar: collector currents of the vertical npn and pnp under the forward-biased junctions
-* scripts/bipolar_study.tcl writes hdr.spice (models) and bias.spice: VB of the
+* scripts/studies/bipolar_study.tcl writes hdr.spice (models) and bias.spice: VB of the
 * corner's standby state and the emitter area and perimeter of the junctions
 * that it forward biases, from benches/study/standby_split.sp.
 .include hdr.spice

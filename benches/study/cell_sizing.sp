@@ -1,7 +1,7 @@
 cell sizing: read butterfly, write sweep and column leakage over cell and generator sizes
 * The bitcell topology with its sizes as parameters, for the sizing study only.
 * The product cell is xschem/bitcell.sch. Sizes and the well bias source come
-* from sizes.spice, which scripts/cell_study.tcl writes for each point.
+* from sizes.spice, which scripts/studies/cell_study.tcl writes for each point.
 .include sizes.spice
 
 .subckt cell_sized BL BLB WL VDDL VSS VB

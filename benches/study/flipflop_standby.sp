@@ -1,5 +1,5 @@
 flipflop standby: kit dfxtp_1 on VDDH holding a 0 and a 1 with CLK parked low and high
-* scripts/flipflop_standby.tcl writes hdr.spice (models of the corner) and
+* scripts/studies/flipflop_standby.tcl writes hdr.spice (models of the corner) and
 * flipflop.spice (the kit's netlist of the cell with the junction areas of
 * its own layout) into each corner's folder.
 .include hdr.spice

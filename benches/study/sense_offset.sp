@@ -1,5 +1,5 @@
 sense_offset: input offset of 16 sense amplifiers under mismatch, from a staircase of bitline splits
-* scripts/sense_offset.tcl writes hdr.spice (models, mismatch on, the seed),
+* scripts/studies/sense_offset.tcl writes hdr.spice (models, mismatch on, the seed),
 * design.spice (the leaf cells and the kit's standard cells), steps.spice (the
 * staircase of bitline levels, the precharge and SAE pulses) and measures.spice
 * (the transient and, with ngspice's measures, every DL at the end of each

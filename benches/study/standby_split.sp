@@ -1,5 +1,5 @@
 standby split: the idle macro with a supply for every block, and the well and generator currents
-* scripts/standby_split.tcl writes the included files for each corner:
+* scripts/studies/standby_split.tcl writes the included files for each corner:
 * hdr.spice (models), design.spice (leaf netlists, the blocks that are not
 * split, harness and standby stimulus), split.spice (the macro and column with
 * a rail for every block), probes.spice and sums.spice (device currents).

@@ -85,9 +85,20 @@ proc model::rbl_slopes {lines} {
 
 # READ PATH BLOCKS
 
+# wl_settled is 1 where the wordline came within 10% of VDDL in the deck's
+# window, and 0 where t_settle is only the window, a lower bound.
 proc model::path_figures {text} {
     variable path_names
-    return [positive_figures $text $path_names]
+    set figures [positive_figures $text $path_names]
+    if {[catch {runs::figures $text {wl_settled}} settled]} {
+        fail $settled
+    }
+    set settled [dict get $settled wl_settled]
+    if {$settled != 0 && $settled != 1} {
+        fail "wl_settled is $settled, neither 0 nor 1"
+    }
+    dict set figures wl_settled [expr {int($settled)}]
+    return $figures
 }
 
 # Regeneration of the sense latch from VDDH, from the times at which two

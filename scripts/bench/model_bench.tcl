@@ -69,6 +69,10 @@ if {[catch {
         $benches/model/read_path.sp
     run_ngspice [list $path] 1
     set blocks [model::path_figures [files::read_file [file join $path deck.log]]]
+    if {![dict get $blocks wl_settled]} {
+        puts stderr [format "model_bench: the wordline is not within 10%% of VDDL %.0f ns after the clock edge, so the model's settling time and access are lower bounds" \
+            [expr {1e9 * [dict get $blocks t_settle]}]]
+    }
 
     # MODEL
     set parameters [model::parameters $lines $blocks $vdd $vddh]
@@ -97,6 +101,7 @@ if {[catch {
     foreach {name value} $parameters {
         puts [format "%s = %.6g" [string tolower $name] $value]
     }
+    puts "wordline_settled = [dict get $blocks wl_settled]"
     foreach name {wordline_ns sae_ns split_mv access_ns} {
         puts [format "%s = %.2f" $name [dict get $model $name]]
     }

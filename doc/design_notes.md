@@ -125,57 +125,9 @@ Per-stage split of the read at ss 0 C, 0.5 V, VDDH 1.62 V, on the extracted arra
 
 The split at SAE is 156 mV there. SAE to DL and DL to Q are over their budget lines, since the set path enable must stay small for writes at fs 70 C: CLK to Q is 226 ns under the 1000 ns limit and 76 ns under the 850 ns target, and the macro bench gives 783.7 ns there. Earlier runs of the same deck with a 2/0.35 um set path enable (which put SAE to DL at 78 ns and DL to Q at 108 ns here) gave the worst CLK to Q over both reads and four bits as 650 ns at ss 0 C and 575 ns at fs 0 C, and, with other latch sizes on the way, 263 ns at sf 0 C and 164 ns at ss 70 C, each with a split at SAE between 144 and 495 mV. The sign-off run's figures at every corner are in the README.
 
-### Sense amplifier offset
+### Offset and circle of the VDDL latch
 
-`make sense-offset` (scripts/studies/sense_offset.tcl, benches/study/sense_offset.sp) places 16 sense amplifiers with mismatch on, each with its own precharged bitline pair of 30 fF, and steps the split from -40 to +40 mV by 2 mV, 1000 ns of precharge and 560 ns of SAE a step, with 4 fixed seeds. A site's offset is the split at which its decision turns (scripts/lib/offsets.tcl, tests/offsets.test). Run on the schematic of this release, with gear:
-
-| Condition | Samples | Mean (mV) | Sigma (mV) | Lowest (mV) | Highest (mV) |
-|---|---|---|---|---|---|
-| ss 0 C 0.5 V | 64 | 8.22 | 7.44 | -7.0 | 25.0 |
-| tt 27 C 0.5 V | 64 | 1.91 | 7.04 | -13.0 | 19.0 |
-| fs 70 C 0.5 V | 64 | 4.81 | 8.81 | -17.0 | 23.0 |
-
-The run before the last two changes of this release (set path enable at 2/0.35 um, trapezoidal method) gave sigmas of 7.36, 7.11 and 8.96 mV and means of 6.94, 1.81 and 4.19 mV. Its largest sigma, 8.96 mV, sets the column bench's stress (1.3 sigmas, 11.6 mV) and the circle's offsets, which is a little more than the 8.81 mV of this release. The positive mean is a preference for the previous decision: every step before the turn decided 0. Swapping the set path's stack (SAEN device next to DL) moved the mean at fs 70 C from 4.19 to 1.91 mV but raised it at ss 0 C from 6.94 to 8.25 mV, and read the circle no better, so it was not kept.
-
-### Sense circle
-
-`make sense-circle` (scripts/studies/sense_circle.tcl) runs the column bench without mismatch at five points of the joint 4 sigma circle: the read cell's wordline low by 21.7 mV a pass-gate sigma, and the bitline that must stay high precharged low by the offset sigma of 8.96 mV times the point's offset sigmas. Errors count the four reads of the bench (two plain reads and two at the point). Run on the schematic of this release, with gear and the column bench's 5 ns step cap:
-
-| Condition | Pass gate (sigma) | Offset (sigma) | Wordline low (mV) | Offset (mV) | Errors | Smallest split at SAE (mV) |
-|---|---|---|---|---|---|---|
-| ss 0 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 17.990 |
-| ss 0 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 1 | 6.371 |
-| ss 0 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 1 | 7.598 |
-| ss 0 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 1 | 21.034 |
-| ss 0 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 113.984 |
-| tt 27 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 33.279 |
-| tt 27 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 23.606 |
-| tt 27 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 26.790 |
-| tt 27 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 44.034 |
-| tt 27 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 127.461 |
-| fs 70 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 14.328 |
-| fs 70 C 0.5 V | 3.5 | 1.9 | 76.0 | 17.0 | 0 | 16.373 |
-| fs 70 C 0.5 V | 3 | 2.6 | 65.1 | 23.3 | 0 | 19.867 |
-| fs 70 C 0.5 V | 2 | 3.5 | 43.4 | 31.4 | 0 | 30.303 |
-| fs 70 C 0.5 V | 0 | 4 | 0.0 | 35.8 | 0 | 73.527 |
-
-Every point reads at tt 27 C and fs 70 C. At ss 0 C three points fail: the sense amplifier and SR latch do not regenerate a split of 6 to 21 mV before SAE falls. The attempts, each a whole circle run (the trapezoidal method until the last; the last gave the same errors with gear):
-
-| Attempt | ss 0 C | fs 70 C |
-|---|---|---|
-| latch PMOS 2/0.5 um, SAE inverter in every amplifier, pass gates 0.84/0.5 um, offset sigma 7.4 mV | 2 points fail (splits 10.9 and 13.7 mV) | all read |
-| latch PMOS 4/0.35 um, SAEN from one inverter, pass gates 0.42/0.35 um | all read | 3 points fail |
-| latch PMOS 4/0.4 um | all read | 3 points fail |
-| latch PMOS 4/0.45 um | 2 points fail | all read |
-| latch PMOS 4/0.5 um, offset sigma 7.4 mV | 1 point fails (11.0 mV) | all read |
-| latch PMOS 4/0.4 um, output latch pull-downs 3 um | 2 points fail | all 5 fail |
-| latch NMOS 8/0.15 um (same area, twice the current) | 3 points fail | all read |
-| latch PMOS 4/0.5 um, offset sigma 8.96 mV (this release) | 3 points fail | all read |
-| latch PMOS 4/0.5 um, with gear | 3 points fail (6.3, 7.3 and 20.9 mV) | all read |
-| this release: as above, set path enable 0.84/0.5 um | 3 points fail (6.3, 7.3 and 20.9 mV) | all read |
-| as this release, detector load four times the pull-up (trip about 0.19 V) | 2 points fail, one with 32 mV of split | all read |
-
-A short latch PMOS regenerates faster at ss 0 C but leaks enough at fs 70 C to hold both latch nodes up, and at ss 0 C a later SAE only leaves less time to regenerate. The circle stays open in signoff/pending with these records.
+The latch of this closure regenerated from VDDL. `make sense-offset` measured its offset sigma at 7.4 to 8.8 mV with a mean of 1.9 to 8.2 mV toward the previous decision, and `make sense-circle` read every point of the joint 4 sigma circle at tt 27 C and fs 70 C but failed three at ss 0 C. At the failing point with the pass gate 3.5 sigma weak and 1.9 offset sigmas against the read, SAE fired with 6.4 mV of split, both latch nodes dropped together to about 0.38 V and drifted, and the output latch's PMOS set path lifted DL to 0.08 V before SAE fell. The same read failed with the step capped at 5 ns and at 0.5 ns. Both latch NMOS had 0.3 to 0.4 V of gate drive there, so no sizing could bring the loop gain to regeneration. Eleven circle runs with other latch sizes, a later SAE and a lower detector trip are kept in the history of this file. The sense_mismatch row failed 3 to 6 of its 20 samples at ss 0 C over the three recorded attempts. The sense path was rebuilt to regenerate from VDDH (next section).
 
 ### Failures and fixes
 
@@ -191,11 +143,128 @@ A short latch PMOS regenerates faster at ss 0 C but leaks enough at fs 70 C to h
 - **Row decoder lines with parameters.** The first RWL load was two devices with parameters in spice/row_decoder.spice, which the energy split cannot carry into its copies. It is now the leaf cell rwl_load.
 
 
+## Sense path regenerating from VDDH
+
+We rebuilt the sense amplifier, its output latch and the sense enable gate so that the decision regenerates from VDDH, the only supply with gate drive at ss 0 C. Every figure in this section comes from the schematic of the column circuits, and the macro figures from the drawn array extracted with the periphery on its schematic.
+
+### Structure
+
+Each column's sense amplifier (xschem/sense_amp.sch) has four parts:
+
+- Sampling. NMOS pass gates (nfet_01v8 0.42/0.15) gated by PASS at VDDH join BL and BLB to the sense nodes SL and SR from RDEN until the latch fires. They pass VDDL with about 0.5 V of gate drive at ss 0 C.
+- Latch. A cross-coupled pfet_01v8 pair (3/0.3 um) in the VDDH well is fed from VDDH through a header gated by HDR, and a small cross-coupled nfet_01v8_lvt pair (0.42/0.5 um) pulls the losing node to VSS through a tail gated by SAE. The PMOS pair acts first, with 1.1 V of gate drive at ss 0 C, so the nodes part in about a nanosecond and its matching sets most of the offset.
+- Return. NMOS gated by RST at VDDH return SL and SR to VDDL after every read, once the output latch has closed, so no decision carries over into the next read.
+- Output latch on VDDL. DL and DLB are set through NMOS followers from VDDL and cleared through NMOS to VSS, both gated by the sense nodes at VDDH and enabled by SAED. The data device of every path sits next to its rail, so its source and drain stay at the same level whatever the held word, and SL and SR see the same load. A keeper of regular-threshold devices holds the word between reads, so the shifter sees complementary inputs at all times.
+
+Every PMOS on a node that reaches VDDH sits in the VDDH well. The sense enable gate (xschem/sae_gate.sch) keeps the RBL detector and its dynamic node, and drives five lines across the 16 columns:
+
+| Line | High while | Loads |
+|---|---|---|
+| PASS | RDEN is high and the detector has not fired | 32 pass gates |
+| HDR (active low) | the detector has fired and PASS has fallen | 16 headers |
+| SAE | as HDR | 16 tails |
+| SAED | SAE, delayed by three starved stages | 64 output latch enables |
+| RST | RDEN and SAED are both low | 32 return devices |
+
+In a read, RDEN rises, RST falls and PASS rises, so the sense nodes follow the bitlines. When RBL trips the detector, PASS falls first, then HDR falls and SAE rises, and the pair regenerates. SAED rises 7.6 ns later at ss 0 C (3.4 ns at ff 70 C, model bench) and the output latch moves. When RDEN falls the detector's node is preset, HDR, SAE and SAED fall in turn, and RST returns the sense nodes to VDDL. Writes never reach the sense nodes, because PASS stays low without RDEN.
+
+### Read at ss 0 C
+
+The macro bench reads its pattern at ss 0 C, 0.5 V in 575.0 ns, against 783.7 ns with the VDDL latch (whole sign-off run of commit 7b1f91b, extracted array). The model bench's one read of word 0 there fires SAE at 490 ns with 245 mV of split on column 0, and the last Q bit follows 88 ns later, of which the level shifter takes about 77 ns. The data bitline is lighter than before (20.3 fF against 32.6 fF at ss, model bench), since the sense node sits behind an NMOS pass gate that is off outside the read and carries about 8 fF of gates.
+
+Read energy at tt is 3.49 pJ (whole sign-off run of commit 7b1f91b), against 2.80 pJ with the VDDL latch. The split of the first sizing (`make energy-split`, 3.77 pJ, sum of the blocks within 0.4% of the bench) gave the level shifters 1.05 pJ, the sense enable gate and its five lines 0.81 pJ and the sense amplifiers 0.66 pJ from VDDH. The second sizing cut the latch PMOS from 4 to 3 um, the header from 2 to 1 um and the tail to minimum, and narrowed the line drivers.
+
+### Offset
+
+`make sense-offset` places 16 sense amplifiers with mismatch on, driven by one sense enable gate as in the macro, each with its own precharged bitline pair of 30 fF, and steps the split from -40 to +40 mV by 2 mV, with 1000 ns of precharge a step and 4 fixed seeds. A site's offset is the split at which its decision turns. Since every step before the turn decides 0, a memory of the previous decision shows as a positive mean.
+
+Run of `make sense-offset` on commit 7b1f91b (schematic, chgtol 1e-16 C):
+
+| Condition | Samples | Mean (mV) | Sigma (mV) | Lowest (mV) | Highest (mV) |
+|---|---|---|---|---|---|
+| ss 0 C 0.5 V | 64 | -1.31 | 9.52 | -33.0 | 17.0 |
+| tt 27 C 0.5 V | 64 | -1.28 | 9.49 | -31.0 | 17.0 |
+| fs 70 C 0.5 V | 64 | -1.03 | 10.52 | -31.0 | 19.0 |
+
+The mean is within 2 mV at every condition, against 1.9 to 8.2 mV toward the previous decision with the VDDL latch, and its standard error over 64 samples is about 1.3 mV. The largest sigma sets the column bench's stress (1.3 sigmas against the read) and the circle's offsets. Both use 10.63 mV, the largest sigma of the same study run with trtol=1 before the charge tolerance was set, which is 1% above this run's 10.52 mV and so errs on the side of a harder read.
+
+We found the offset's parts with the kit's mismatch taken out of chosen devices (the model divides its threshold spread by the square root of the instance's mult, which was set to 1e6 in a copy of the netlist), at ss 0 C on an earlier sizing (4/0.3 um PMOS, sigma 10.4 mV): without the PMOS pair's mismatch the sigma fell to 5.1 mV, and without both pairs' to the staircase's 2 mV step. A 10 mV source in series with one gate moved the offset by 10 to 11 mV for a PMOS of the pair, 1 to 2.5 mV for an NMOS of the pair, and not measurably for the pass, return, header and tail devices.
+
+### Sense circle and sense under mismatch
+
+`make sense-circle` runs the column bench without mismatch at five points of the joint 4 sigma circle, with the offset sigma above.
+
+Run of `make sense-circle` on commit 7b1f91b (schematic, without mismatch, offset sigma 10.63 mV, pass gate sigma 21.7 mV):
+
+| Condition | Pass gate (sigma) | Offset (sigma) | Wordline low (mV) | Offset (mV) | Errors | Smallest split at SAE (mV) |
+|---|---|---|---|---|---|---|
+| ss 0 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 32.8 |
+| ss 0 C 0.5 V | 3.5 | 1.9 | 76.0 | 20.2 | 0 | 28.2 |
+| ss 0 C 0.5 V | 3 | 2.6 | 65.1 | 27.6 | 0 | 35.7 |
+| ss 0 C 0.5 V | 2 | 3.5 | 43.4 | 37.2 | 0 | 66.9 |
+| ss 0 C 0.5 V | 0 | 4 | 0.0 | 42.5 | 0 | 212.8 |
+| tt 27 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 59.9 |
+| tt 27 C 0.5 V | 3.5 | 1.9 | 76.0 | 20.2 | 0 | 58.4 |
+| tt 27 C 0.5 V | 3 | 2.6 | 65.1 | 27.6 | 0 | 69.5 |
+| tt 27 C 0.5 V | 2 | 3.5 | 43.4 | 37.2 | 0 | 105.2 |
+| tt 27 C 0.5 V | 0 | 4 | 0.0 | 42.5 | 0 | 233.2 |
+| fs 70 C 0.5 V | 4 | 0 | 86.8 | 0.0 | 0 | 73.8 |
+| fs 70 C 0.5 V | 3.5 | 1.9 | 76.0 | 20.2 | 0 | 70.0 |
+| fs 70 C 0.5 V | 3 | 2.6 | 65.1 | 27.6 | 0 | 81.2 |
+| fs 70 C 0.5 V | 2 | 3.5 | 43.4 | 37.2 | 0 | 118.5 |
+| fs 70 C 0.5 V | 0 | 4 | 0.0 | 42.5 | 0 | 257.0 |
+
+Every point reads at the three conditions. The smallest split at SAE is twice what the VDDL latch saw at the same points, mostly because the bitline is lighter. The locked sense_mismatch row (20 samples at radius 2, pass gate 1.5 sigma weak and 1.3 offset sigmas of 10.63 mV, 13.8 mV, against the read) reads every sample at ss 0 C, tt 27 C and fs 70 C (sign-off run in the README).
+
+The column bench at the crossings of the specification's ranges (`tclsh scripts/studies/crossings.tcl column`, without mismatch) reads every bit:
+
+| Crossing | errors | split_mv |
+|---|---|---|
+| fast_hot_low (ff 70 C 0.5 V, VDDH 1.62 V) | 0 | 228.16 |
+| sf_hot (sf 70 C 0.5 V) | 0 | 372.79 |
+| fs_cold (fs 0 C 0.5 V, VDDH 1.98 V) | 0 | 160.89 |
+| sf_high (sf 0 C 0.6 V) | 0 | 604.8 |
+| fs_high (fs 70 C 0.6 V, VDDH 1.98 V) | 0 | 217.53 |
+| ff_rc_high (ff 70 C 0.6 V, high R and C) | 0 | 354.63 |
+| ss_rc_low (ss 0 C 0.5 V, low R and C) | 0 | 110.4 |
+
+That run used trtol=1 instead of the charge tolerance below.
+
+### Failures and fixes
+
+- **The latch resolved the wrong way under the output latch's load.** The first cut enabled the output latch with SAE itself, with the enable device next to the rail. The held word then reached the source of one data device as soon as SAE rose, pulled its sense node down through the gate capacitance, and a 4 mV split resolved the wrong way at ss 0 C (a test deck of one amplifier, outside the project). The output latch is now enabled by SAED once the latch has resolved, and each data device sits next to its rail.
+- **DL rose through a PMOS stack at ss 0 C.** With clear paths alone and a keeper of two lvt PMOS in series, DL rose at 1.6 mV/ns at ss 0 C, about 150 ns to VDDL/2. The NMOS followers from VDDL, gated at VDDH, set it within a nanosecond.
+- **A starved delay that did not delay.** With the long always-on device (0.42/8 um) between the switch and VSS, SAED followed SAE by 0.5 ns at ss 0 C, because the long device's own channel, held at VSS, took the stage's charge at once. Next to the output it delays about 2.5 ns a stage. A 20 um long nfet_01v8 failed its operating point at ss, and the kit's pfet_01v8 models stop at 8 um.
+- **The latch at its balance point in the simulator.** With ngspice's default charge tolerance (chgtol 1e-14 C, near the whole swing of a sense node) single time steps of 2 to 3 ns crossed the sense enables and the regeneration. The column bench then read 2 of its 4 bits wrong at ss 0 C without mismatch, and in the macro bench at tt both sense nodes of every column settled at 0.766 V, the latch's balance point, and 70 bits were wrong. The energy bench read 4.17 pJ in that state, with the stuck latches drawing current from VDDH. trtol=1 mended the column and the macro at tt, but at fs 70 C one step of 2.4 ns left the latch on the right side and the next flipped it, and the model's reference read gave 16 wrong bits. chgtol=1e-15 C still failed the column at ss 0 C. With chgtol=1e-16 C every bench reads right, and every bench with a sense amplifier now sets it. A macro run at tt then took 14.5 min against 9.1 min with trtol=1 and 8.6 min with the defaults, three runs at once on a shared machine.
+- **A small PMOS pair.** In a test deck of 16 amplifiers outside the project, a pair of 1/0.3 um gave an offset sigma of 12 to 15 mV at ss 0 C. 4/0.3 um gave about 9 mV and 6/0.3 um hardly less, since the offset per mV of the pair's threshold difference rose from 1.1 to 1.2 as the pair widened.
+- **Read energy over the target.** The first sizes (PMOS 4/0.3 um, 2 um header, 1 um tail) read 3.77 pJ at tt, against the target of 3.6 pJ. The second sizing reads 3.48 pJ, with the offset sigma up from about 9 to 10.6 mV.
+- **The model at sf 0 C.** With the wordline taken as settled two driver time constants after half swing, the model's SAE came 34 ns late at sf 0 C. The new sense path takes only 25 ns after SAE there, so the access error rose to 19.1%, over the 15% limit. The settled time is now measured on the decoder's own wordline (CLK to within 10% of VDDL, model bench), which brings sf to 2.7%. At ss 0 C the same change moves SAE 16 ns earlier and the error rises from 10.4 to 13.1%.
+- **A read at fs 70 C still decided wrong in one simulator step.** With chgtol=1e-16 C, the standby bench at fs 70 C (`signoff sim signoff/woonap.toml standby --corner ss,sf,fs`, which CI does not run at fs) read word 0 after CLK was parked high for 20 us as the previous word. Run again with more nodes saved, the same deck read that word right and the word before it wrong in column 0, where one accepted step of 3.4 ns took FIRE from 0.21 to 1.66 V, PASS and HDR to VSS, SAE to VDDH and the sense nodes from 0.295 and 0.581 V to 1.93 and 0.04 V, the wrong way round for a 286 mV split. A latch whose offset sigma is about 10 mV cannot resolve a split of that size the wrong way, so we take this for ngspice's step control and not the design. A bench's verdict can therefore change with its step history. Open: every bench of the sign-off run reads right at its corners, and the fix is a step control that cannot cross the sense enables, at a cost that the CPU budget does not yet allow.
+
+### CPU
+
+The whole sign-off run is timed from `.ci/run` on a clean clone (README). These runs show where the time goes. Each is one ngspice run of one deck, timed by `/usr/bin/time` on this machine's eight cores with up to eight runs at once. The first two were timed on commit 4b5948a, which brought in the grounded netlist, and the others on commit 7b1f91b.
+
+| Run | CPU time | Result |
+|---|---|---|
+| macro at sf 0 C, Magic's netlist of the array (before the sense path change) | 303 s | reference |
+| the same on the grounded netlist | 252 s | 17% less, kept |
+| macro at tt, chgtol 1e-16 C (the benches' setting) | 941 s | reads right |
+| macro at tt, ngspice's default chgtol (1e-14 C) | 595 s | reads right |
+| macro at fs 70 C, default chgtol | 573 s | 50 wrong bits |
+| macro at fs 70 C, chgtol 1e-15 C | 755 s | 32 wrong bits |
+| macro at fs 70 C and tt, trapezoidal method, default chgtol | 506 and 527 s | every bit right, but access 511 and 505 ns against 160 and 45 ns, the latch resolving late |
+| macro at tt, first 6.1 us only, chgtol 1e-16 C | 488 s, of which 323 s subcircuit expansion and 150 s analysis | |
+| the same deck expanded only, without the bench's flip-flops | 171 s | |
+| the array alone expanded (retention deck) | 33 s | |
+
+The charge tolerance costs 1.6 times a macro run and cannot be eased while the latch needs it. ngspice spends a third of a macro run expanding subcircuits, and that time grows much faster than the number of kit devices in the deck (1872 in the array, 1221 in the periphery and 932 in the bench's 39 flip-flops and clock cells), because every instance of a kit MOSFET copies its model's bins. Fewer kit devices per deck is the lever left: the 23 input flip-flops of the macro, energy, standby and model decks are 552 devices, which the design review's finding 4 asks for.
+
 ## Rail-current measurements and the energy split
 
 The first cut's 5.57 pJ of read energy integrated the trapezoidal method's ringing after `linearize` (finding 21 of the review). The energy bench now runs with gear and takes its charge with ngspice's own `meas tran ... integ` on the native time points of each rail, inside the deck: 2.32 pJ at tt on the schematic of the first cut and 2.351 pJ with the drawn array extracted, before the read path changes. The standby bench measures each window's average the same way and prints each rail's peak-to-peak in its windows (VDDH 0.8 nA at tt), and the Tcl integration and averaging that did this before are gone.
 
-`make energy-split` (scripts/studies/energy_split.tcl) runs the energy bench at tt, then a copy of its macro in which every block has rails of its own, with the same stimulus, window and method, on the extracted array. Run on this release:
+`make energy-split` (scripts/studies/energy_split.tcl) runs the energy bench at tt, then a copy of its macro in which every block has rails of its own, with the same stimulus, window and method, on the extracted array. Run with the VDDL latch, before the sense path that regenerates from VDDH:
 
 | Block | VDDL (pJ) | VDDH (pJ) |
 |---|---|---|
@@ -419,10 +488,10 @@ No estimate comes near a tenth of the standby current. The largest is the npn at
 
 model/woonap.sv is a behavioural model of the macro with the macro's ports. Its read access is the sum of four stages, each written as the equation that sets it, with the parameters of one corner passed in (the defaults are those of ss, 0 C):
 
-- Clock and wordline: the VDDH logic from CLK to the wordline driver's input (T_LOGIC), then the driver's pull-up charging the wordline to VDDL/2, C_WL (VDDL/2) / I_WL. The cells conduct fully only about two more such time constants later, when the wordline is within a few thermal voltages of VDDL.
-- Bitline split to SAE: RBL falls from VDDL plus the kick that PCH couples into it when the precharge device turns off, at the replica cells' current, C_RBL ΔV / I_RBL, with the current taken at VDDL above VDDL/2 and at VDDL/2 below it, down to the detector's trip V_TRIP. The detector and the SAE drivers then take T_SAE. The data bitline falls over the same time as C dV/dt = I_CELL - G_BL V, where G_BL is the conductance that the off PMOS of the sense amplifier and precharge present to VDDL, which gives the split at SAE.
-- Sense amplifier and SR latch: T_LATCH + τ ln((VDDL/2) / split), for a bit that rises and one that falls.
-- Level shifter: its delay from the latch outputs' crossing to Q at VDDH/2, for each direction.
+- Clock and wordline: the VDDH logic from CLK to the wordline driver's input (T_LOGIC), then the driver's pull-up charging the wordline to VDDL/2, C_WL (VDDL/2) / I_WL. The cells conduct fully once the wordline is within 10% of VDDL, T_SETTLE after CLK, which the read path deck measures on the decoder's own wordline.
+- Bitline split to SAE: RBL falls from VDDL plus the kick that PCH couples into it when the precharge device turns off, at the replica cells' current, C_RBL ΔV / I_RBL, with the current taken at VDDL above VDDL/2 and at VDDL/2 below it, down to the detector's trip V_TRIP. The sense enable gate then takes T_SAE to raise SAE. The data bitline falls over the same time as C dV/dt = I_CELL - G_BL V, where G_BL is the conductance that the bitline's off devices present to VDDL, which gives the split at SAE.
+- Sense amplifier: the latch regenerates from VDDH, so the split grows as e^(t/τ) and the decision is made at T_REGEN + τ ln((VDDH/2) / split), or at T_ENABLE when SAED comes later. The output latch then takes T_OUT. Each is kept for a bit that rises and one that falls.
+- Level shifter: its delay from the output latch's crossing to Q at VDDH/2, for each direction.
 
 Writes, reads, CE low and Q held between reads behave as on the transistors. A read whose high phase ends before SAE would fire, a read overtaken by the next rising edge, a write cut short, and an unknown CE, WE, A or CLK give X on Q (and an unknown word for a write).
 
@@ -431,22 +500,26 @@ The model bench (scripts/bench/model_bench.tcl, a command bench of signoff/woona
 | Deck | Circuit | Figures |
 |---|---|---|
 | benches/model/array_lines.sp | drawn array extracted, with column 0's circuits, RBL's precharge and sense enable gate, every line held by a source | C_BL, C_RBL, C_WL from two opposite ramps (their leakage cancels), G_BL, the read current of the weakest column, the replica current at VDDL, VDDL/2 and VDDL/4, I_WL of one driver at half swing |
-| benches/model/read_path.sp | control and row decoder, sense enable gate driven by an RBL ramp at the replica's rates, four sense amplifiers at splits of 50 and 200 mV read both ways, four shifters each with a flip-flop load, a line of RBL's capacitance behind a precharge device | T_LOGIC, V_TRIP (DC), T_SAE, τ and T_LATCH, shifter delays, the PCH kick |
+| benches/model/read_path.sp | control and row decoder with the wordlines' capacitance, sense enable gate driven by an RBL ramp at the replica's rates, four sense amplifiers at splits of 20 and 100 mV read both ways, four shifters each with a flip-flop load, a line of RBL's capacitance behind a precharge device | T_LOGIC, T_SETTLE, V_TRIP (DC), T_SAE, T_ENABLE (SAE to SAED), τ and T_REGEN from the times at which the two splits grow to VDDH/2, T_OUT from the large split, shifter delays, the PCH kick |
 | benches/model/macro_read.sp | whole macro with the extracted array and the bench's flip-flops, one read of word 0 (benches/model.pattern) | the transistor reference: CLK to the last Q bit, CLK to the wordline and to SAE, split at SAE, from ngspice's measures on native time points, and Q checked by scripts/bench/measure/macro_check.tcl |
 
-The model then runs in Icarus (benches/model/model_tb.sv), reading word 15 and then word 0, and its CLK to the last Q change is compared with the reference. The reference runs beside the array deck, so a corner takes about 3 minutes of wall time (189 s on average in the sign-off run) and about 4 core-minutes.
+A wordline that has not come within 10% of VDDL by the end of the read path deck, 998 ns after CLK, has no settling time in that window. The deck then gives the window itself, the bench prints wordline_settled = 0 and says that the model's access is a lower bound, and that bound already exceeds the specification's 1 us. This is what the planted wordline driver fault does at every corner but ff.
+
+The model then runs in Icarus (benches/model/model_tb.sv), reading word 15 and then word 0, and its CLK to the last Q change is compared with the reference.
 
 | Corner | Model access | Transistors | Error | Model SAE | Transistors SAE | Model split | Transistors split |
 |---|---|---|---|---|---|---|---|
-| tt 27 C 0.55 V | 56.80 ns | 60.04 ns | 5.40% | 32.51 ns | 34.54 ns | 174.0 mV | 226.2 mV |
-| ss 0 C 0.5 V | 727.47 ns | 778.83 ns | 6.59% | 428.10 ns | 485.03 ns | 142.7 mV | 154.2 mV |
-| ff 70 C 0.6 V | 18.92 ns | 19.24 ns | 1.67% | 12.01 ns | 12.11 ns | 255.0 mV | 386.4 mV |
-| sf 0 C 0.5 V | 638.41 ns | 602.77 ns | 5.91% | 181.75 ns | 148.06 ns | 500.0 mV | 494.4 mV |
-| fs 70 C 0.5 V | 150.59 ns | 166.61 ns | 9.62% | 120.00 ns | 136.17 ns | 76.4 mV | 83.0 mV |
+| tt 27 C 0.55 V | 41.98 ns | 46.51 ns | 9.75% | 31.70 ns | 35.69 ns | 339.9 mV | 348.9 mV |
+| ss 0 C 0.5 V | 502.26 ns | 577.85 ns | 13.08% | 414.91 ns | 489.80 ns | 231.3 mV | 244.9 mV |
+| ff 70 C 0.6 V | 16.59 ns | 17.67 ns | 6.13% | 12.12 ns | 12.87 ns | 566.3 mV | 531.6 mV |
+| sf 0 C 0.5 V | 169.34 ns | 174.10 ns | 2.74% | 144.89 ns | 148.98 ns | 500.0 mV | 507.8 mV |
+| fs 70 C 0.5 V | 140.88 ns | 159.90 ns | 11.90% | 120.94 ns | 139.78 ns | 255.5 mV | 313.2 mV |
 
-From the model bench in the whole sign-off run that `.ci/run` made on a clean clone of commit dd1e707 (build/signoff/woonap/spec/model). The model's wordline time is within 0.4 ns of the transistors' at every corner but sf (50.8 against 47.8 ns).
+From the model bench in the whole sign-off run of commit 7b1f91b (`signoff run signoff/woonap.toml`, build/signoff/woonap/spec/model), which the clean-clone run in the README repeats. The model's wordline time (CLK to VDDL/2) is within 1.2 ns of the transistors' at every corner but sf (52.5 against 47.8 ns).
 
-The stage that the model gets most wrong is the split to SAE. At ss 0 C SAE comes 57 ns early (12%). In the reference RBL falls at about 1.6 V/us between 0.45 and 0.35 V, against 1.77 V/us from the replica's steady current, RWL's own coupling lifts RBL about 10 mV above the PCH kick, and below the trip RBL falls more slowly than the ramp on which the detector is timed. At sf 0 C SAE comes 34 ns late (23%): the fast NMOS conduct well before their wordline settles, so the two time constants of settling are too long there. The same early conduction makes the split at ff 70 C 255 mV against 386 mV, but there the sense delay hardly depends on the split, and the access agrees within 2%.
+The sense stage now takes 3.4 to 7.8 ns from SAE to the output latch's crossing, so the access is set by the split to SAE and the shifter. The stage that the model gets most wrong is still the split to SAE. At ss 0 C SAE comes 75 ns early (15%). In the reference RBL falls more slowly than the replica's steady current between 0.45 and 0.35 V, RWL's own coupling lifts RBL above the PCH kick, and below the trip RBL falls more slowly than the ramp on which the detector is timed. We have not yet found which of these takes the most. At fs 70 C SAE comes 19 ns early (13%) with a model split of 255 mV against 313 mV, which the sense stage hardly feels.
+
+Under the planted wordline driver fault the model and the transistors part. At ff 70 C the regular-threshold pull-up brings the wordline within 10% of VDDL only 891 ns after CLK, so the model reads in 899 ns, while the reference reads in 423 ns, because the cells pull RBL and the bitlines down long before their wordline settles. The model's settling stage holds for the drawn driver, whose wordline settles in 9 to 93 ns, and overstates a slow wordline's read.
 
 ### Failures and fixes
 
@@ -454,6 +527,7 @@ The stage that the model gets most wrong is the split to SAE. At ss 0 C SAE come
 - **Bitline capacitance from a fast ramp.** A 50 mV step in 20 ns gave 26 fF at ss against 37 fF at 1 MHz, since the sense amplifier's nodes follow the bitline through its pass gates only slowly at ss. At ff 70 C a slow ramp's current was swamped by leakage (the capacitance came out negative). Two opposite ramps at 0.67 V/us, whose currents are subtracted, give 32.6 fF at ss and 39.2 fF at ff.
 - **Shifter delay below zero at fs.** Timed from DL at VDDL/2, the shifter's delay for a falling Q was -8.7 ns at fs 70 C, because the shifter responds to DLB as well. Its delay is now taken from the crossing of DL and DLB.
 - **Reference timing after linearize.** At ff the reference's access after `linearize` onto 5 ns points was 15.8 ns, and 19.2 ns from ngspice's own measures on the native points. The reference now takes every time from `meas` before `linearize`, which only serves the pattern check and the plot.
+- **The model bench stopped under the wordline driver fault.** With the settling time measured on the decoder's wordline, the planted regular-threshold pull-up left the wordline below 90% of VDDL for the whole read path deck at tt, ss, sf and fs (at tt it stayed near 0 V), ngspice's measure failed and the bench exited, so the fault moved no figure. The deck now gives the window as a lower bound and prints wordline_settled = 0 (tests in tests/model.test).
 - **Model 12 to 17% fast at first.** With the split starting at the wordline's half swing from VDDL, and the detector measured on a straight ramp, SAE came 106 ns early at ss and the fs error was 17%. The wordline's settling, the replica current at three levels for the detector's ramp, the PCH kick and the bitline's conductance brought every corner within 10%.
 
 ## Self-test controller
@@ -473,7 +547,7 @@ rtl/woonap_bist.sv is a March C- controller on VDDH in sky130_fd_sc_hd: up w0, u
 
 Reset is asserted asynchronously so that CE falls even with CLK stopped.
 
-- `make bist` (scripts/bench/bist_bench.tcl, benches/bist/bist_tb.sv) runs the controller against the timed model in Icarus, with a good memory and eleven faults that the bench writes into the model's words after each access: stuck-at 0 and 1, a cell that cannot rise and one that cannot fall, two addresses on one word, an address on no word, four coupling faults between words and a state coupling within a word. Each case runs at two read timings (the model's ss default, about 730 ns, and about 970 ns) and must give its expected verdict, first failing address, element and background. One coupling fault is caught only by a descending element, and the state coupling only by the checkerboard.
+- `make bist` (scripts/bench/bist_bench.tcl, benches/bist/bist_tb.sv) runs the controller against the timed model in Icarus, with a good memory and eleven faults that the bench writes into the model's words after each access: stuck-at 0 and 1, a cell that cannot rise and one that cannot fall, two addresses on one word, an address on no word, four coupling faults between words and a state coupling within a word. Each case runs at two read timings (the model's ss default, about 502 ns, and about 965 ns) and must give its expected verdict, first failing address, element and background. One coupling fault is caught only by a descending element, and the state coupling only by the checkerboard.
 - `make reset-test` (benches/bist/reset_tb.sv) counts every output bit that is X or Z after reset, first with CLK stopped.
 - `make flow` (scripts/bench/flow.tcl, flow/) runs the stock OpenROAD flow on sky130hd with its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries, a clock of 20 ns, a hundred times the macro's rate, and a 5% derate, and reads the router's violations and the worst setup and hold slack of each corner with the final parasitics.
 
