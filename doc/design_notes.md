@@ -216,19 +216,19 @@ Run of `make sense-circle` on commit 7b1f91b (schematic, without mismatch, offse
 
 Every point reads at the three conditions. The smallest split at SAE is twice what the VDDL latch saw at the same points, mostly because the bitline is lighter. The locked sense_mismatch row (20 samples at radius 2, pass gate 1.5 sigma weak and 1.3 offset sigmas of 10.63 mV, 13.8 mV, against the read) reads every sample at ss 0 C, tt 27 C and fs 70 C (sign-off run in the README).
 
-The column bench at the crossings of the specification's ranges (`tclsh scripts/studies/crossings.tcl column`, without mismatch) reads every bit:
+The column bench at the crossings of the specification's ranges (`tclsh scripts/studies/crossings.tcl column` on commit 16ae449, without mismatch, chgtol 1e-16 C) reads every bit:
 
 | Crossing | errors | split_mv |
 |---|---|---|
-| fast_hot_low (ff 70 C 0.5 V, VDDH 1.62 V) | 0 | 228.16 |
-| sf_hot (sf 70 C 0.5 V) | 0 | 372.79 |
-| fs_cold (fs 0 C 0.5 V, VDDH 1.98 V) | 0 | 160.89 |
-| sf_high (sf 0 C 0.6 V) | 0 | 604.8 |
-| fs_high (fs 70 C 0.6 V, VDDH 1.98 V) | 0 | 217.53 |
-| ff_rc_high (ff 70 C 0.6 V, high R and C) | 0 | 354.63 |
-| ss_rc_low (ss 0 C 0.5 V, low R and C) | 0 | 110.4 |
+| fast_hot_low (ff 70 C 0.5 V, VDDH 1.62 V) | 0 | 229.26 |
+| sf_hot (sf 70 C 0.5 V) | 0 | 373.46 |
+| fs_cold (fs 0 C 0.5 V, VDDH 1.98 V) | 0 | 160.54 |
+| sf_high (sf 0 C 0.6 V) | 0 | 604.76 |
+| fs_high (fs 70 C 0.6 V, VDDH 1.98 V) | 0 | 217.45 |
+| ff_rc_high (ff 70 C 0.6 V, high R and C) | 0 | 355.51 |
+| ss_rc_low (ss 0 C 0.5 V, low R and C) | 0 | 110.03 |
 
-That run used trtol=1 instead of the charge tolerance below.
+The same run with trtol=1 instead of the charge tolerance read every bit too, with splits within 1.1 mV of these.
 
 ### Failures and fixes
 
