@@ -41,7 +41,8 @@ if {[catch {
 
     # DECKS
     # The reference read of the whole macro is the longest run, so it runs
-    # beside the array deck, whose figures the read path deck needs.
+    # beside the array deck and then the read path deck, which needs the
+    # array's figures.
     set spice [file join $root spice]
     set benches [file join $root benches]
     set reference [file join $directory reference]
@@ -55,9 +56,8 @@ if {[catch {
     write_deck $array "model array lines" \
         [list $header $netlist $spice/column.spice $spice/well_junction.spice $benches/ic/retention.spice] \
         {} $benches/model/array_lines.sp
-    # A reference read that goes wrong misses some of its measures. Its
-    # pattern check below then stops the comparison.
-    run_ngspice [list $reference $array] 2 [list $reference]
+    set reference_run [runs::start_deck $reference]
+    run_ngspice [list $array] 1
 
     set lines [model::array_figures [files::read_file [file join $array deck.log]]]
     lassign [model::rbl_slopes $lines] slope slope_half slope_quarter
@@ -68,6 +68,12 @@ if {[catch {
             split_small $model::split_small split_large $model::split_large] \
         $benches/model/read_path.sp
     run_ngspice [list $path] 1
+
+    # A reference read that goes wrong misses some of its measures. Its
+    # pattern check below then stops the comparison.
+    runs::finish_deck $reference_run $reference
+    unset reference_run
+    model::check_log [files::read_file [file join $reference deck.log]] 1
     set blocks [model::path_figures [files::read_file [file join $path deck.log]]]
     if {![dict get $blocks wl_settled]} {
         puts stderr [format "model_bench: the wordline is not within 10%% of VDDL %.0f ns after the clock edge, so the model's settling time and access are lower bounds" \
@@ -117,6 +123,10 @@ if {[catch {
         puts stderr "model_bench: the reference read gave $errors wrong bits, so the model is not compared"
     }
 } message]} {
+    if {[info exists reference_run]} {
+        catch {exec kill {*}[pid $reference_run]}
+        catch {close $reference_run}
+    }
     puts stderr "model_bench: $message"
     exit 1
 }

@@ -56,6 +56,18 @@ proc runs::leaf_design {root writer} {
     return $design
 }
 
+# deck.sp in a folder, started in the background and ended by finish_deck
+proc runs::start_deck {folder} {
+    return [open "|sh -c {cd '$folder' && exec ngspice -b deck.sp > deck.log 2>&1}" r]
+}
+
+proc runs::finish_deck {channel folder} {
+    read $channel
+    if {[catch {close $channel}]} {
+        fail "ngspice failed in $folder (see deck.log)"
+    }
+}
+
 # deck.sp in each folder, at most jobs at a time, each leaving deck.log
 proc runs::run_decks {folders jobs} {
     set pending $folders
@@ -64,8 +76,7 @@ proc runs::run_decks {folders jobs} {
     while {[llength $pending] || [dict size $running]} {
         while {[dict size $running] < $jobs && [llength $pending]} {
             set pending [lassign $pending folder]
-            set channel [open "|sh -c {cd '$folder' && exec ngspice -b deck.sp > deck.log 2>&1}" r]
-            dict set running $channel $folder
+            dict set running [start_deck $folder] $folder
         }
         set channel [lindex [dict keys $running] 0]
         read $channel
