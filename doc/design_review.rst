@@ -129,5 +129,5 @@ shown to hold at every corner.
    * - 25
      - The CPU target had no working lever: the step cap is already below what the latches need, and a whole run on a slower 8-core machine took 80.5 minutes against CI's limit of 120.
      - Medium
-     - The locked function row adds only tt and ff, so the macro bench runs 12 times instead of 15. The array's netlist is the project's own with couplings under 0.25 fF merged to ground, which took 252 CPU s against 303 s for one macro run at sf 0 C. The sense path that regenerates from VDDH needs a charge tolerance of 1e-16 C, which costs 1.6 times the macro bench's CPU, and ngspice's subcircuit expansion takes a third of a macro run and grows faster than the number of kit devices in the deck. Open: the whole run is over its budget, with the attempts in signoff/pending.
+     - The locked function row adds only tt and ff, so the macro bench runs 12 times instead of 15. The array's netlist is the project's own with couplings under 0.25 fF merged to ground, which took 252 CPU s against 303 s for one macro run at sf 0 C. The sense path that regenerates from VDDH needs a charge tolerance of 1e-16 C, which costs 1.6 times the macro bench's CPU, spent in sub-nanosecond steps after every clock edge (subcircuit expansion takes 10 s of a run under signoff's settings). The model bench runs its read path deck beside the reference read, and the three longest benches have a 60 minute time-out for slower machines. Open: the whole run took 344 core-minutes and 57 minutes of wall time, which a machine 2.7 times slower would take past CI's limit, with the attempts in signoff/pending.
      - bench table and CPU time in README.md, from a whole run of .ci/run; cpu_budget in signoff/pending

@@ -29,7 +29,7 @@ The ports, the operation, the results at every corner, the body-bias generator, 
 
 ## Results
 
-Unless a row says otherwise, the figures come from the whole sign-off run of commit 7b1f91b (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), in which every row was met and two planted faults, since mended, went uncaught. The macro, energy, standby, start-up and retention benches simulate the drawn array with the periphery on the schematic. Their array netlist is the project's own (build/extracted/array_grounded.spice from `make extract`): Magic's extraction with every coupling under 0.25 fF merged to ground on both its nets, which signoff matches to the schematic and which keeps 1921.6 fF of capacitance against Magic's 1649.8 fF. The cell and column benches simulate their cells' schematics. The model rows compare the timed model with one read of the whole macro on the extracted array. Worst means the worst over the corners and temperatures that the row names.
+Unless a row says otherwise, the figures come from the whole run of `.ci/run` on a clean clone of commit b89cf45 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), in which every row was met and every planted fault was caught. The macro, energy, standby, start-up and retention benches simulate the drawn array with the periphery on the schematic. Their array netlist is the project's own (build/extracted/array_grounded.spice from `make extract`): Magic's extraction with every coupling under 0.25 fF merged to ground on both its nets, which signoff matches to the schematic and which keeps 1921.6 fF of capacitance against Magic's 1649.8 fF. It is faster than Magic's netlist (252 against 303 CPU s for one macro run at sf 0 C), so every bench uses it. The cell and column benches simulate their cells' schematics. The model rows compare the timed model with one read of the whole macro on the extracted array. Worst means the worst over the corners and temperatures that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -55,11 +55,11 @@ Unless a row says otherwise, the figures come from the whole sign-off run of com
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | met (extracted array) |
 | Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.89 uA | ff | missed (extracted array) |
 
-With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS. All four planted faults are caught: the generator's PMOS gate on VB by the standby budget row, the deep n-well drawn one column short by the array's LVS, a wordline driver drawn with a regular-threshold PMOS by the model's read access (above 1 us at tt, ss, sf and fs, where the wordline never comes within 10% of VDDL in the model bench's window), and a March C- element run upward by the self-test bench. Outside CI, `make sense-offset` measures an offset sigma of 10.52 mV at most with a mean within 1.31 mV of zero, `make sense-circle` reads every point of the joint 4 sigma circle at ss 0 C, tt 27 C and fs 70 C, and `make crossings` finds every block working at every crossing. The macro draws more standby power than the 256 flip-flops that it would replace, 11 times at tt and 94 times at ff 70 C (doc/datasheet.md). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
+With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS. All four planted faults are caught: the generator's PMOS gate on VB by the standby budget row, the deep n-well drawn one column short by the array's LVS, a wordline driver drawn with a regular-threshold PMOS by the model's read access (above 1 us at tt, ss, sf and fs, where the wordline never comes within 10% of VDDL in the model bench's window), and a March C- element run upward by the self-test bench. Outside CI, `make sense-offset` (commit 7b1f91b) measures an offset sigma of 10.52 mV at most with a mean within 1.31 mV of zero, `make sense-circle` (commit 7b1f91b) reads every point of the joint 4 sigma circle at ss 0 C, tt 27 C and fs 70 C, and the column bench reads every bit at every crossing of the specification's ranges (commit 16ae449). `make crossings` last found every block working at every crossing before the sense path regenerated from VDDH. The macro draws more standby power than the 256 flip-flops that it would replace, 11 times at tt and 94 times at ff 70 C (doc/datasheet.md). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the machine, which this project needs and does not provide. It runs every bench of `signoff/woonap.toml` at the corners and over the mismatch samples that the locked limits in `signoff/woonap.limits.toml` ask for, and compares each figure with its limit. Only a last line of SIGNOFF PASS is signed off. `signoff/array.toml` ends SIGNOFF PASS. `signoff/woonap.toml` ends SIGNOFF OPEN when everything that fails stands in [signoff/pending](signoff/pending) with its reason; `make pending` prints the list.
+The project is judged by `signoff`, the sign-off command installed on the machine, which this project needs and does not provide. It runs every bench of `signoff/woonap.toml` at the corners and over the mismatch samples that the locked limits in `signoff/woonap.limits.toml` ask for, and compares each figure with its limit. Only a last line of SIGNOFF PASS is signed off. `signoff/array.toml` and `signoff/woonap.toml` both end SIGNOFF PASS in the run above. [signoff/pending](signoff/pending) holds what is open beyond the checks that signoff makes, under the project's own keys, which signoff does not judge and `.ci/run` prints after the sign-off runs: the CPU target, a simulator step control for the sense enables, and the drowsy retention mode. `make pending` prints the list.
 
 ## Getting started
 
@@ -74,23 +74,27 @@ make test     # the tests of the measurement scripts (after make extract)
 
 ## Benches
 
-Wall times of one run, from the file times of each run's deck and log (or command and log) in the whole run of `.ci/run` on a clean clone of commit dd1e707, on 8 cores with up to 8 simulations at once, so each includes sharing the machine.
+Times of each run from the file times of its command and log in the whole run of `.ci/run` on a clean clone of commit b89cf45, on 8 cores with up to 8 simulations at once, so each includes sharing the machine. Core-minutes are the sum of a bench's run times, each run on one core, except the model bench, which runs two decks at once for most of a run.
 
-| Bench | Circuit and stimulus | Prints | Runs | Wall time a run |
-|---|---|---|---|---|
-| cell | one column of 16 cells with its generator, butterfly with the wordline at VDDL, BL sweep with it at VDDH (schematic) | read_snm_mv, write_margin_mv | 1000 (100 samples at 10 conditions) | 2.2 s (3.0 s at most) |
-| column | one column with its replica column, reads of a 1 and a 0, then again with the wordline 33 mV low and 11.6 mV of sense offset against the read (schematic) | errors, split_mv | 60 (20 samples at 3 corners) | 5.0 s (6.8 s at most) |
-| macro | whole macro with the extracted array, inputs from dfxtp_1 flip-flops on the falling edge, W0 = C, W15 = ~C, R0, R15, W0 = ~C, W15 = C, R0, R15, a CE-low cycle and R0, Q checked at every rising edge | errors, access_ns, write_ns | 15 | 307 s (386 s at most) |
-| energy | whole macro reading words 0 and 15 alternately at a 2 us period, eight reads, of which the fourth to the seventh are measured | read_pj | 1 | 325 s |
-| standby | whole macro with CLK parked low, then high, each followed by a read whose Q is checked | idd_ua, errors | 2 | 295 s (326 s at most) |
-| startup | two copies of the extracted array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 47.4 s (51.9 s at most) |
-| retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 20.1 s (23.6 s at most) |
-| model | the array's lines and the read path's blocks at the corner, the timed model in Icarus with their figures, and one read of the whole macro with the extracted array as its reference | access_ns, transistor_access_ns, access_error_pct and the model's parameters | 5 | 189 s (231 s at most) |
-| bist | March C- controller against the timed model in Icarus, a good memory and eleven faulty ones at two read timings | failures | 1 | 0.7 s |
-| reset | the controller's reset in Icarus | unknown_outputs | 1 | 0.0 s |
-| flow | stock OpenROAD flow of the controller on sky130hd, slack read at the slow and fast libraries | router_violations, setup_slack_ns, hold_slack_ns | 1 | 139 s |
+| Bench | Circuit and stimulus | Prints | Runs | Time a run | Core-minutes |
+|---|---|---|---|---|---|
+| cell | one column of 16 cells with its generator, butterfly with the wordline at VDDL, BL sweep with it at VDDH (schematic) | read_snm_mv, write_margin_mv | 1000 (100 samples at 10 conditions) | 2.8 s (5.1 s at most) | 46.7 |
+| column | one column with its replica column, reads of a 1 and a 0, then again with the wordline 33 mV low and 13.8 mV of sense offset against the read (schematic) | errors, split_mv | 60 (20 samples at 3 corners) | 11.3 s (15.0 s at most) | 11.3 |
+| macro | whole macro with the extracted array, inputs from dfxtp_1 flip-flops on the falling edge, W0 = C, W15 = ~C, R0, R15, W0 = ~C, W15 = C, R0, R15, a CE-low cycle and R0, Q checked at every rising edge | errors, access_ns, write_ns | 12 | 834 s (970 s at most) | 166.8 |
+| energy | whole macro reading words 0 and 15 alternately at a 2 us period, eight reads, of which the fourth to the seventh are measured | read_pj | 1 | 878 s | 14.6 |
+| standby | whole macro with CLK parked low, then high, each followed by a read whose Q is checked | idd_ua, errors | 2 (tt, and ff for the stretch row) | 584 s (656 s at most) | 19.5 |
+| startup | two copies of the extracted array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 67.6 s (114 s at most) | 11.3 |
+| retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 18.0 s (19.5 s at most) | 1.5 |
+| model | the array's lines and the read path's blocks at the corner, the timed model in Icarus with their figures, and one read of the whole macro with the extracted array as its reference | access_ns, transistor_access_ns, access_error_pct and the model's parameters | 5 | 318 s (426 s at most) | 26.5 |
+| bist | March C- controller against the timed model in Icarus, a good memory and eleven faulty ones at two read timings | failures | 1 | 0.6 s | 0.0 |
+| reset | the controller's reset in Icarus | unknown_outputs | 1 | 0.1 s | 0.0 |
+| flow | stock OpenROAD flow of the controller on sky130hd, slack read at the slow and fast libraries | router_violations, setup_slack_ns, hold_slack_ns | 1 | 161 s | 2.7 |
+| generator gate fault | `make netlist extract` on the patched copy, then the standby bench at tt | standby_budget | 1 | 684 s | 11.4 |
+| wordline driver fault | the model bench at five corners on the patched copy, two at a time | model_read_access | 5 | 205 s (299 s at most) | 17.1 |
+| march order fault | the bist bench on the patched copy | bist_bench | 1 | 0.6 s | 0.0 |
+| array configuration | DRC, LVS and extraction of the drawn array, the start-up bench on it at three corners, and the deep n-well fault | | 3 | 58.3 s (66.3 s at most) | 3.5 |
 
-The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 29.8 minutes of wall time and 184.7 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against the budget of 180 core-minutes, 2.6% over it. The run of commit 77561f1, one commit earlier with the column bench's step capped at 10 ns (about 1.4 core-minutes less over its 60 runs), took 31.1 minutes and 178.9 core-minutes, so the two differ mostly by the spread between runs of the same benches. The runs of 4542d25 and 5768977, whose benches are those of dd1e707, took 29.7 and 29.6 minutes and 182.5 and 182.0 core-minutes. This stands in signoff/pending.
+The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 57.1 minutes of wall time and 344.3 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against the target of 150 core-minutes. The run of commit f5e221f, whose benches differ only in the model bench's order of decks, took 58.3 minutes and 312.9 core-minutes, with about 25 core-minutes of other runs on the machine beside it, so the two differ mostly by the spread between runs on this machine. The faults are planted only after every row has run, and the last row to start is the standby bench at ff, so the sign-off's wall time is about 44 minutes of rows and 11 of faults. The sense latch needs a charge tolerance of 1e-16 C, which costs about 1.6 times a whole-macro run (doc/design_notes.md, CPU), and the target stands in signoff/pending with three recorded attempts. On a machine 1.7 times slower than the one that made these figures the whole run would take about 97 minutes, within CI's limit of 120, and on one 2.7 times slower about 154 minutes, over it. A macro run would take up to about 44 minutes there, so the macro, energy and standby benches have a time-out of 60 minutes instead of signoff's 30.
 
 ## Layout of the project
 

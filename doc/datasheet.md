@@ -53,7 +53,7 @@ Q        ==== previous read =================X=========== this read ============
 
 ## Results
 
-The figures come from the whole sign-off run of commit 7b1f91b (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic, with couplings under 0.25 fF merged to ground, and the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
+The figures come from the whole sign-off run in `.ci/run` on a clean clone of commit b89cf45 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic, with couplings under 0.25 fF merged to ground, and the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ Every row of the specification is met. The stretch standby row at ff 70 C misses
 
 ## Read path
 
-The plots of this datasheet are drawn by `make plots` (scripts/studies/plots.tcl) from the sign-off run above and from the studies named under each.
+The plots of this datasheet are drawn by `make plots` (scripts/studies/plots.tcl) from the sign-off run above and from the studies named under each. The plot of VB at each corner was drawn on commit 4542d25 from `make cell-study`, and the bitcell and generator have not changed since.
 
 ![Read at ss 0 C](read_ss.png)
 
@@ -158,7 +158,7 @@ The macro's figures are each rail's average current in the standby bench's windo
 | sf, 0 C, 0.5 V, VDDH 1.62 V | 6.49 nA | 1.05 nA | 6.2 |
 | fs, 70 C, 0.5 V, VDDH 1.98 V | 9264 nA | 20.1 nA | 461 |
 
-Current from both rails at every corner, the plot's figures. The macro's tt and ff figures come from the sign-off run above, and its ss, sf and fs figures from `signoff sim signoff/woonap.toml standby --corner ss,sf,fs` on commit 7b1f91b (extracted array). In that run at fs 70 C the read after CLK was parked high for 20 us put the wrong word on Q (32 bits over its last two checks), which the current does not depend on. The design notes give the cause, a simulator step that crossed the sense latch's regeneration.
+Current from both rails at every corner, the plot's figures. The macro's tt and ff figures come from the sign-off run above, and its ss, sf and fs figures from `signoff sim signoff/woonap.toml standby --corner ss,sf,fs` on commit b89cf45 (extracted array), which gave the same figures on commit 7b1f91b. In that run at fs 70 C the read after CLK was parked high for 20 us put the wrong word on Q (32 bits over its last two checks), which the current does not depend on. The design notes give the cause, a simulator step that crossed the sense latch's regeneration.
 
 The macro draws more than the flip-flops that it would replace at every corner. The flip-flops are built from high-threshold and standard devices on a 1.8 V rail and leak a few picoamps each, while the macro's low-threshold pull-ups and generator PMOS, forward biased by VB, leak nanoamps at 27 C and microamps at 70 C. The macro meets row 6 of the specification (0.5 uA at tt), but on this kit it does not lower the sleep power against dfxtp_1 flip-flops.
 

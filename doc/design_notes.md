@@ -170,9 +170,9 @@ In a read, RDEN rises, RST falls and PASS rises, so the sense nodes follow the b
 
 ### Read at ss 0 C
 
-The macro bench reads its pattern at ss 0 C, 0.5 V in 575.0 ns, against 783.7 ns with the VDDL latch (whole sign-off run of commit 7b1f91b, extracted array). The model bench's one read of word 0 there fires SAE at 490 ns with 245 mV of split on column 0, and the last Q bit follows 88 ns later, of which the level shifter takes about 77 ns. The data bitline is lighter than before (20.3 fF against 32.6 fF at ss, model bench), since the sense node sits behind an NMOS pass gate that is off outside the read and carries about 8 fF of gates.
+The macro bench reads its pattern at ss 0 C, 0.5 V in 575.0 ns, against 783.7 ns with the VDDL latch (whole sign-off run in `.ci/run` on a clean clone of commit b89cf45, extracted array, the same figure as on commit 7b1f91b). The model bench's one read of word 0 there fires SAE at 490 ns with 245 mV of split on column 0, and the last Q bit follows 88 ns later, of which the level shifter takes about 77 ns. The data bitline is lighter than before (20.3 fF against 32.6 fF at ss, model bench), since the sense node sits behind an NMOS pass gate that is off outside the read and carries about 8 fF of gates.
 
-Read energy at tt is 3.49 pJ (whole sign-off run of commit 7b1f91b), against 2.80 pJ with the VDDL latch. The split of the first sizing (`make energy-split`, 3.77 pJ, sum of the blocks within 0.4% of the bench) gave the level shifters 1.05 pJ, the sense enable gate and its five lines 0.81 pJ and the sense amplifiers 0.66 pJ from VDDH. The second sizing cut the latch PMOS from 4 to 3 um, the header from 2 to 1 um and the tail to minimum, and narrowed the line drivers.
+Read energy at tt is 3.49 pJ (the same run), against 2.80 pJ with the VDDL latch. The split of the first sizing (`make energy-split`, 3.77 pJ, sum of the blocks within 0.4% of the bench) gave the level shifters 1.05 pJ, the sense enable gate and its five lines 0.81 pJ and the sense amplifiers 0.66 pJ from VDDH. The second sizing cut the latch PMOS from 4 to 3 um, the header from 2 to 1 um and the tail to minimum, and narrowed the line drivers.
 
 ### Offset
 
@@ -243,7 +243,7 @@ The same run with trtol=1 instead of the charge tolerance read every bit too, wi
 
 ### CPU
 
-The whole sign-off run is timed from `.ci/run` on a clean clone (README). These runs show where the time goes. Each is one ngspice run of one deck, timed by `/usr/bin/time` on this machine's eight cores with up to eight runs at once. The first two were timed on commit 4b5948a, which brought in the grounded netlist, and the others on commit 7b1f91b.
+The whole sign-off run is timed from `.ci/run` on a clean clone (README). These runs show where the time goes. Each is one ngspice run of one deck, timed by `/usr/bin/time` on this machine's eight cores with other runs beside it. The first two were timed on commit 4b5948a, which brought in the grounded netlist, the next six on commit 7b1f91b, and the last two on the macro deck of commit f5e221f at tt 70 C, copied out of a sign-off run.
 
 | Run | CPU time | Result |
 |---|---|---|
@@ -254,11 +254,12 @@ The whole sign-off run is timed from `.ci/run` on a clean clone (README). These 
 | macro at fs 70 C, default chgtol | 573 s | 50 wrong bits |
 | macro at fs 70 C, chgtol 1e-15 C | 755 s | 32 wrong bits |
 | macro at fs 70 C and tt, trapezoidal method, default chgtol | 506 and 527 s | every bit right, but access 511 and 505 ns against 160 and 45 ns, the latch resolving late |
-| macro at tt, first 6.1 us only, chgtol 1e-16 C | 488 s, of which 323 s subcircuit expansion and 150 s analysis | |
-| the same deck expanded only, without the bench's flip-flops | 171 s | |
-| the array alone expanded (retention deck) | 33 s | |
+| macro at tt 70 C with signoff's start-up file (ngbehavior=hsa) | 701 s | 9.6 s subcircuit expansion, 4.1 s parsing, 693 s analysis |
+| the same deck without signoff's start-up file | 854 s | 258 s subcircuit expansion, 75 s parsing |
 
-The charge tolerance costs 1.6 times a macro run and cannot be eased while the latch needs it. ngspice spends a third of a macro run expanding subcircuits, and that time grows much faster than the number of kit devices in the deck (1872 in the array, 1221 in the periphery and 932 in the bench's 39 flip-flops and clock cells), because every instance of a kit MOSFET copies its model's bins. Fewer kit devices per deck is the lever left: the 23 input flip-flops of the macro, energy, standby and model decks are 552 devices, which the design review's finding 4 asks for.
+The charge tolerance costs 1.6 times a macro run and cannot be eased while the latch needs it. Our first timings of subcircuit expansion (323 s of a 488 s run of the first 6.1 us) were taken on copies of the decks run without signoff's start-up file, and they led us to take expansion for a third of every macro run. Under signoff's settings, which CI uses, it takes 10 s. The analysis takes the rest. In the run above it accepted 7904 time points and rejected 2902 in 39085 Newton iterations, and loading the devices took 524 s, 13.4 ms an iteration. 6540 of the accepted steps were shorter than 1 ns, in the first tens of nanoseconds after each clock edge, where the charge tolerance holds every switching node to 1e-16 C. The 1042 steps of 10 ns or more cover 20.4 of the 22.1 us. Fewer devices per deck would shorten each iteration but not cut their number, and the bench's 23 input flip-flops are 552 of the 4025 kit devices of a macro deck.
+
+In `.ci/run` the faults are planted only after every row has run, and signoff gives each of the three faults a third of the cores. The wordline driver fault then runs the model bench at five corners two at a time, which took 887 s of wall time on commit f5e221f, while the generator gate fault's one standby run took 652 s. The model bench used to start its read path deck only when both the reference read and the array deck had ended. It now starts it as soon as the array deck ends, beside the reference read, which takes about 80 s off a model run at ss (the reference read alone takes 275 s there).
 
 ## Rail-current measurements and the energy split
 
@@ -301,7 +302,7 @@ Simulations at the flat node names of the extracted array do not run on the sche
 | ff_rc_high (ff 70 C 0.6 V, VDDH 1.98 V, high R and C) | vb_mv=358.38, read_snm_mv=152.34, write_margin_mv=599.97 | errors=0, split_mv=249.96 | settle_us=9.726, vb_mv=364.77, vb_end_low_mv=364.77, vb_end_high_mv=364.77 | errors=0, cells=256 | errors=0, access_ns=15, write_ns=1.893 |
 | ss_rc_low (ss 0 C 0.5 V, VDDH 1.62 V, low R and C) | vb_mv=266.83, read_snm_mv=153.1, write_margin_mv=500 | errors=0, split_mv=56.17 | settle_us=350.64, vb_mv=282.49, vb_end_low_mv=282.46, vb_end_high_mv=282.46 | errors=0, cells=256 | errors=0, access_ns=654.76, write_ns=2.51 |
 
-Every block works at every crossing. At fs 70 C, 0.6 V the column bench's two stressed reads (wordline 33 mV low, 11.6 mV of offset against the read) first came out wrong with gear and a 10 ns step cap, although the latch nodes saw a split of about 125 mV at SAE: they still held the previous decision's levels, the low one about 0.1 V below the high one. With the step capped at 5 ns they read right, and so did all 20 mismatch samples of the sense_mismatch row run at that crossing (`signoff sim benches/crossings/crossings.toml column --corner fs_high --at temp=70 --at vdd=0.6`, where the 10 ns cap had left 15 of 20 wrong). The cap changes the sense_mismatch row at ss 0 C from 5 to 4 failing samples of 20 (`signoff sim signoff/woonap.toml column --corner ss`). The same kind of fault hid in the standby bench (Failures and fixes, Benches).
+Every block worked at every crossing with the VDDL latch. Of these benches only the column bench was run at the crossings again with the sense path that regenerates from VDDH (Sense path regenerating from VDDH). At fs 70 C, 0.6 V the column bench's two stressed reads (wordline 33 mV low, 11.6 mV of offset against the read) first came out wrong with gear and a 10 ns step cap, although the latch nodes saw a split of about 125 mV at SAE: they still held the previous decision's levels, the low one about 0.1 V below the high one. With the step capped at 5 ns they read right, and so did all 20 mismatch samples of the sense_mismatch row run at that crossing (`signoff sim benches/crossings/crossings.toml column --corner fs_high --at temp=70 --at vdd=0.6`, where the 10 ns cap had left 15 of 20 wrong). The cap changes the sense_mismatch row at ss 0 C from 5 to 4 failing samples of 20 (`signoff sim signoff/woonap.toml column --corner ss`). The same kind of fault hid in the standby bench (Failures and fixes, Benches).
 
 ## Array layout
 
@@ -515,7 +516,7 @@ The model then runs in Icarus (benches/model/model_tb.sv), reading word 15 and t
 | sf 0 C 0.5 V | 169.34 ns | 174.10 ns | 2.74% | 144.89 ns | 148.98 ns | 500.0 mV | 507.8 mV |
 | fs 70 C 0.5 V | 140.88 ns | 159.90 ns | 11.90% | 120.94 ns | 139.78 ns | 255.5 mV | 313.2 mV |
 
-From the model bench in the whole sign-off run of commit 7b1f91b (`signoff run signoff/woonap.toml`, build/signoff/woonap/spec/model), which the clean-clone run in the README repeats. The model's wordline time (CLK to VDDL/2) is within 1.2 ns of the transistors' at every corner but sf (52.5 against 47.8 ns).
+From the model bench in the whole sign-off run in `.ci/run` on a clean clone of commit b89cf45 (`signoff run signoff/woonap.toml`, build/signoff/woonap/spec/model), which gave the same figures on commit 7b1f91b. The model's wordline time (CLK to VDDL/2) is within 1.2 ns of the transistors' at every corner but sf (52.5 against 47.8 ns).
 
 The sense stage now takes 3.4 to 7.8 ns from SAE to the output latch's crossing, so the access is set by the split to SAE and the shifter. The stage that the model gets most wrong is still the split to SAE. At ss 0 C SAE comes 75 ns early (15%). In the reference RBL falls more slowly than the replica's steady current between 0.45 and 0.35 V, RWL's own coupling lifts RBL above the PCH kick, and below the trip RBL falls more slowly than the ramp on which the detector is timed. We have not yet found which of these takes the most. At fs 70 C SAE comes 19 ns early (13%) with a model split of 255 mV against 313 mV, which the sense stage hardly feels.
 
