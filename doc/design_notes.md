@@ -257,7 +257,7 @@ The whole sign-off run is timed from `.ci/run` on a clean clone (README). These 
 | macro at tt 70 C with signoff's start-up file (ngbehavior=hsa) | 701 s | 9.6 s subcircuit expansion, 4.1 s parsing, 693 s analysis |
 | the same deck without signoff's start-up file | 854 s | 258 s subcircuit expansion, 75 s parsing |
 
-The charge tolerance costs 1.6 times a macro run and cannot be eased while the latch needs it. Our first timings of subcircuit expansion (323 s of a 488 s run of the first 6.1 us) led us to take expansion for a third of every macro run. They match the run above without signoff's start-up file, and we take it that they were made the same way, since how they were run was not recorded. Under signoff's settings, which CI uses, it takes 10 s. The analysis takes the rest. In the run above it accepted 7904 time points and rejected 2902 in 39085 Newton iterations, and loading the devices took 524 s, 13.4 ms an iteration. 6540 of the accepted steps were shorter than 1 ns, in the first tens of nanoseconds after each clock edge, where the charge tolerance holds every switching node to 1e-16 C. The 1042 steps of 10 ns or more cover 20.4 of the 22.1 us. Fewer devices per deck would shorten each iteration but not cut their number, and the bench's 23 input flip-flops are 552 of the 4025 kit devices of a macro deck.
+The charge tolerance costs 1.6 times a macro run and cannot be eased while the latch needs it. The first timings of subcircuit expansion (323 s of a 488 s run of the first 6.1 us) had expansion take a third of every macro run. They match the run above without signoff's start-up file; how they were run was not recorded, so they are taken to have been made the same way. Under signoff's settings, which CI uses, expansion takes 10 s. The analysis takes the rest. In the run above it accepted 7904 time points and rejected 2902 in 39085 Newton iterations, and loading the devices took 524 s, 13.4 ms an iteration. 6540 of the accepted steps were shorter than 1 ns, in the first tens of nanoseconds after each clock edge, where the charge tolerance holds every switching node to 1e-16 C. The 1042 steps of 10 ns or more cover 20.4 of the 22.1 us. Fewer devices per deck would shorten each iteration but not cut their number, and the bench's 23 input flip-flops are 552 of the 4025 kit devices of a macro deck.
 
 In `.ci/run` the faults are planted only after every row has run, and signoff gives each of the three faults a third of the cores. The wordline driver fault then runs the model bench at five corners two at a time, which took 887 s of wall time on commit f5e221f, while the generator gate fault's one standby run took 652 s. The model bench used to start its read path deck only when both the reference read and the array deck had ended. It now starts it as soon as the array deck ends, beside the reference read, which takes about 80 s off a model run at ss (the reference read alone takes 275 s there).
 
