@@ -164,7 +164,7 @@ The macro draws more than the flip-flops that it would replace at every corner. 
 
 ## Parasitic bipolars
 
-The forward-biased source junctions are emitters of vertical bipolars that the MOSFET models leave out: n+ to p-well to deep n-well (npn, collector on VB) and p+ to n-well to substrate (pnp, collector on VSS). We scaled the kit's sky130_fd_pr__npn_05v5 and sky130_fd_pr__pnp_05v5 to the emitters' area and perimeter at every corner (`make bipolar`, schematic array with every block on its own rails).
+The forward-biased source junctions are emitters of vertical bipolars that the MOSFET models leave out: n+ to p-well to deep n-well (npn, collector on VB) and p+ to n-well to substrate (pnp, collector on VSS). The kit's sky130_fd_pr__npn_05v5 and sky130_fd_pr__pnp_05v5 were scaled to the emitters' area and perimeter at every corner (`make bipolar`, schematic array with every block on its own rails).
 
 | Corner | npn, fitted | pnp, fitted | Standby | Larger share |
 |---|---|---|---|---|

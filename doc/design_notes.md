@@ -4,7 +4,7 @@ These notes keep the sizing studies and every design failure met so far, with it
 
 ## Bitcell and generator sizing
 
-We sized the 6T cell on one column of 16 cells with its generator and its share of the deep n-well junction, in DC, with each storage node of the cell under test forced in turn for the butterfly. The deck is `benches/study/cell_sizing.sp` and `make cell-study` (scripts/studies/cell_study.tcl) reruns every point below. PD and PG are nfet_01v8_lvt 1.68/0.15 and 0.42/0.15 throughout, and the PU is pfet_01v8_lvt 0.42 um wide.
+The 6T cell was sized on one column of 16 cells with its generator and its share of the deep n-well junction, in DC, with each storage node of the cell under test forced in turn for the butterfly. The deck is `benches/study/cell_sizing.sp` and `make cell-study` (scripts/studies/cell_study.tcl) reruns every point below. PD and PG are nfet_01v8_lvt 1.68/0.15 and 0.42/0.15 throughout, and the PU is pfet_01v8_lvt 0.42 um wide.
 
 ### Pull-up length at a fixed well bias
 
@@ -45,7 +45,7 @@ Each entry is VB, then read SNM, both in mV, from `make cell-study` (PU L 0.6 um
 
 - A generator of 1 um devices (nfet_01v8_lvt and pfet_01v8, tried first) barely moved VB, because the lvt NMOS leaks 0.65 pA/um at tt against nanoamps of junction current.
 - With pfet_01v8 as the generator PMOS, VB could not rise at fs (230 mV at fs 70 C). The pfet_01v8_lvt leaks about 40 times the lvt NMOS per um, so 1 um of it balances 40 um of NMOS near VDDL/2.
-- We kept 40 um and 1 um. The larger pair gains nothing on the worst corner and draws more (8.3 nA against 4.9 nA a column at tt).
+- 40 um and 1 um were kept. The larger pair gains nothing on the worst corner and draws more (8.3 nA against 4.9 nA a column at tt).
 
 With the chosen sizes the worst nominal read SNM is 88 mV at sf 0 C. The 4 sigma goal then needs a sigma below 16 mV at that corner. Over 100 mismatch samples the cell bench's worst mean is 76.3 mV, at sf 0 C, with a sigma of 8.7 mV, so mean - 4 sigma is 41.6 mV (whole sign-off run, schematic). The mean falls below the nominal 88 mV because each sample keeps the smaller of its two lobes.
 
@@ -145,7 +145,7 @@ The latch of this closure regenerated from VDDL. `make sense-offset` measured it
 
 ## Sense path regenerating from VDDH
 
-We rebuilt the sense amplifier, its output latch and the sense enable gate so that the decision regenerates from VDDH, the only supply with gate drive at ss 0 C. Every figure in this section comes from the schematic of the column circuits, and the macro figures from the drawn array extracted with the periphery on its schematic.
+The sense amplifier, its output latch and the sense enable gate were rebuilt so that the decision regenerates from VDDH, the only supply with gate drive at ss 0 C. Every figure in this section comes from the schematic of the column circuits, and the macro figures from the drawn array extracted with the periphery on its schematic.
 
 ### Structure
 
@@ -188,7 +188,7 @@ Run of `make sense-offset` on commit 7b1f91b (schematic, chgtol 1e-16 C):
 
 The mean is within 2 mV at every condition, against 1.9 to 8.2 mV toward the previous decision with the VDDL latch, and its standard error over 64 samples is about 1.3 mV. The largest sigma sets the column bench's stress (1.3 sigmas against the read) and the circle's offsets. Both use 10.63 mV, the largest sigma of the same study run with trtol=1 before the charge tolerance was set, which is 1% above this run's 10.52 mV and so errs on the side of a harder read.
 
-We found the offset's parts with the kit's mismatch taken out of chosen devices (the model divides its threshold spread by the square root of the instance's mult, which was set to 1e6 in a copy of the netlist), at ss 0 C on an earlier sizing (4/0.3 um PMOS, sigma 10.4 mV): without the PMOS pair's mismatch the sigma fell to 5.1 mV, and without both pairs' to the staircase's 2 mV step. A 10 mV source in series with one gate moved the offset by 10 to 11 mV for a PMOS of the pair, 1 to 2.5 mV for an NMOS of the pair, and not measurably for the pass, return, header and tail devices.
+The offset's parts were found with the kit's mismatch taken out of chosen devices (the model divides its threshold spread by the square root of the instance's mult, which was set to 1e6 in a copy of the netlist), at ss 0 C on an earlier sizing (4/0.3 um PMOS, sigma 10.4 mV): without the PMOS pair's mismatch the sigma fell to 5.1 mV, and without both pairs' to the staircase's 2 mV step. A 10 mV source in series with one gate moved the offset by 10 to 11 mV for a PMOS of the pair, 1 to 2.5 mV for an NMOS of the pair, and not measurably for the pass, return, header and tail devices.
 
 ### Sense circle and sense under mismatch
 
@@ -239,7 +239,7 @@ The same run with trtol=1 instead of the charge tolerance read every bit too, wi
 - **A small PMOS pair.** In a test deck of 16 amplifiers outside the project, a pair of 1/0.3 um gave an offset sigma of 12 to 15 mV at ss 0 C. 4/0.3 um gave about 9 mV and 6/0.3 um hardly less, since the offset per mV of the pair's threshold difference rose from 1.1 to 1.2 as the pair widened.
 - **Read energy over the target.** The first sizes (PMOS 4/0.3 um, 2 um header, 1 um tail) read 3.77 pJ at tt, against the target of 3.6 pJ. The second sizing reads 3.48 pJ, with the offset sigma up from about 9 to 10.6 mV.
 - **The model at sf 0 C.** With the wordline taken as settled two driver time constants after half swing, the model's SAE came 34 ns late at sf 0 C. The new sense path takes only 25 ns after SAE there, so the access error rose to 19.1%, over the 15% limit. The settled time is now measured on the decoder's own wordline (CLK to within 10% of VDDL, model bench), which brings sf to 2.7%. At ss 0 C the same change moves SAE 16 ns earlier and the error rises from 10.4 to 13.1%.
-- **A read at fs 70 C still decided wrong in one simulator step.** With chgtol=1e-16 C, the standby bench at fs 70 C (`signoff sim signoff/woonap.toml standby --corner ss,sf,fs`, which CI does not run at fs) read word 0 after CLK was parked high for 20 us as the previous word. Run again with more nodes saved, the same deck read that word right and the word before it wrong in column 0, where one accepted step of 3.4 ns took FIRE from 0.21 to 1.66 V, PASS and HDR to VSS, SAE to VDDH and the sense nodes from 0.295 and 0.581 V to 1.93 and 0.04 V, the wrong way round for a 286 mV split. A latch whose offset sigma is about 10 mV cannot resolve a split of that size the wrong way, so we take this for ngspice's step control and not the design. A bench's verdict can therefore change with its step history. Open: every bench of the sign-off run reads right at its corners, and the fix is a step control that cannot cross the sense enables, at a cost that the CPU budget does not yet allow.
+- **A read at fs 70 C still decided wrong in one simulator step.** With chgtol=1e-16 C, the standby bench at fs 70 C (`signoff sim signoff/woonap.toml standby --corner ss,sf,fs`, which CI does not run at fs) read word 0 after CLK was parked high for 20 us as the previous word. Run again with more nodes saved, the same deck read that word right and the word before it wrong in column 0, where one accepted step of 3.4 ns took FIRE from 0.21 to 1.66 V, PASS and HDR to VSS, SAE to VDDH and the sense nodes from 0.295 and 0.581 V to 1.93 and 0.04 V, the wrong way round for a 286 mV split. A latch whose offset sigma is about 10 mV cannot resolve a split of that size the wrong way, so it is taken for ngspice's step control and not the design. A bench's verdict can therefore change with its step history. Open: every bench of the sign-off run reads right at its corners, and the fix is a step control that cannot cross the sense enables, at a cost that the CPU budget does not yet allow.
 
 ### CPU
 
@@ -306,7 +306,7 @@ Every block worked at every crossing with the VDDL latch. Of these benches only 
 
 ## Array layout
 
-We draw the array in Magic from one Tcl script, layout/array.tcl (`make layout`, which writes array.gds and the .mag files into build/layout). The script paints four cells from boxes (the bitcell, the replica cell, the tap cell of the strap rows and the generator) and places them in loops, with the wordlines, rings, buses and labels drawn as explicit wires. `make picture` renders doc/array.png from the GDS.
+The array is drawn in Magic from one Tcl script, layout/array.tcl (`make layout`, which writes array.gds and the .mag files into build/layout). The script paints four cells from boxes (the bitcell, the replica cell, the tap cell of the strap rows and the generator) and places them in loops, with the wordlines, rings, buses and labels drawn as explicit wires. `make picture` renders doc/array.png from the GDS.
 
 ![Drawn array](array.png)
 
@@ -406,7 +406,7 @@ Run times on the extracted array, on a machine shared with other work (up to fou
 
 ## Standby split and parasitic bipolars
 
-We split the idle macro's standby current into its parts and estimated the vertical bipolars under the forward-biased junctions. Every figure in this section comes from the schematic with estimated wire loads.
+The idle macro's standby current is split into its parts here, with an estimate of the vertical bipolars under the forward-biased junctions. Every figure in this section comes from the schematic with estimated wire loads.
 
 ### How the split is measured
 
@@ -456,13 +456,13 @@ The junction divider that finding 12 put near 4 uA does not form. The p+ junctio
 
 At tt the macro draws 85.6 nA against the 500 nA of row 6. The generators take 46.9 nA against their 20 nA line, the cells 33.1 nA against 150 nA, the column circuits and SAE gate 1.6 nA against 60 nA, and VDDH 4.0 nA against 30 nA.
 
-We see no cheap fix that reaches the 2 uA stretch row without touching the cell or generator sizes. The one cheap saving is the shifter's output PMOS as a pfet_01v8_hvt, as its first inverter already is, which would save about 0.3 uA at ff 70 C (eight shifters at 36 nA), with a slower Q edge at 1.8 V. We have not made it. The remaining 6.4 uA come from the lvt pull-ups and the generator PMOS. Note also that fs 70 C 0.5 V draws more than ff (9.6 uA, `make bipolar`), since the PMOS are fast there.
+No cheap fix is seen that reaches the 2 uA stretch row without touching the cell or generator sizes. The one cheap saving is the shifter's output PMOS as a pfet_01v8_hvt, as its first inverter already is, which would save about 0.3 uA at ff 70 C (eight shifters at 36 nA), with a slower Q edge at 1.8 V. We have not made it. The remaining 6.4 uA come from the lvt pull-ups and the generator PMOS. Note also that fs 70 C 0.5 V draws more than ff (9.6 uA, `make bipolar`), since the PMOS are fast there.
 
 ### Parasitic bipolars
 
 The forward-biased n+ junctions are emitters of vertical npn devices with base and collector on VB (p-well and deep n-well), whose collector current flows from VB to VSS beside the n+ junction current. The forward-biased p+ junctions are emitters of vertical pnp devices with base on VB and collector on the substrate, whose collector current flows from VDDL straight to VSS. Neither is in the MOSFET models.
 
-The kit's sky130_fd_pr__npn_05v5 and sky130_fd_pr__pnp_05v5 come only as fixed-size subcircuits, which take no area parameter (mult only scales their mismatch). The npn comes with emitters of 1 by 1 um and 1 by 2 um, and the pnp with 0.68 by 0.68 um and 3.4 by 3.4 um. Their saturation currents (models_bjt.spice, after the fitting factors) are 4.01e-18 A and 7.26e-18 A for the npn, and 1.40e-18 A and 7.15e-18 A for the pnp. The pnp's current grows with the emitter's perimeter (five times for 25 times the area) rather than its area. We therefore give two estimates for each:
+The kit's sky130_fd_pr__npn_05v5 and sky130_fd_pr__pnp_05v5 come only as fixed-size subcircuits, which take no area parameter (mult only scales their mismatch). The npn comes with emitters of 1 by 1 um and 1 by 2 um, and the pnp with 0.68 by 0.68 um and 3.4 by 3.4 um. Their saturation currents (models_bjt.spice, after the fitting factors) are 4.01e-18 A and 7.26e-18 A for the npn, and 1.40e-18 A and 7.15e-18 A for the pnp. The pnp's current grows with the emitter's perimeter (five times for 25 times the area) rather than its area. Two estimates are therefore given for each:
 
 - By area, scaled from the smaller device, npn_05v5_W1p00L1p00 (1 um2) and pnp_05v5_W0p68L0p68 (0.4624 um2).
 - Fitted, with an area term and a perimeter term solved from the two sizes at the corner's own bias and applied to the emitters' area and perimeter.
@@ -483,7 +483,7 @@ No estimate comes near a tenth of the standby current. The largest is the npn at
 
 ### Failures and fixes
 
-- **gmin at 0 C.** ngspice puts gmin (1e-12 S by default) across every junction, about 0.3 pA at 0 C, which is as much as a junction passes there. In our first bipolar run the kit bipolars at ss and sf 0 C gave 0.27 pA of collector current a device (gmin times VB), and scaled to the emitters they seemed to exceed a tenth of standby at ss. Both study decks now set gmin to 1e-18 S. Standby then falls from 2.33 to 1.32 nA at ss 0 C and from 4.03 to 2.71 nA at sf 0 C, and VB at sf 0 C from 169 to 138 mV, while ff and tt move by less than 1.5%. The standby bench and the cell sizing study keep the default gmin, so their 0 C figures are partly gmin. The VB without generators of 247 to 248 mV at every 0 C corner, close to VDDL/2 as a divider of equal conductances would give, is likely one such figure. An operating point of the array without generators at the low gmin lost the cell states, so we have no sound figure for it yet.
+- **gmin at 0 C.** ngspice puts gmin (1e-12 S by default) across every junction, about 0.3 pA at 0 C, which is as much as a junction passes there. In the first bipolar run the kit bipolars at ss and sf 0 C gave 0.27 pA of collector current a device (gmin times VB), and scaled to the emitters they seemed to exceed a tenth of standby at ss. Both study decks now set gmin to 1e-18 S. Standby then falls from 2.33 to 1.32 nA at ss 0 C and from 4.03 to 2.71 nA at sf 0 C, and VB at sf 0 C from 169 to 138 mV, while ff and tt move by less than 1.5%. The standby bench and the cell sizing study keep the default gmin, so their 0 C figures are partly gmin. The VB without generators of 247 to 248 mV at every 0 C corner, close to VDDL/2 as a divider of equal conductances would give, is likely one such figure. An operating point of the array without generators at the low gmin lost the cell states, so there is no sound figure for it yet.
 
 ## Timed model
 
@@ -518,7 +518,7 @@ The model then runs in Icarus (benches/model/model_tb.sv), reading word 15 and t
 
 From the model bench in the whole sign-off run in `.ci/run` on a clean clone of commit b89cf45 (`signoff run signoff/woonap.toml`, build/signoff/woonap/spec/model), which gave the same figures on commit 7b1f91b. The model's wordline time (CLK to VDDL/2) is within 1.2 ns of the transistors' at every corner but sf (52.5 against 47.8 ns).
 
-The sense stage now takes 3.4 to 7.8 ns from SAE to the output latch's crossing, so the access is set by the split to SAE and the shifter. The stage that the model gets most wrong is still the split to SAE. At ss 0 C SAE comes 75 ns early (15%). In the reference RBL falls more slowly than the replica's steady current between 0.45 and 0.35 V, RWL's own coupling lifts RBL above the PCH kick, and below the trip RBL falls more slowly than the ramp on which the detector is timed. We have not yet found which of these takes the most. At fs 70 C SAE comes 19 ns early (13%) with a model split of 255 mV against 313 mV, which the sense stage hardly feels.
+The sense stage now takes 3.4 to 7.8 ns from SAE to the output latch's crossing, so the access is set by the split to SAE and the shifter. The stage that the model gets most wrong is still the split to SAE. At ss 0 C SAE comes 75 ns early (15%). In the reference RBL falls more slowly than the replica's steady current between 0.45 and 0.35 V, RWL's own coupling lifts RBL above the PCH kick, and below the trip RBL falls more slowly than the ramp on which the detector is timed. Which of these takes the most has not been found yet. At fs 70 C SAE comes 19 ns early (13%) with a model split of 255 mV against 313 mV, which the sense stage hardly feels.
 
 Under the planted wordline driver fault the model and the transistors part. At ff 70 C the regular-threshold pull-up brings the wordline within 10% of VDDL only 891 ns after CLK, so the model reads in 899 ns, while the reference reads in 423 ns, because the cells pull RBL and the bitlines down long before their wordline settles. The model's settling stage holds for the drawn driver, whose wordline settles in 9 to 93 ns, and overstates a slow wordline's read.
 
