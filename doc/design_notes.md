@@ -456,7 +456,7 @@ The junction divider that finding 12 put near 4 uA does not form. The p+ junctio
 
 At tt the macro draws 85.6 nA against the 500 nA of row 6. The generators take 46.9 nA against their 20 nA line, the cells 33.1 nA against 150 nA, the column circuits and SAE gate 1.6 nA against 60 nA, and VDDH 4.0 nA against 30 nA.
 
-No cheap fix is seen that reaches the 2 uA stretch row without touching the cell or generator sizes. The one cheap saving is the shifter's output PMOS as a pfet_01v8_hvt, as its first inverter already is, which would save about 0.3 uA at ff 70 C (eight shifters at 36 nA), with a slower Q edge at 1.8 V. We have not made it. The remaining 6.4 uA come from the lvt pull-ups and the generator PMOS. Note also that fs 70 C 0.5 V draws more than ff (9.6 uA, `make bipolar`), since the PMOS are fast there.
+No cheap fix is seen that reaches the 2 uA stretch row without touching the cell or generator sizes. The one cheap saving is the shifter's output PMOS as a pfet_01v8_hvt, as its first inverter already is, which would save about 0.3 uA at ff 70 C (eight shifters at 36 nA), with a slower Q edge at 1.8 V. It has not been made. The remaining 6.4 uA come from the lvt pull-ups and the generator PMOS. Note also that fs 70 C 0.5 V draws more than ff (9.6 uA, `make bipolar`), since the PMOS are fast there.
 
 ### Parasitic bipolars
 
