@@ -94,7 +94,7 @@ Times of each run from the file times of its command and log in the whole run of
 | march order fault | the bist bench on the patched copy | bist_bench | 1 | 0.6 s | 0.0 |
 | array configuration | DRC, LVS and extraction of the drawn array, the start-up bench on it at three corners, and the deep n-well fault | | 3 | 58.3 s (66.3 s at most) | 3.5 |
 
-The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 57.1 minutes of wall time and 344.3 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against the target of 150 core-minutes. The run of commit f5e221f, whose benches differ only in the model bench's order of decks, took 58.3 minutes and 312.9 core-minutes, with about 25 core-minutes of other runs on the machine beside it, so the two differ mostly by the spread between runs on this machine. The run of commit 836fcaa, with the benches of b89cf45, took 58.4 minutes and 354.1 core-minutes. The faults are planted only after every row has run, and the last row to start is the standby bench at ff, so the sign-off's wall time is about 44 minutes of rows and 11 of faults. The sense latch needs a charge tolerance of 1e-16 C, which costs about 1.6 times a whole-macro run (doc/design_notes.md, CPU), and the target stands in signoff/pending with three recorded attempts. On a machine 1.7 times slower than the one that made these figures the whole run would take about 97 minutes, within CI's limit of 120, and on one 2.7 times slower about 154 minutes, over it. A macro run would take up to about 44 minutes there, so the macro, energy and standby benches have a time-out of 60 minutes instead of signoff's 30.
+The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 57.1 minutes of wall time and 344.3 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against the target of 150 core-minutes. The run of commit f5e221f, whose benches differ only in the model bench's order of decks, took 58.3 minutes and 312.9 core-minutes, with about 25 core-minutes of other runs on the machine beside it, so the two differ mostly by the spread between runs on this machine. The run of commit 836fcaa, with the benches of b89cf45, took 58.4 minutes and 354.1 core-minutes, and that of 00d3801, with the same benches again, 50.0 minutes and 300.1 core-minutes, the lowest so far; runs of the same benches on this machine thus spread by about 18%. The faults are planted only after every row has run, and the last row to start is the standby bench at ff, so the sign-off's wall time is about 44 minutes of rows and 11 of faults. The sense latch needs a charge tolerance of 1e-16 C, which costs about 1.6 times a whole-macro run (doc/design_notes.md, CPU), and the target stands in signoff/pending with three recorded attempts. On a machine 1.7 times slower than the one that made these figures the whole run would take about 97 minutes, within CI's limit of 120, and on one 2.7 times slower about 154 minutes, over it. A macro run would take up to about 44 minutes there, so the macro, energy and standby benches have a time-out of 60 minutes instead of signoff's 30.
 
 ## Layout of the project
 
