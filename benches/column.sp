@@ -73,10 +73,24 @@ xpre_bl bl spare_bl pch vpre_bl precharge
 xpre_blb spare_blb blb pch vpre_blb precharge
 xpre_replica rbl rblb pch vddl precharge
 xwrite bl blb vss vss vss vss write_driver
-xsense bl blb pass hdr sae saed rst dl dlb vddl vddh_bench vss sense_amp
-xshift dl dlb q vddl vddh_bench vss level_shifter
+xsense bl blb pass hdr sae saed rst dl dlb sl sr vddl vddh_bench vss sense_amp
+xshift dl dlb q pull level vddl vddh_bench vss level_shifter
 xqload vss q vss vss vddh_bench vddh_bench qload sky130_fd_sc_hd__dfxtp_1
 xsae rbl rden pass hdr sae saed rst vddl vddh_bench vss sae_gate
+
+* WIRE LOADS, as in spice/column.spice and spice/woonap.spice
+csl sl vss 1f
+csr sr vss 1f
+cdl dl vss 1f
+cdlb dlb vss 1f
+cpull pull vss 0.5f
+clevel level vss 0.5f
+cq q vss 2f
+cpass pass vss 11f
+chdr hdr vss 11f
+csae sae vss 11f
+csaed saed vss 11f
+crst rst vss 11f
 
 * CONTROL, through kit drivers with real edges
 vpch_src pch_src 0 pwl(0 0 1000n 0 1001n {vddh} 2010n {vddh} 2011n 0 3000n 0 3001n {vddh} 4010n {vddh} 4011n 0 5000n 0 5001n {vddh} 6010n {vddh} 6011n 0 7000n 0 7001n {vddh} 8010n {vddh} 8011n 0)

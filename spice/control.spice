@@ -6,6 +6,12 @@ XCLK1 CLK CLKB VDDH VSS inv_h
 XCLK2 CLKB CLKI VDDH VSS inv_h
 XDEL1 CLKI CLKD1 VDDH VSS delay_h
 XDEL2 CLKD1 CLKD2 VDDH VSS delay_h
+* Wire estimates at 0.1 fF/um. The block is about 20 by 30 um, so a local
+* net is 5 um and CLKI, which reaches every gate group, 20 um.
+CCLKB CLKB VSS 0.5f
+CCLKI CLKI VSS 2f
+CCLKD1 CLKD1 VSS 1f
+CCLKD2 CLKD2 VSS 1f
 
 * INPUT LATCHES
 XLCE CE LOPEN CEL CELB VDDH VSS input_latch
@@ -14,6 +20,10 @@ XLA0 A0 LOPEN A0T A0C VDDH VSS input_latch
 XLA1 A1 LOPEN A1T A1C VDDH VSS input_latch
 XLA2 A2 LOPEN A2T A2C VDDH VSS input_latch
 XLA3 A3 LOPEN A3T A3C VDDH VSS input_latch
+CCEL CEL VSS 0.5f
+CCELB CELB VSS 1f $ to the wordline enable and precharge gates, 10 um
+CWEL WEL VSS 1f
+CWELB WELB VSS 0.5f
 
 * LATCH OPENING
 * The latches reopen only after CLKD2 falls, so new inputs reach the decoder
@@ -21,10 +31,13 @@ XLA3 A3 LOPEN A3T A3C VDDH VSS input_latch
 XLOP1 CLKI CLKD2 LOPENI VDDH VSS nor2_h
 XLOP2 LOPENI LOPENB VDDH VSS inv_h
 XLOP3 LOPENB LOPEN VDDH VSS inv4_h
+CLOPENI LOPENI VSS 0.5f
+CLOPENB LOPENB VSS 0.5f
 
 * WORDLINE ENABLE
 XWLE1 CLKD1 CLKI CEL WLENB VDDH VSS nand3_h
 XWLE2 WLENB WLEN VDDH VSS inv_h
+CWLENB WLENB VSS 0.5f
 
 * PRECHARGE
 * PCH stays low in a cycle with CE low, so the bitlines and RBL never float.
@@ -32,6 +45,9 @@ XPCH1 CLKI CLKD1 CLKNOR VDDH VSS nor2_h
 XPCH2 CLKNOR CELB PCHI VDDH VSS nor2_h
 XPCH3 PCHI PCHB VDDH VSS inv_h
 XPCH4 PCHB PCH VDDH VSS inv4_h
+CCLKNOR CLKNOR VSS 0.5f
+CPCHI PCHI VSS 0.5f
+CPCHB PCHB VSS 0.5f
 
 * WRITE AND READ ENABLES
 * WRITE follows PCH rather than the latched WE alone, so VWL is at VDDH only
@@ -42,6 +58,9 @@ XWEN1 WLEN WEL WENB VDDH VSS nand2_h
 XWEN2 WENB WEN VDDH VSS inv4_h
 XRD1 WLEN WELB RDENB VDDH VSS nand2_h
 XRD2 RDENB RDEN VDDH VSS inv_h
+CWRITEB WRITEB VSS 0.5f
+CWENB WENB VSS 0.5f
+CRDENB RDENB VSS 0.5f
 
 * SENSE ENABLE
 XSAE RBL RDEN PASS HDR SAE SAED RST VDDL VDDH VSS sae_gate

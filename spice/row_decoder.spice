@@ -22,6 +22,27 @@ XPH2I PH2B PH2 VDDH VSS inv_h
 XPH3N A2T A3T PH3B VDDH VSS nand2_h
 XPH3I PH3B PH3 VDDH VSS inv_h
 
+* PREDECODE LINES
+* Wire estimates at 0.1 fF/um. The predecode lines and WLEN run along the
+* 16 row gates, 30 um of rows at the array's 1.7 um pitch and its straps.
+CPL0 PL0 VSS 3f
+CPL1 PL1 VSS 3f
+CPL2 PL2 VSS 3f
+CPL3 PL3 VSS 3f
+CPH0 PH0 VSS 3f
+CPH1 PH1 VSS 3f
+CPH2 PH2 VSS 3f
+CPH3 PH3 VSS 3f
+CPL0B PL0B VSS 0.5f
+CPL1B PL1B VSS 0.5f
+CPL2B PL2B VSS 0.5f
+CPL3B PL3B VSS 0.5f
+CPH0B PH0B VSS 0.5f
+CPH1B PH1B VSS 0.5f
+CPH2B PH2B VSS 0.5f
+CPH3B PH3B VSS 0.5f
+CWLEN WLEN VSS 3f
+
 * ROW GATES
 XRG0 WLEN PL0 PH0 WLB0 VDDH VSS nand3_h
 XRG1 WLEN PL1 PH0 WLB1 VDDH VSS nand3_h
@@ -39,6 +60,23 @@ XRG12 WLEN PL0 PH3 WLB12 VDDH VSS nand3_h
 XRG13 WLEN PL1 PH3 WLB13 VDDH VSS nand3_h
 XRG14 WLEN PL2 PH3 WLB14 VDDH VSS nand3_h
 XRG15 WLEN PL3 PH3 WLB15 VDDH VSS nand3_h
+* WLB: each row gate sits beside its driver, 3 um.
+CWLB0 WLB0 VSS 0.3f
+CWLB1 WLB1 VSS 0.3f
+CWLB2 WLB2 VSS 0.3f
+CWLB3 WLB3 VSS 0.3f
+CWLB4 WLB4 VSS 0.3f
+CWLB5 WLB5 VSS 0.3f
+CWLB6 WLB6 VSS 0.3f
+CWLB7 WLB7 VSS 0.3f
+CWLB8 WLB8 VSS 0.3f
+CWLB9 WLB9 VSS 0.3f
+CWLB10 WLB10 VSS 0.3f
+CWLB11 WLB11 VSS 0.3f
+CWLB12 WLB12 VSS 0.3f
+CWLB13 WLB13 VSS 0.3f
+CWLB14 WLB14 VSS 0.3f
+CWLB15 WLB15 VSS 0.3f
 
 * WORDLINE DRIVERS
 XWD0 WLB0 WL0 VWL VSS wl_driver
@@ -61,11 +99,13 @@ XWD15 WLB15 WL15 VWL VSS wl_driver
 * REPLICA WORDLINE
 XRWI RDEN RWLB VDDH VSS inv_h
 XRWD RWLB RWL VWL VSS wl_driver
+CRWLB RWLB VSS 0.3f
 * RWL carries the load of a wordline, so that it rises as a wordline does
 * and SAE waits for the read wordline at sf 0 C.
 XRWLOAD RWL VSS rwl_load
 
 * WORDLINE SUPPLY
 XVWL WRITE VWL VDDL VDDH VSS vwl_switch
+CVWL VWL VSS 3.5f $ along the 17 drivers, 35 um
 
 .ends row_decoder

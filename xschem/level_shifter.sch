@@ -7,6 +7,8 @@ E {}
 C {ipin.sym} -400 30 0 0 {name=p_A lab=A}
 C {ipin.sym} -400 60 0 0 {name=p_AB lab=AB}
 C {opin.sym} -400 90 0 0 {name=p_Y lab=Y}
+C {iopin.sym} -400 210 0 0 {name=p_PULL lab=PULL}
+C {iopin.sym} -400 240 0 0 {name=p_LEVEL lab=LEVEL}
 C {iopin.sym} -400 120 0 0 {name=p_VDDL lab=VDDL}
 C {iopin.sym} -400 150 0 0 {name=p_VDDH lab=VDDH}
 C {iopin.sym} -400 180 0 0 {name=p_VSS lab=VSS}

@@ -13,6 +13,8 @@ C {ipin.sym} -400 180 0 0 {name=p_SAED lab=SAED}
 C {ipin.sym} -400 210 0 0 {name=p_RST lab=RST}
 C {opin.sym} -400 240 0 0 {name=p_DL lab=DL}
 C {opin.sym} -400 270 0 0 {name=p_DLB lab=DLB}
+C {iopin.sym} -400 390 0 0 {name=p_SL lab=SL}
+C {iopin.sym} -400 420 0 0 {name=p_SR lab=SR}
 C {iopin.sym} -400 300 0 0 {name=p_VDDL lab=VDDL}
 C {iopin.sym} -400 330 0 0 {name=p_VDDH lab=VDDH}
 C {iopin.sym} -400 360 0 0 {name=p_VSS lab=VSS}

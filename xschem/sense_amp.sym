@@ -18,6 +18,8 @@ L 4 -80 -40 -60 -40 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
 L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 -80 60 -60 60 {}
 L 4 60 -20 80 -20 {}
 L 4 60 0 80 0 {}
 L 4 60 20 80 20 {}
@@ -32,6 +34,8 @@ B 5 -82.5 -2.5 -77.5 2.5 {name=SAED dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=RST dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=DL dir=out}
 B 5 77.5 -2.5 82.5 2.5 {name=DLB dir=out}
+B 5 -82.5 37.5 -77.5 42.5 {name=SL dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=SR dir=inout}
 B 5 77.5 17.5 82.5 22.5 {name=VDDL dir=inout}
 B 5 77.5 37.5 82.5 42.5 {name=VDDH dir=inout}
 B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
@@ -44,6 +48,8 @@ T {HDR} -55 -45 0 0 0.15 0.15 {}
 T {SAE} -55 -25 0 0 0.15 0.15 {}
 T {SAED} -55 -5 0 0 0.15 0.15 {}
 T {RST} -55 15 0 0 0.15 0.15 {}
+T {SL} -55 35 0 0 0.15 0.15 {}
+T {SR} -55 55 0 0 0.15 0.15 {}
 T {DL} 55 -25 0 1 0.15 0.15 {}
 T {DLB} 55 -5 0 1 0.15 0.15 {}
 T {VDDL} 55 15 0 1 0.15 0.15 {}

@@ -59,20 +59,69 @@ cwl15 wl15 vss {c_wl}
 vhigh bl_high 0 {vdd}
 vsmall bl_small 0 pwl(0 {vdd} 250n {vdd} 270n {vdd - split_small})
 vlarge bl_large 0 pwl(0 {vdd} 250n {vdd} 270n {vdd - split_large})
-xsense_small_rise bl_high bl_small pass hdr sae saed rst dl1 dlb1 vddl vddh vss sense_amp
-xsense_small_fall bl_small bl_high pass hdr sae saed rst dl2 dlb2 vddl vddh vss sense_amp
-xsense_large_rise bl_high bl_large pass hdr sae saed rst dl3 dlb3 vddl vddh vss sense_amp
-xsense_large_fall bl_large bl_high pass hdr sae saed rst dl4 dlb4 vddl vddh vss sense_amp
+xsense_small_rise bl_high bl_small pass hdr sae saed rst dl1 dlb1 sl1 sr1 vddl vddh vss sense_amp
+xsense_small_fall bl_small bl_high pass hdr sae saed rst dl2 dlb2 sl2 sr2 vddl vddh vss sense_amp
+xsense_large_rise bl_high bl_large pass hdr sae saed rst dl3 dlb3 sl3 sr3 vddl vddh vss sense_amp
+xsense_large_fall bl_large bl_high pass hdr sae saed rst dl4 dlb4 sl4 sr4 vddl vddh vss sense_amp
 
 * LEVEL SHIFTERS, each with one flip-flop D pin
-xshift1 dl1 dlb1 q1 vddl vddh vss level_shifter
-xshift2 dl2 dlb2 q2 vddl vddh vss level_shifter
-xshift3 dl3 dlb3 q3 vddl vddh vss level_shifter
-xshift4 dl4 dlb4 q4 vddl vddh vss level_shifter
+xshift1 dl1 dlb1 q1 pull1 level1 vddl vddh vss level_shifter
+xshift2 dl2 dlb2 q2 pull2 level2 vddl vddh vss level_shifter
+xshift3 dl3 dlb3 q3 pull3 level3 vddl vddh vss level_shifter
+xshift4 dl4 dlb4 q4 pull4 level4 vddl vddh vss level_shifter
 xload1 vss q1 vss vss vddh vddh qload1 sky130_fd_sc_hd__dfxtp_1
 xload2 vss q2 vss vss vddh vddh qload2 sky130_fd_sc_hd__dfxtp_1
 xload3 vss q3 vss vss vddh vddh qload3 sky130_fd_sc_hd__dfxtp_1
 xload4 vss q4 vss vss vddh vddh qload4 sky130_fd_sc_hd__dfxtp_1
+
+* WIRE LOADS, as in spice/column.spice and spice/woonap.spice
+csl1 sl1 vss 1f
+csr1 sr1 vss 1f
+cdl1 dl1 vss 1f
+cdlb1 dlb1 vss 1f
+cpull1 pull1 vss 0.5f
+clevel1 level1 vss 0.5f
+cq1 q1 vss 2f
+csl2 sl2 vss 1f
+csr2 sr2 vss 1f
+cdl2 dl2 vss 1f
+cdlb2 dlb2 vss 1f
+cpull2 pull2 vss 0.5f
+clevel2 level2 vss 0.5f
+cq2 q2 vss 2f
+csl3 sl3 vss 1f
+csr3 sr3 vss 1f
+cdl3 dl3 vss 1f
+cdlb3 dlb3 vss 1f
+cpull3 pull3 vss 0.5f
+clevel3 level3 vss 0.5f
+cq3 q3 vss 2f
+csl4 sl4 vss 1f
+csr4 sr4 vss 1f
+cdl4 dl4 vss 1f
+cdlb4 dlb4 vss 1f
+cpull4 pull4 vss 0.5f
+clevel4 level4 vss 0.5f
+cq4 q4 vss 2f
+ca0t a0t vss 1.5f
+ca0c a0c vss 1.5f
+ca1t a1t vss 1.5f
+ca1c a1c vss 1.5f
+ca2t a2t vss 1.5f
+ca2c a2c vss 1.5f
+ca3t a3t vss 1.5f
+ca3c a3c vss 1.5f
+cwlen wlen vss 1f
+cwrite write vss 1f
+crden rden vss 3f
+clopen lopen vss 13f
+cpch pch vss 12f
+cwen wen vss 11f
+cpass pass vss 11f
+chdr hdr vss 11f
+csae sae vss 11f
+csaed saed vss 11f
+crst rst vss 11f
 
 * DETECTOR TRIP
 * A second gate with RDEN low holds its dynamic node at VDDH, so its
@@ -124,10 +173,10 @@ meas tran t_saed when v(saed)=$&half_vddh rise=1
 let t_sae_gate = t_sae - t_rbl_trip
 let t_enable = t_saed - t_sae
 * Regeneration: the winning sense node half VDDH above the losing one
-let d1 = v(xsense_small_rise.sl) - v(xsense_small_rise.sr)
-let d2 = v(xsense_small_fall.sr) - v(xsense_small_fall.sl)
-let d3 = v(xsense_large_rise.sl) - v(xsense_large_rise.sr)
-let d4 = v(xsense_large_fall.sr) - v(xsense_large_fall.sl)
+let d1 = v(sl1) - v(sr1)
+let d2 = v(sr2) - v(sl2)
+let d3 = v(sl3) - v(sr3)
+let d4 = v(sr4) - v(sl4)
 meas tran t_res1 when d1=$&half_vddh rise=1
 meas tran t_res2 when d2=$&half_vddh rise=1
 meas tran t_res3 when d3=$&half_vddh rise=1

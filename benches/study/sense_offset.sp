@@ -29,7 +29,11 @@ xpre_bl bl spare_bl pch bl_level precharge
 xpre_blb spare_blb blb pch blb_level precharge
 cbl bl vss 30f
 cblb blb vss 30f
-xsense bl blb pass hdr sae saed rst dl dlb vddl vddh vss sense_amp
+xsense bl blb pass hdr sae saed rst dl dlb sl sr vddl vddh vss sense_amp
+csl sl vss 1f
+csr sr vss 1f
+cdl dl vss 1f
+cdlb dlb vss 1f
 .ends offset_site
 
 x0 bl_level blb_level pch pass hdr sae saed rst vddl vddh vss offset_site
