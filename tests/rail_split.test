@@ -66,3 +66,20 @@ test rail_split-1.8 {a subcircuit with no .ends} -body {
     set text [string map {".ends top" ""} [macro_text]]
     refuses {rail_split::split_rails $text $macro_spec}
 } -result 1
+
+# WIRE LOADS
+
+test rail_split-2.1 {a wire load to a signal stays as it is, without its inline comment} -body {
+    set text [string map {"xcol1 BL1 PCH Q1 VDDL VDDH VSS col" "xcol1 BL1 PCH Q1 VDDL VDDH VSS col\nCPCH PCH VSS 12f $ across the columns"} [macro_text]]
+    set split [dict get [rail_split::split_rails $text $macro_spec] text]
+    regexp -line -inline {^CPCH.*$} $split
+} -result {{CPCH PCH VSS 12f}}
+
+test rail_split-2.2 {a capacitor on a supply cannot be given to a group} -body {
+    set text [string map {"Xpre BL PCH VDDL pre" "Xpre BL PCH VDDL pre\nCDEC VDDL VSS 1p"} [macro_text]]
+    refuses {rail_split::split_rails $text $macro_spec}
+} -result 1
+
+test rail_split-2.3 {inline comments after ' $ ' and ';' are dropped, a word holding $ is kept} -body {
+    netlist_reader::lines "C1 A VSS 1f \$ wire, 10 um\nC2 B VSS 2f ; wire\nR1 A B {\$value}"
+} -result {{C1 A VSS 1f} {C2 B VSS 2f} {R1 A B {$value}}}

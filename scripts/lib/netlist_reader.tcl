@@ -4,10 +4,12 @@ proc netlist_reader::fail {message} {
     return -code error -errorcode {NETLIST_READER FAIL} $message
 }
 
-# Continuations joined, comments dropped
+# Continuations joined, comments dropped, with ngspice's inline comments
+# after ' $ ' or ';'
 proc netlist_reader::lines {text} {
     set result {}
     foreach line [split [string map {\r {}} $text] \n] {
+        regsub {(^|\s)(\$\s|;).*$} $line "" line
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue

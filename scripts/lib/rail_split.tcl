@@ -38,6 +38,17 @@ proc rail_split::split_rails {text spec} {
             }
             set words [netlist_reader::words $line]
             set instance [lindex $words 0]
+
+            # A wire load to a signal draws from no rail, so it stays as it is.
+            if {[string match -nocase c* $instance] && [llength $words] == 4} {
+                foreach node [lrange $words 1 2] {
+                    if {[string toupper $node] in $supplies} {
+                        fail "capacitor $instance of $old on supply $node cannot be given to a group"
+                    }
+                }
+                lappend body $line
+                continue
+            }
             if {![string match -nocase x* $instance] || [llength $words] < 3} {
                 fail "$old line '$line' is not a subcircuit instance"
             }

@@ -69,6 +69,28 @@ if {[catch {rail_split::split_rails $text $spec} split]} {
     exit 1
 }
 set ports [dict get $split ports woonap_split]
+
+# SENSE LINES
+# Each of the five lines across the columns leaves the sense enable gate
+# through a zero-volt source of its own. The charge that flows into a line
+# while it rises comes from VDDH, so VDDH times that charge is the line's own
+# part of the sense enable's energy.
+set lines {PASS HDR SAE SAED RST}
+set text [dict get $split text]
+if {![regexp -line {^xcontrol .*$} $text control]} {
+    puts stderr "energy_split: no xcontrol in the split macro"
+    exit 1
+}
+set driven $control
+foreach line $lines {
+    if {![regsub " $line " $driven " ${line}_DRIVE " driven]} {
+        puts stderr "energy_split: xcontrol does not drive $line"
+        exit 1
+    }
+}
+set sources [join [lmap line $lines {set line "VLINE_$line ${line}_DRIVE $line 0"}] \n]
+set text [string map [list $control $driven ".ends woonap_split" "$sources\n.ends woonap_split"] $text]
+dict set split text $text
 set rails [lmap port $ports {expr {[regexp -nocase {^vdd[lh]_} $port] ? [string tolower $port] : [continue]}}]
 
 # WINDOW, from the energy bench
@@ -107,7 +129,14 @@ lappend deck "+ clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 
 lappend deck "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddh_bench vss harness"
 lappend deck "xdut [string tolower [join $ports]] woonap_split"
 lappend deck ".csparam vdd={vdd}" ".csparam vddh={vddh}" ".option klu method=gear"
-lappend deck ".control" "set num_threads=1" "save [join [lmap rail $rails {set rail i(v$rail)}]]" "tran 5n 18100n 0 20n"
+set saved [concat [lmap rail $rails {set rail i(v$rail)}] [lmap line $lines {string tolower "i(vline_$line)"}]]
+lappend deck ".control" "set num_threads=1" "save [join $saved]" "tran 5n 18100n 0 20n"
+foreach line [string tolower $lines] {
+    lappend deck "let rise_$line = (i(vline_$line) + abs(i(vline_$line))) / 2"
+    lappend deck "meas tran charge_line_$line integ rise_$line from=$from to=$to"
+    lappend deck "let pj_line_$line = 1e12 * vddh * charge_line_$line / $reads"
+    lappend deck "print pj_line_$line"
+}
 foreach rail $rails {
     set level [expr {[string match vddh_* $rail] ? "vddh" : "vdd"}]
     lappend deck "meas tran charge_$rail integ i(v$rail) from=$from to=$to"
@@ -152,6 +181,14 @@ dict for {block energies} $table {
     puts [format "%-30s %8s %8s" $block $low $high]
 }
 puts [format "%-30s %8.3f" total $total]
+puts "of which the sense lines, from VDDH:"
+foreach line [string tolower $lines] {
+    if {![regexp "pj_line_$line = (\\S+)" $log -> value]} {
+        puts stderr "energy_split: no energy for line $line in [file join $work deck.log]"
+        exit 1
+    }
+    puts [format "  %-28s %8s %8.3f" "$line line" "" $value]
+}
 
 if {$reference_log ne ""} {
     set channel [open $reference_log]
