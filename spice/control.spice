@@ -1,4 +1,4 @@
-.subckt control CLK CE WE A0 A1 A2 A3 RBL LOPEN WLEN PCH WEN RDEN WRITE
+.subckt control CLK CE WE A0 A1 A2 A3 RBL DOPEN WLEN PCH WEN RDEN WRITE
 + A0T A0C A1T A1C A2T A2C A3T A3C PASS HDR SAE SAED RST VDDL VDDH VSS
 
 * CLOCK BUFFER AND DELAY LINE
@@ -33,6 +33,14 @@ XLOP2 LOPENI LOPENB VDDH VSS inv_h
 XLOP3 LOPENB LOPEN VDDH VSS inv4_h
 CLOPENI LOPENI VSS 0.5f
 CLOPENB LOPENB VSS 0.5f
+CLOPEN LOPEN VSS 2f $ to the six control latches, 20 um
+
+* DATA LATCH OPENING
+* The data latches open only ahead of a write, so a read does not swing
+* their opening line and its 16 latches.
+XDOP1 LOPEN WEL DOPENB VDDH VSS nand2_h
+XDOP2 DOPENB DOPEN VDDH VSS inv4_h
+CDOPENB DOPENB VSS 0.5f
 
 * WORDLINE ENABLE
 XWLE1 CLKD1 CLKI CEL WLENB VDDH VSS nand3_h

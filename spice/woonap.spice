@@ -4,7 +4,7 @@
 * CONTROL AND DECODE
 * Control and decoder sit left of the array, the data latches and column
 * circuits below it. Wire estimates at 0.1 fF/um on metal 1 or 2.
-xcontrol CLK CE WE A0 A1 A2 A3 RBL LOPEN WLEN PCH WEN RDEN WRITE
+xcontrol CLK CE WE A0 A1 A2 A3 RBL DOPEN WLEN PCH WEN RDEN WRITE
 + A0T A0C A1T A1C A2T A2C A3T A3C PASS HDR SAE SAED RST VDDL VDDH VSS control
 xdecoder A0T A0C A1T A1C A2T A2C A3T A3C WLEN RDEN WRITE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDL VDDH VSS row_decoder
@@ -28,24 +28,24 @@ xwell VB VSS well_junction
 xreplica_precharge RBL RBLB PCH VDDL precharge
 
 * DATA INPUT LATCHES
-* LOPEN runs from the control under all 16 data latches, 130 um.
-CLOPEN LOPEN VSS 13f
-xdata0 D0 LOPEN WD0 WDB0 VDDH VSS input_latch
-xdata1 D1 LOPEN WD1 WDB1 VDDH VSS input_latch
-xdata2 D2 LOPEN WD2 WDB2 VDDH VSS input_latch
-xdata3 D3 LOPEN WD3 WDB3 VDDH VSS input_latch
-xdata4 D4 LOPEN WD4 WDB4 VDDH VSS input_latch
-xdata5 D5 LOPEN WD5 WDB5 VDDH VSS input_latch
-xdata6 D6 LOPEN WD6 WDB6 VDDH VSS input_latch
-xdata7 D7 LOPEN WD7 WDB7 VDDH VSS input_latch
-xdata8 D8 LOPEN WD8 WDB8 VDDH VSS input_latch
-xdata9 D9 LOPEN WD9 WDB9 VDDH VSS input_latch
-xdata10 D10 LOPEN WD10 WDB10 VDDH VSS input_latch
-xdata11 D11 LOPEN WD11 WDB11 VDDH VSS input_latch
-xdata12 D12 LOPEN WD12 WDB12 VDDH VSS input_latch
-xdata13 D13 LOPEN WD13 WDB13 VDDH VSS input_latch
-xdata14 D14 LOPEN WD14 WDB14 VDDH VSS input_latch
-xdata15 D15 LOPEN WD15 WDB15 VDDH VSS input_latch
+* DOPEN runs from the control under all 16 data latches, 130 um.
+CDOPEN DOPEN VSS 13f
+xdata0 D0 DOPEN WD0 WDB0 VDDH VSS input_latch
+xdata1 D1 DOPEN WD1 WDB1 VDDH VSS input_latch
+xdata2 D2 DOPEN WD2 WDB2 VDDH VSS input_latch
+xdata3 D3 DOPEN WD3 WDB3 VDDH VSS input_latch
+xdata4 D4 DOPEN WD4 WDB4 VDDH VSS input_latch
+xdata5 D5 DOPEN WD5 WDB5 VDDH VSS input_latch
+xdata6 D6 DOPEN WD6 WDB6 VDDH VSS input_latch
+xdata7 D7 DOPEN WD7 WDB7 VDDH VSS input_latch
+xdata8 D8 DOPEN WD8 WDB8 VDDH VSS input_latch
+xdata9 D9 DOPEN WD9 WDB9 VDDH VSS input_latch
+xdata10 D10 DOPEN WD10 WDB10 VDDH VSS input_latch
+xdata11 D11 DOPEN WD11 WDB11 VDDH VSS input_latch
+xdata12 D12 DOPEN WD12 WDB12 VDDH VSS input_latch
+xdata13 D13 DOPEN WD13 WDB13 VDDH VSS input_latch
+xdata14 D14 DOPEN WD14 WDB14 VDDH VSS input_latch
+xdata15 D15 DOPEN WD15 WDB15 VDDH VSS input_latch
 
 * WRITE DATA LINES
 * Each latch sits under its own column and drives its write driver through

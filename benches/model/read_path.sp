@@ -34,7 +34,7 @@ vrbl rbl 0 pwl(0 {vdd} 300n {vdd} {300n + vdd / 2 / rbl_slope} {vdd / 2}
 
 * CONTROL AND DECODER
 * Wordlines carry the drawn array's wordline capacitance.
-xcontrol clk ce we a0 a1 a2 a3 rbl lopen wlen pch wen rden write
+xcontrol clk ce we a0 a1 a2 a3 rbl dopen wlen pch wen rden write
 + a0t a0c a1t a1c a2t a2c a3t a3c pass hdr sae saed rst vddl vddh vss control
 xdecoder a0t a0c a1t a1c a2t a2c a3t a3c wlen rden write
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddl vddh vss row_decoder
@@ -114,7 +114,7 @@ ca3c a3c vss 1.5f
 cwlen wlen vss 1f
 cwrite write vss 1f
 crden rden vss 3f
-clopen lopen vss 13f
+cdopen dopen vss 13f
 cpch pch vss 12f
 cwen wen vss 11f
 cpass pass vss 11f

@@ -26,6 +26,7 @@ set spec {
         XLW*  address_and_control_latches {}
         XLA*  address_and_control_latches {}
         XLOP* latch_opening {}
+        XDOP* latch_opening {}
         XWLE* wordline_enable {}
         XPCH* precharge_enable {}
         XWR*  write_and_read_enables {}
@@ -129,10 +130,10 @@ lappend deck "+ clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 
 lappend deck "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddh_bench vss harness"
 lappend deck "xdut [string tolower [join $ports]] woonap_split"
 lappend deck ".csparam vdd={vdd}" ".csparam vddh={vddh}" ".option klu method=gear"
-set saved [concat [lmap rail $rails {set rail i(v$rail)}] [lmap line $lines {string tolower "i(vline_$line)"}]]
+set saved [concat [lmap rail $rails {set rail i(v$rail)}] [lmap line $lines {string tolower "i(v.xdut.vline_$line)"}]]
 lappend deck ".control" "set num_threads=1" "save [join $saved]" "tran 5n 18100n 0 20n"
 foreach line [string tolower $lines] {
-    lappend deck "let rise_$line = (i(vline_$line) + abs(i(vline_$line))) / 2"
+    lappend deck "let rise_$line = (i(v.xdut.vline_$line) + abs(i(v.xdut.vline_$line))) / 2"
     lappend deck "meas tran charge_line_$line integ rise_$line from=$from to=$to"
     lappend deck "let pj_line_$line = 1e12 * vddh * charge_line_$line / $reads"
     lappend deck "print pj_line_$line"
