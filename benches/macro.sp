@@ -37,8 +37,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl15)
+* The data keep ngspice's own time points. A linearized 5 ns grid left
+* access_ns known to only half a step.
 tran 5n 22100n 0 20n
-linearize
 let clk = v(clk)
 let wl0 = v(xdut.wl0)
 let wl15 = v(xdut.wl15)
