@@ -101,6 +101,12 @@ test ground-1.7 {a written netlist grounds to itself} -body {
     expr {[capacitors $again] eq [capacitors $first]}
 } -result 1
 
+test ground-1.8 {the written header names the script by its own path} -body {
+    set header [lsearch -inline -regexp [split [dict get [ground [case_file ground_small.spice]] netlist] \n] {^\*.* by \S+\.tcl}]
+    regexp {by (\S+\.tcl)} $header -> script
+    file exists [file join $::root $script]
+} -result 1
+
 # REFUSED INPUT
 
 proc refused_by {result pattern} {

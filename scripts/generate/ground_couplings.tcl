@@ -261,7 +261,7 @@ foreach line [dict get $netlist head] {
     if {[string match -nocase .subckt* $line]} {
         set which [expr {$keep_fF == Inf ? "Every coupling" : "Every coupling under $keep_fF fF"}]
         puts $channel "* $which merged to $ground on both its nets, and each net's capacitors"
-        puts $channel "* to $ground lumped into one, by scripts/ground_couplings.tcl from $in"
+        puts $channel "* to $ground lumped into one, by scripts/generate/ground_couplings.tcl from $in"
     }
     puts $channel $line
 }
