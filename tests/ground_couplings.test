@@ -107,6 +107,10 @@ test ground-1.8 {the written header names the script by its own path} -body {
     file exists [file join $::root $script]
 } -result 1
 
+test ground-1.9 {a net and the ground spelled in another case are the same nets} -body {
+    capacitors [ground [garbled "C3 VSS B 3e-15" "C3 vss b 3e-15"] --keep Inf]
+} -result {{A VSS 1.700} {B VSS 7.200} {VDD VSS 5.500}}
+
 # REFUSED INPUT
 
 proc refused_by {result pattern} {
