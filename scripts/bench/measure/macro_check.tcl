@@ -151,16 +151,6 @@ proc bit {value index} {
     return [expr {($value >> $index) & 1}]
 }
 
-proc window_maximum {times values start stop} {
-    set first [wave::index $times $start]
-    set last [expr {[wave::index $times $stop] - 1}]
-    set maximum [wave::at $times $values $start]
-    foreach value [lrange $values $first $last] {
-        set maximum [expr {max($maximum, $value)}]
-    }
-    return $maximum
-}
-
 proc check {wave pattern vdd vddh} {
     global bits
     set times [wave::time $wave]
