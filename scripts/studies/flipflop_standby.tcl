@@ -8,7 +8,6 @@ source [file join $root scripts lib tables.tcl]
 
 namespace eval flipflops {
     variable cell sky130_fd_sc_hd__dfxtp_1
-    variable count 256
     variable currents {i0_low_na i1_low_na i0_high_na i1_high_na}
     variable levels {q0_low_v q1_low_v q0_high_v q1_high_v}
 }
