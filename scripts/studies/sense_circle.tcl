@@ -20,8 +20,9 @@ if {[catch {runs::jobs_option $argv 4} jobs]} {
 set conditions {ss 0 0.5 1.62 tt 27 0.5 1.8 fs 70 0.5 1.98}
 set points {{4 0} {3.5 1.9} {3 2.6} {2 3.5} {0 4}}
 set pass_gate_sigma_mv 21.7
-# Offset sigma of the sense amplifier, the largest of the three conditions in
-# the run of scripts/studies/sense_offset.tcl recorded in doc/design_notes.md
+# Offset sigma of the sense amplifier from the offset study run with trtol=1.
+# The run with the charge tolerance gave 10.52 mV at most, and the larger
+# value is kept because it makes the read a little harder.
 set offset_sigma_mv 10.63
 
 set deck [files::read_file [file join $root benches column.sp]]
