@@ -10,6 +10,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root scripts lib cells.tcl]
 source [file join $root scripts lib files.tcl]
 source [file join $root scripts lib rail_split.tcl]
+source [file join $root scripts lib runs.tcl]
 set work [file join $root build study energy_split]
 file mkdir $work
 set reference_log [lindex $argv 0]
@@ -71,13 +72,15 @@ if {[catch {rail_split::split_rails $text $spec} split]} {
 set ports [dict get $split ports woonap_split]
 set rails [lmap port $ports {expr {[regexp -nocase {^vdd[lh]_} $port] ? [string tolower $port] : [continue]}}]
 
-# WINDOW, from the energy bench
-set channel [open [file join $root benches energy.sp]]
-set energy_deck [read $channel]
-close $channel
+# WINDOW AND METHOD, from the energy bench
+set energy_deck [files::read_file [file join $root benches energy.sp]]
 if {![regexp {integ i\(vddl\) from=(\S+) to=(\S+)} $energy_deck -> from to]
-        || ![regexp {charge_vddl / ([0-9]+)} $energy_deck -> reads]} {
-    puts stderr "energy_split: no window or read count found in benches/energy.sp"
+        || ![regexp {charge_vddl / ([0-9]+)} $energy_deck -> reads]
+        || [llength [regexp -all -line -inline {^\.option .*$} $energy_deck]] != 1
+        || ![regexp -line {^\.option .*$} $energy_deck options]
+        || [llength [regexp -all -line -inline {^tran .*$} $energy_deck]] != 1
+        || ![regexp -line {^tran .*$} $energy_deck transient]} {
+    puts stderr "energy_split: no window, read count, single .option line or single tran line in benches/energy.sp"
     exit 1
 }
 
@@ -87,11 +90,12 @@ set channel [open [file join $work .spiceinit] w]
 puts $channel "set ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 close $channel
 
-set deck [list "energy split: read energy of every block" ".include header.spice"]
-foreach path [lsort [glob [file join $root build netlist *.spice]]] {
-    lappend deck ".include $path"
+if {[catch {runs::leaf_design $root scripts/studies/energy_split.tcl} design]} {
+    puts stderr "energy_split: $design"
+    exit 1
 }
-lappend deck ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
+files::write_file [file join $work design.spice] $design
+set deck [list "energy split: read energy of every block" ".include header.spice" ".include design.spice"]
 set array [expr {[cells::drawn] ? [cells::extracted] : "spice/array.spice"}]
 foreach path [list $array spice/well_junction.spice benches/harness.spice benches/stimulus/energy.spice] {
     lappend deck ".include [file join $root $path]"
@@ -106,8 +110,8 @@ lappend deck "xbench clk_src ce_in we_in a0_in a1_in a2_in a3_in d0_in d1_in d2_
 lappend deck "+ clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15"
 lappend deck "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddh_bench vss harness"
 lappend deck "xdut [string tolower [join $ports]] woonap_split"
-lappend deck ".csparam vdd={vdd}" ".csparam vddh={vddh}" ".option klu method=gear"
-lappend deck ".control" "set num_threads=1" "save [join [lmap rail $rails {set rail i(v$rail)}]]" "tran 5n 18100n 0 20n"
+lappend deck ".csparam vdd={vdd}" ".csparam vddh={vddh}" $options
+lappend deck ".control" "set num_threads=1" "save [join [lmap rail $rails {set rail i(v$rail)}]]" $transient
 foreach rail $rails {
     set level [expr {[string match vddh_* $rail] ? "vddh" : "vdd"}]
     lappend deck "meas tran charge_$rail integ i(v$rail) from=$from to=$to"
@@ -116,9 +120,7 @@ foreach rail $rails {
 }
 lappend deck ".endc" ".end"
 files::write_file [file join $work split.spice] "* Written by scripts/studies/energy_split.tcl\n[dict get $split text]"
-set channel [open [file join $work deck.sp] w]
-puts $channel [join $deck \n]
-close $channel
+files::write_file [file join $work deck.sp] [join $deck \n]\n
 
 # RUN
 if {[catch {exec sh -c "cd [file join $work] && ngspice -b deck.sp > deck.log 2>&1"} message]} {
