@@ -117,10 +117,7 @@ proc standby_parts::run_split {root labels jobs} {
     variable array_leaves
     variable emitter_figures
 
-    set netlists [glob -nocomplain -directory [file join $root build netlist] *.spice]
-    if {[llength $netlists] == 0} {
-        fail "no leaf netlists in build/netlist (make netlist)"
-    }
+    set design [runs::leaf_design $root scripts/studies/standby_split.tcl]
     set split [rail_split::split_rails "[files::read_file [file join $root spice column.spice]]\n[files::read_file [file join $root spice woonap.spice]]" $split_spec]
     set deck [files::read_file [file join $root benches study standby_split.sp]]
     check_instance $deck xdut [dict get $split ports woonap_split]
@@ -133,16 +130,11 @@ proc standby_parts::run_split {root labels jobs} {
     set circuits [dict merge $circuits [netlist_reader::subckts [files::read_file [file join $root spice well_junction.spice]]]]
     lappend devices {*}[junction_currents::devices $circuits well_junction xdut.xwell $array_leaves]
 
-    set design "* Written by scripts/studies/standby_split.tcl\n"
-    foreach path [lsort $netlists] {
-        append design ".include $path\n"
-    }
     foreach path {spice/control.spice spice/row_decoder.spice spice/array.spice
             spice/well_junction.spice benches/harness.spice} {
         append design ".include [file join $root $path]\n"
     }
     append design ".include stimulus.spice\n"
-    append design ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 
     set folders {}
     foreach label $labels {
