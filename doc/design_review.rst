@@ -24,12 +24,12 @@ shown to hold at every corner.
    * - 2
      - An off pfet_01v8_lvt precharge device leaks 255 nA/um at fs 70 C, more than the read cell sinks, so the bitline stalls while RBL fires SAE.
      - High
-     - Precharge gates swing at VDDH (PCH), so an off precharge device sees 1.3 V of cut-off. The sense amplifier's bitline pass gates are pfet_01v8_lvt, because standard-threshold pass gates left a low latch node at 0.34 to 0.44 V after one precharge at sf 0 C (doc/design_notes.md). SAE now swings to VDDH, so an off pass gate also sees 1.1 V or more of cut-off, and the pass gates are on only while the split develops.
+     - Precharge gates swing at VDDH (PCH), so an off precharge device sees 1.3 V of cut-off. The sense amplifier samples the bitlines through NMOS pass gates (nfet_01v8, 0.42/0.15 um) gated by PASS at VDDH. PASS is high only from the read enable until the replica bitline fires the sense enable gate, so the pass gates isolate the sense nodes before the latch regenerates. Between reads NMOS gated by RST at VDDH return the sense nodes to VDDL.
      - column bench and sense_mismatch row at fs 70 C, pattern row at fs 70 C
    * - 3
      - A reset latch sense amplifier rests with both outputs at VDDL, so each level shifter sees equal inputs and 16 of them draw about 2 uA from VDDH.
      - High
-     - An SR latch on VDDL, gated by SAE, holds the word behind each sense amplifier and gives the shifter complementary inputs at all times.
+     - An output latch on VDDL (DL and DLB) holds the word behind each sense amplifier and gives the shifter complementary inputs at all times. It is set and cleared only through NMOS stacks enabled by SAED, SAE delayed by three starved stages, whose other device is gated by one of the regenerated sense nodes. The latch therefore takes the decision after the sense latch has regenerated and keeps it between reads.
      - standby row (VDDH current included), macro bench checking Q after every cycle
    * - 4
      - Inputs launched on the falling edge of CLK pass the reopened input latches while the written word's wordline and write drivers are still on.
@@ -131,3 +131,28 @@ shown to hold at every corner.
      - Medium
      - The locked function row adds only tt and ff, so the macro bench runs 12 times instead of 15. The array's netlist is the project's own with couplings under 0.25 fF merged to ground, which took 252 CPU s against 303 s for one macro run at sf 0 C. The sense path that regenerates from VDDH needs a charge tolerance of 1e-16 C, which costs 1.6 times the macro bench's CPU, spent in sub-nanosecond steps after every clock edge (subcircuit expansion takes 10 s of a run under signoff's settings). The model bench runs its read path deck beside the reference read, and the three longest benches have a 60 minute time-out for slower machines. Open: the whole run took 344 core-minutes and 57 minutes of wall time, which a machine 2.7 times slower would take past CI's limit, with the attempts in signoff/pending.
      - bench table and CPU time in README.md, from a whole run of .ci/run; cpu_budget in signoff/pending
+   * - 27
+     - The SPICE levels above the leaves and the harness carry no wire load, so the five sense lines across 16 columns (about 103 um, 10 to 15 fF each), PCH, WEN, the sense nodes, DL, DLB and the shifters' nodes are simulated without it. Read energy would rise from 3.49 to about 4.0 pJ against 4 pJ, and the model row has 2 to 13 ns of room at the five corners.
+     - High
+     - Estimated wire loads beside every instance in the SPICE above the leaves, and the same loads in the model bench's read-path deck. They give way to the extraction's own where a block is drawn.
+     - read_access, read_energy and model_read_access rows with the loads in place, RUN-TBD
+   * - 30
+     - SAED's fall couples into DL and DLB through the enable devices' overlap capacitance on every read. At ss 0 C DL falls from 0.50 to 0.41 V and DLB from 0 to -0.12 V within a nanosecond, and the keepers take several hundred nanoseconds to restore them, so the shifter's input shrinks after each read.
+     - Low
+     - The kick is cancelled by half-width dummies on DL and DLB gated by an inverted enable. The column bench prints the kick as latch_kick_mv, and a project row holds it to 25 mV at tt, ss and fs.
+     - latch_kick_mv row on the column bench, RUN-TBD
+   * - 32
+     - A whole-macro run holds 2.2 GB, and signoff runs eight at once, about 18 GB. Beside three more runs of that size on a 23 GB machine the out-of-memory killer ended two of them and then the sign-off's own macro run at tt (exit code -9), and the function rows failed.
+     - Medium
+     - .ci/run gives signoff its cores from the free memory as well as from the cores, at about 2.5 GB a whole-macro run, and the README's bench table gives each bench's peak memory.
+     - bench table with peak memory in README.md, from a clean-clone run of .ci/run, RUN-TBD
+   * - 33
+     - The output latch's held low drifts at fs 70 C. In the standby bench DL, holding a 0, rises from 0.097 to 0.171 V over the 20 us that CLK is parked high, because the minimum regular-threshold keepers leak through the off PMOS about as much as the on NMOS conducts. A low at 0.17 V half opens the shifter's lvt input device.
+     - Medium
+     - The keepers are resized so that the on device outpulls the off one by a wide margin at every corner. DL and DLB must stay within 50 mV of their rails after a 20 us park at every corner (latch_hold_mv).
+     - latch_hold_mv project row at every corner, RUN-TBD
+   * - 34
+     - At fs 70 C the standby bench read word 0 after the 20 us high park as 0xaaaa, and read it right with breakpoints every 0.2 ns across the read. One accepted step of a few nanoseconds crossed the sense enables and the regeneration, so the verdict depended on the step history.
+     - Medium
+     - The stimulus generator writes breakpoints across each read's sense window, from the pattern, into the stimulus of every whole-macro bench.
+     - standby bench at fs 70 C and the macro bench's pattern rows, RUN-TBD
