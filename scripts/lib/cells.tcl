@@ -10,7 +10,9 @@ namespace eval cells {
 
 # LAYOUT STATE
 
-proc cells::read_drawn {path} {
+# A key of the array's own [[cell]] entry in a configuration, empty when the
+# entry does not set it
+proc cells::array_key {path key} {
     if {![file isfile $path]} {
         return -code error "cells: no configuration $path"
     }
@@ -20,22 +22,30 @@ proc cells::read_drawn {path} {
 
     set table ""
     set name ""
-    set drawn 0
+    set value ""
+    set found ""
     foreach line [concat $lines {{[end]}}] {
         set line [string trim [regsub {#.*$} $line ""]]
         if {[regexp {^\[} $line]} {
-            if {$table eq "cell" && $name eq "array" && $layout ne ""} {
-                set drawn 1
+            if {$table eq "cell" && $name eq "array"} {
+                set found $value
             }
             set table [expr {$line eq "\[\[cell\]\]" ? "cell" : ""}]
             set name ""
-            set layout ""
-        } elseif {$table eq "cell"} {
-            regexp {^name\s*=\s*"([^"]*)"$} $line -> name
-            regexp {^layout\s*=\s*"([^"]*)"$} $line -> layout
+            set value ""
+        } elseif {$table eq "cell" && [regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> field text]} {
+            if {$field eq "name"} {
+                set name $text
+            } elseif {$field eq $key} {
+                set value $text
+            }
         }
     }
-    return $drawn
+    return $found
+}
+
+proc cells::read_drawn {path} {
+    return [expr {[array_key $path layout] ne ""}]
 }
 
 # A study that simulates the schematic array names its nodes with view
@@ -61,31 +71,7 @@ proc cells::drawn {} {
 # The netlist that signoff simulates for the drawn array: the array's
 # extracted key in the configuration, or else Magic's extraction.
 proc cells::read_extracted {path} {
-    if {![file isfile $path]} {
-        return -code error "cells: no configuration $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set table ""
-    set name ""
-    set extracted ""
-    set found ""
-    foreach line [concat $lines {{[end]}}] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {[regexp {^\[} $line]} {
-            if {$table eq "cell" && $name eq "array"} {
-                set found $extracted
-            }
-            set table [expr {$line eq "\[\[cell\]\]" ? "cell" : ""}]
-            set name ""
-            set extracted ""
-        } elseif {$table eq "cell"} {
-            regexp {^name\s*=\s*"([^"]*)"$} $line -> name
-            regexp {^extracted\s*=\s*"([^"]*)"$} $line -> extracted
-        }
-    }
+    set found [array_key $path extracted]
     return [expr {$found eq "" ? "build/extracted/array.spice" : $found}]
 }
 
