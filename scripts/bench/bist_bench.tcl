@@ -58,9 +58,7 @@ if {[catch {
     foreach timing $timings {
         foreach {name plusargs expected} $cases {
             set output [selftest::run vvp -n [file join $work bist_$timing.vvp] {*}$plusargs]
-            set log [open [file join $work $name.$timing.log] w]
-            puts $log $output
-            close $log
+            files::write_file [file join $work $name.$timing.log] $output\n
 
             set result [selftest::parse_bist $output]
             set reasons [selftest::judge $expected $result]

@@ -60,9 +60,7 @@ if {[catch {
         set env(CORNER_LIBRARIES) [dict get $settings [string toupper $corner]_LIB_FILES]
         set output [selftest::run openroad -exit -no_init -threads 1 \
             [file join $root scripts bench flow_slack.tcl]]
-        set log [open [file join $work slack_$corner.log] w]
-        puts $log $output
-        close $log
+        files::write_file [file join $work slack_$corner.log] $output\n
         append slack_text $output \n
     }
     set worst [selftest::worst_slack $slack_text $corners]

@@ -10,9 +10,7 @@ if {[catch {
     selftest::run iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $binary \
         [file join $root rtl woonap_bist.sv] [file join $root benches bist reset_tb.sv]
     set output [selftest::run vvp -n $binary]
-    set log [open [file join $work reset.log] w]
-    puts $log $output
-    close $log
+    files::write_file [file join $work reset.log] $output\n
     set unknown [selftest::parse_reset $output]
 } message]} {
     puts stderr "reset_test: $message"
