@@ -14,8 +14,8 @@ proc refuses {script} {
 # from the periphery.
 proc split_figures {args} {
     set figures [dict create total_low_na 1000.0 junctions_low_na 60.0 generators_low_na 40.0 \
-        channels_low_na 300.0 columns_vddl_low_na 100.0 shifters_vddl_low_na 0.0 \
-        shifters_vddh_low_na 200.0 control_vddl_low_na 50.0 control_vddh_low_na 50.0 \
+        channels_low_na 300.0 columns_vddl_low_na 100.0 columns_vddh_low_na 25.0 shifters_vddl_low_na 0.0 \
+        shifters_vddh_low_na 175.0 control_vddl_low_na 50.0 control_vddh_low_na 50.0 \
         decoder_vddl_low_na 50.0 decoder_vddh_low_na 50.0 data_vddh_low_na 100.0 \
         array_n_low_na 70.0 gen_n_low_na 29.0 reverse_low_na 0.5 dnw_low_na 0.5]
     return [dict merge $figures $args]
@@ -45,6 +45,10 @@ test standby_parts-1.5 {channels by difference and by sum agree} -body {
     list [standby_parts::check_split [dict replace $figures channels_off_n_na 101.0 channels_off_p_na 200.0] high] \
         [refuses {standby_parts::check_split [dict replace $figures channels_off_n_na 0.0 channels_off_p_na 150.0] high}]
 } -result {{1000.0 100.0 100.0} 1}
+
+test standby_parts-1.6 {the sense latches' VDDH current is one of the parts} -body {
+    refuses {standby_parts::check_split [split_figures columns_vddh_low_na 0.0] low}
+} -result 1
 
 # DECK LINE AGAINST PORTS
 

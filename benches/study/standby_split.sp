@@ -11,6 +11,7 @@ standby split: the idle macro with a supply for every block, and the well and ge
 vddl_array vddl_array 0 {vdd}
 vss_array vss_array 0 0
 vddl_columns vddl_columns 0 {vdd}
+vddh_columns vddh_columns 0 {vddh}
 vddl_shifters vddl_shifters 0 {vdd}
 vddh_shifters vddh_shifters 0 {vddh}
 vddl_control vddl_control 0 {vdd}
@@ -26,7 +27,7 @@ xbench clk_src ce_in we_in a0_in a1_in a2_in a3_in d0_in d1_in d2_in d3_in d4_in
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddh_bench vss harness
 xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vss
-+ vddh_control vddh_data vddh_decoder vddh_shifters
++ vddh_columns vddh_control vddh_data vddh_decoder vddh_shifters
 + vddl_array vddl_columns vddl_control vddl_decoder vddl_shifters vss_array woonap_split
 
 .csparam vdd={vdd}
@@ -40,7 +41,7 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 
 .control
 set num_threads=1
-save i(vddl_array) i(vss_array) i(vddl_columns) i(vddl_shifters) i(vddh_shifters)
+save i(vddl_array) i(vss_array) i(vddl_columns) i(vddh_columns) i(vddl_shifters) i(vddh_shifters)
 save i(vddl_control) i(vddh_control) i(vddl_decoder) i(vddh_decoder) i(vddh_data)
 save v(xdut.vb)
 .endc
@@ -66,6 +67,7 @@ foreach window low high
   meas tran vddl_array_{$window} avg i(vddl_array) from=$&start to=$&stop
   meas tran vss_array_{$window} avg i(vss_array) from=$&start to=$&stop
   meas tran vddl_columns_{$window} avg i(vddl_columns) from=$&start to=$&stop
+  meas tran vddh_columns_{$window} avg i(vddh_columns) from=$&start to=$&stop
   meas tran vddl_shifters_{$window} avg i(vddl_shifters) from=$&start to=$&stop
   meas tran vddh_shifters_{$window} avg i(vddh_shifters) from=$&start to=$&stop
   meas tran vddl_control_{$window} avg i(vddl_control) from=$&start to=$&stop
@@ -92,7 +94,7 @@ foreach window low high
   * The precharge feeds the cells' pass-gate leakage through the bit lines,
   * so that share moves from the columns to the array's channels.
   let vddl_{$window}_na = -1e9 * (vddl_array_{$window} + vddl_columns_{$window} + vddl_shifters_{$window} + vddl_control_{$window} + vddl_decoder_{$window})
-  let vddh_{$window}_na = -1e9 * (vddh_shifters_{$window} + vddh_control_{$window} + vddh_decoder_{$window} + vddh_data_{$window})
+  let vddh_{$window}_na = -1e9 * (vddh_columns_{$window} + vddh_shifters_{$window} + vddh_control_{$window} + vddh_decoder_{$window} + vddh_data_{$window})
   let total_{$window}_na = vddl_{$window}_na + vddh_{$window}_na
   let array_{$window}_na = 1e9 * vss_array_{$window}
   let bitlines_{$window}_na = 1e9 * (vss_array_{$window} + vddl_array_{$window})
@@ -100,6 +102,7 @@ foreach window low high
   let generators_{$window}_na = 1e9 * (ch_genp_{$window} + pf_generator_{$window} + nr_generator_{$window})
   let channels_{$window}_na = array_{$window}_na - junctions_{$window}_na - generators_{$window}_na
   let columns_vddl_{$window}_na = -1e9 * vddl_columns_{$window} - bitlines_{$window}_na
+  let columns_vddh_{$window}_na = -1e9 * vddh_columns_{$window}
   let shifters_vddl_{$window}_na = -1e9 * vddl_shifters_{$window}
   let shifters_vddh_{$window}_na = -1e9 * vddh_shifters_{$window}
   let control_vddl_{$window}_na = -1e9 * vddl_control_{$window}
@@ -115,7 +118,7 @@ foreach window low high
   let vb_{$window}_mv = 1e3 * vb_{$window}
   print total_{$window}_na vddl_{$window}_na vddh_{$window}_na vb_{$window}_mv
   print junctions_{$window}_na generators_{$window}_na gen_channel_{$window}_na channels_{$window}_na bitlines_{$window}_na
-  print columns_vddl_{$window}_na shifters_vddl_{$window}_na shifters_vddh_{$window}_na
+  print columns_vddl_{$window}_na columns_vddh_{$window}_na shifters_vddl_{$window}_na shifters_vddh_{$window}_na
   print control_vddl_{$window}_na control_vddh_{$window}_na decoder_vddl_{$window}_na decoder_vddh_{$window}_na data_vddh_{$window}_na
   print array_n_{$window}_na gen_n_{$window}_na reverse_{$window}_na dnw_{$window}_na
   let k = k + 1

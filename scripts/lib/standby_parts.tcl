@@ -28,7 +28,7 @@ namespace eval standby_parts {
     variable array_leaves {bitcell array replica_cell array fbb_gen generator}
 
     variable window_figures {total vddl vddh junctions generators gen_channel channels bitlines
-        columns_vddl shifters_vddl shifters_vddh control_vddl control_vddh decoder_vddl
+        columns_vddl columns_vddh shifters_vddl shifters_vddh control_vddl control_vddh decoder_vddl
         decoder_vddh data_vddh array_n gen_n reverse dnw}
     variable emitter_figures {area_n_um2 perim_n_um junctions_n area_p_um2 perim_p_um junctions_p
         channels_off_n_na channels_off_p_na}
@@ -43,7 +43,7 @@ proc standby_parts::fail {message} {
 # The parts must add up to the total, VB must balance, and the channels found
 # by difference must match their direct sum, each within tolerance percent.
 proc standby_parts::check_split {figures window {tolerance 1.0}} {
-    set parts {junctions generators channels columns_vddl shifters_vddl shifters_vddh
+    set parts {junctions generators channels columns_vddl columns_vddh shifters_vddl shifters_vddh
         control_vddl control_vddh decoder_vddl decoder_vddh data_vddh}
     set total [dict get $figures total_${window}_na]
     if {$total <= 0} {
