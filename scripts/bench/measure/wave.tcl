@@ -103,74 +103,60 @@ proc wave::figure {name value {format %.3f}} {
 
 # READER
 
-# Read a line at a time, since a whole-macro run on native time points is
-# over 100 MB and a copy of it as one string and as lines took gigabytes.
 proc wave::read {path} {
     if {![file isfile $path]} {
         fail "no data file $path"
     }
     set channel [open $path]
-    try {
-        set names {}
-        set columns {}
-        set width 0
-        set rows 0
-        set line_number 0
-        while {[gets $channel line] >= 0} {
-            incr line_number
-            set line [string map {\r {}} $line]
-            if {[string trim $line] eq ""} {
-                continue
-            }
+    set lines [split [string trim [string map {\r {}} [::read $channel]]] \n]
+    close $channel
 
-            # Names
-            if {$width == 0} {
-                set names [regexp -all -inline {\S+} $line]
-                if {[string is double -strict [lindex $names 0]]} {
-                    fail "$path has no line of vector names (written without wr_vecnames?)"
-                }
-                set width [llength $names]
-                if {$width < 2} {
-                    fail "$path has fewer than two columns"
-                }
-                set columns [lrepeat $width {}]
-                continue
-            }
-
-            # Values
-            # Tcl would take nan, inf and hexadecimal as numbers, and expr
-            # would read a leading zero as octal, so only decimal characters pass
-            # and the values go through scan.
-            if {[regexp {[^-+.0-9eE \t]} $line]} {
-                fail "$path line $line_number has a field that is not a number"
-            }
-            if {[llength $line] != $width} {
-                fail "$path line $line_number has [llength $line] fields, not $width"
-            }
-            set index 0
-            foreach value $line {
-                if {![string is double -strict $value]} {
-                    fail "$path line $line_number has a field that is not a number ($value)"
-                }
-                lset columns $index end+1 [scan $value %e]
-                incr index
-            }
-            if {$rows > 0} {
-                set step [expr {[lindex $columns 0 end] - [lindex $columns 0 end-1]}]
-                if {$rows == 1} {
-                    set direction [expr {$step > 0 ? 1 : -1}]
-                }
-                if {$step * $direction <= 0} {
-                    fail "$path scale ([lindex $names 0]) is not monotonic at line $line_number"
-                }
-            }
-            incr rows
-        }
-    } finally {
-        close $channel
-    }
-    if {$rows == 0} {
+    set lines [lsearch -all -inline -not -regexp $lines {^\s*$}]
+    if {[llength $lines] < 2} {
         fail "$path holds no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[string is double -strict [lindex $names 0]]} {
+        fail "$path has no line of vector names (written without wr_vecnames?)"
+    }
+    set width [llength $names]
+    if {$width < 2} {
+        fail "$path has fewer than two columns"
+    }
+
+    set columns [lrepeat $width {}]
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        # Tcl would take nan, inf and hexadecimal as numbers, and expr
+        # would read a leading zero as octal, so only decimal characters pass
+        # and the values go through scan.
+        if {[regexp {[^-+.0-9eE \t]} $line]} {
+            fail "$path line $line_number has a field that is not a number"
+        }
+        if {[llength $line] != $width} {
+            fail "$path line $line_number has [llength $line] fields, not $width"
+        }
+        set index 0
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                fail "$path line $line_number has a field that is not a number ($value)"
+            }
+            lset columns $index end+1 [scan $value %e]
+            incr index
+        }
+    }
+
+    set scale [lindex $columns 0]
+    set direction [expr {[lindex $scale 1] > [lindex $scale 0] ? 1 : -1}]
+    set previous [lindex $scale 0]
+    set line_number 2
+    foreach value [lrange $scale 1 end] {
+        incr line_number
+        if {($value - $previous) * $direction <= 0} {
+            fail "$path scale ([lindex $names 0]) is not monotonic at line $line_number"
+        }
+        set previous $value
     }
     return [dict create path $path names $names columns $columns]
 }
