@@ -13,14 +13,16 @@ namespace import -force ::tcltest::*
 #   skew    cycle -> ns added to its CLK rise, or none for no rise
 #   drop    columns to leave out
 #   end     ns at which the data stop
+#   grid    ns between samples on an even grid, in place of the breakpoints
 proc macro_run {{settings {}}} {
     set settings [dict merge {
         q_init 0x3333 words {0 0x3333 15 0xcccc}
         cycles {{W 0 0x5555} {W 15 0xaaaa} {R 0} {R 15} {W 0 0xaaaa} {W 15 0x5555} {R 0} {R 15} {N}}
-        access {} write {} wrong {} skew {} drop {} end {}
+        access {} write {} wrong {} skew {} drop {} end {} grid {}
     } $settings]
     dict with settings {}
     set period 2000
+    set edge 0.25
 
     # Pattern
     set text "period_ns $period\nfirst_rise_ns 2000\nq_init $q_init\n"
@@ -44,7 +46,7 @@ proc macro_run {{settings {}}} {
             }
             set rise($k) [expr {$rise($k) + [dict get $skew $k]}]
         }
-        lappend events(clk) [list $rise($k) 1.8 5] [list [expr {$rise($k) + $period / 2}] 0.0 5]
+        lappend events(clk) [list $rise($k) 1.8 $edge] [list [expr {$rise($k) + $period / 2}] 0.0 $edge]
     }
 
     # Array and outputs, as events {crossing level half-width}
@@ -70,8 +72,8 @@ proc macro_run {{settings {}}} {
             # The write wordline passes VDDL/2 at 'opened' and goes on to VDDH
             # 5 ns later, so a reference at VDDH/2 would read 5 ns short.
             set opened [expr {$start + 50}]
-            lappend events(wl$word) [list $opened 0.5 1] [list [expr {$opened + 5}] 1.8 1] \
-                [list [expr {$start + 1000}] 0.0 1]
+            lappend events(wl$word) [list $opened 0.5 $edge] [list [expr {$opened + 5}] 1.8 $edge] \
+                [list [expr {$start + 1000}] 0.0 $edge]
             for {set b 0} {$b < 16} {incr b} {
                 set old [expr {($contents($word) >> $b) & 1}]
                 set new [expr {($value >> $b) & 1}]
@@ -80,22 +82,22 @@ proc macro_run {{settings {}}} {
                     continue
                 }
                 if {$delay eq "revert"} {
-                    lappend events(n${word}_$b) [list [expr {$opened + 100}] [expr {0.5 * $new}] 1] \
-                        [list [expr {$start + 1500}] [expr {0.5 * $old}] 1]
+                    lappend events(n${word}_$b) [list [expr {$opened + 100}] [expr {0.5 * $new}] $edge] \
+                        [list [expr {$start + 1500}] [expr {0.5 * $old}] $edge]
                 } else {
-                    lappend events(n${word}_$b) [list [expr {$opened + $delay}] [expr {0.5 * $new}] 1]
+                    lappend events(n${word}_$b) [list [expr {$opened + $delay}] [expr {0.5 * $new}] $edge]
                 }
             }
             set contents($word) [expr {$value}]
         } elseif {$kind eq "R"} {
-            lappend events(wl$word) [list [expr {$start + 50}] 0.5 1] [list [expr {$start + 1000}] 0.0 1]
+            lappend events(wl$word) [list [expr {$start + 50}] 0.5 $edge] [list [expr {$start + 1000}] 0.0 $edge]
             set before $expected
             set expected $contents($word)
             for {set b 0} {$b < 16} {incr b} {
                 set new [expr {($expected >> $b) & 1}]
                 set delay [expr {[dict exists $access $k,$b] ? [dict get $access $k,$b] : 200}]
                 if {$new != (($before >> $b) & 1) && $delay ne "never"} {
-                    lappend events(q$b) [list [expr {$start + $delay}] [expr {1.8 * $new}] 1]
+                    lappend events(q$b) [list [expr {$start + $delay}] [expr {1.8 * $new}] $edge]
                 }
             }
         }
@@ -103,8 +105,8 @@ proc macro_run {{settings {}}} {
             lassign $pair wrong_cycle b
             if {$wrong_cycle == $k} {
                 set level [expr {1.8 * ((($expected >> $b) & 1) ^ 1)}]
-                lappend events(q$b) [list [expr {$start + 600}] $level 1] \
-                    [list [expr {$start + $period + 10}] [expr {1.8 - $level}] 1]
+                lappend events(q$b) [list [expr {$start + 600}] $level $edge] \
+                    [list [expr {$start + $period + 10}] [expr {1.8 - $level}] $edge]
             }
         }
         incr k
@@ -134,7 +136,7 @@ proc macro_run {{settings {}}} {
         lappend signals $points
     }
     set stop [expr {$end ne {} ? $end : 2000 + $count * $period + 200}]
-    set data [write_pwl macro.dat $names $signals $stop]
+    set data [write_pwl macro.dat $names $signals $stop $grid]
     return [list --data $data --pattern $pattern --vdd 0.5 --vddh 1.8]
 }
 
@@ -222,6 +224,49 @@ test macro-2.6 {a Q bit that a read does not change is wrong until the next read
 test macro-2.7 {Q that arrives after the next rise is an error} -body {
     figures [macro {access {7,7 2100}}]
 } -result {errors 1 write_ns 100.000}
+
+# NATIVE TIME POINTS
+# The samples lie 0.5 ns apart around each edge and up to hundreds of ns
+# apart elsewhere, as ngspice writes them.
+
+test macro-4.1 {crossings timed to a fraction of a nanosecond} -body {
+    figures [macro {access {2,5 200.7} write {0,1 100.3}}]
+} -result {errors 0 access_ns 200.700 write_ns 100.300}
+
+test macro-4.2 {reads under a nanosecond apart, slower one first and last} -body {
+    list [figures [macro {access {2,5 200.7 7,12 200.2}}]] [figures [macro {access {2,5 200.2 7,12 200.7}}]] \
+        [figures [macro {access {2,5 200.7 2,9 200.2}}]] [figures [macro {access {2,5 200.2 2,9 200.7}}]]
+} -result {{errors 0 access_ns 200.700 write_ns 100.000} {errors 0 access_ns 200.700 write_ns 100.000} {errors 0 access_ns 200.700 write_ns 100.000} {errors 0 access_ns 200.700 write_ns 100.000}}
+
+test macro-4.3 {writes under a nanosecond apart, slower one first and last} -body {
+    list [figures [macro {write {0,1 100.8 5,14 100.1}}]] [figures [macro {write {0,1 100.1 5,14 100.8}}]]
+} -result {{errors 0 access_ns 200.000 write_ns 100.800} {errors 0 access_ns 200.000 write_ns 100.800}}
+
+set short {q_init 0x0000 words {0 0x0000 15 0x0000} cycles {{W 0 0x8001} {R 0} {N}}}
+
+test macro-4.4 {samples 1 ns apart time the crossings, samples further apart do not} -body {
+    set fine [macro [dict merge $short {grid 1}]]
+    set coarse [macro [dict merge $short {grid 1.25}]]
+    list [dict keys [figures $fine]] [figures $coarse] [string match "*more than 1 ns apart*" [dict get $coarse stderr]]
+} -result {{errors access_ns write_ns} {errors 0} 1}
+
+test macro-4.5 {linearized data on a 5 ns grid still count errors and time nothing} -body {
+    set result [macro [dict merge $short {grid 5 wrong {{2 4}}}]]
+    list [figures $result] [string match "*q0 or CLK*more than 1 ns apart*" [dict get $result stderr]] \
+        [string match "*bit 0 of word 0 between samples more than 1 ns apart*" [dict get $result stderr]]
+} -result {{errors 1} 1 1}
+
+test macro-4.6 {a time point written twice or out of order is refused} -body {
+    set options [macro_run]
+    set channel [open [dict get $options --data]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set twice $options
+    dict set twice --data [write_file twice.dat [join [linsert $lines 40 [lindex $lines 40]] \n]]
+    set swapped $options
+    dict set swapped --data [write_file swapped.dat [join [lreplace $lines 40 41 [lindex $lines 41] [lindex $lines 40]] \n]]
+    list [refused [measure macro_check {*}$twice]] [refused [measure macro_check {*}$swapped]]
+} -result {1 1}
 
 # BAD INPUT
 

@@ -102,13 +102,20 @@ proc write_data {name names columns} {
 }
 
 # Signals given as breakpoints {t v t v ...} in ns, resampled onto the union
-# of their times up to stop and held flat outside their own span.
-proc write_pwl {name names signals {stop Inf}} {
+# of their times up to stop, or onto a grid of that step in ns from zero, and
+# held flat outside their own span.
+proc write_pwl {name names signals {stop Inf} {grid {}}} {
     set times {}
-    foreach signal $signals {
-        foreach {t v} $signal {
-            if {$t < $stop} {
-                lappend times $t
+    if {$grid ne {}} {
+        for {set index 0} {$index * $grid < $stop} {incr index} {
+            lappend times [expr {$index * $grid}]
+        }
+    } else {
+        foreach signal $signals {
+            foreach {t v} $signal {
+                if {$t < $stop} {
+                    lappend times $t
+                }
             }
         }
     }

@@ -23,12 +23,19 @@ Each cycle starts at the CLK rise nearest its nominal time and is judged
 1 ns before the next rise, so the data must reach past the rise after the
 last cycle. errors counts the wrong Q bits over all cycles. access_ns is the
 longest time from CLK to a Q bit that a read changes, and write_ns the
-longest time from the wordline's rise through VDDL/2 to a cell flip. Either one is
-left out, with a note on stderr and exit status 0, when a transition that
-it needs is missing, a flipped cell has not kept its value at the end of the
-cycle, or the pattern has no such transition at all.}
+longest time from the wordline's rise through VDDL/2 to a cell flip. The
+data must keep the simulator's own time points around each crossing. Either
+figure is left out, with a note on stderr and exit status 0, when a
+transition that it needs is missing or lies between samples more than 1 ns
+apart, a flipped cell has not kept its value at the end of the cycle, or the
+pattern has no such transition at all.}
 
 set bits 16
+
+# A crossing is interpolated between the samples on either side of it, so one
+# between samples further apart than this is not timed. On a linearized 5 ns
+# grid access_ns moved in steps of 5 ns.
+set widest_step 1e-9
 
 # PATTERN
 
@@ -151,8 +158,22 @@ proc bit {value index} {
     return [expr {($value >> $index) & 1}]
 }
 
+# Whether the samples on either side of every crossing time are close enough.
+# A crossing that falls on a sample counts with the step before it, in which
+# it was found, and a step equal to the limit passes whatever its rounding.
+proc resolved {times args} {
+    global widest_step
+    foreach t $args {
+        set index [wave::index $times $t]
+        if {$index > 0 && [lindex $times $index] - [lindex $times $index-1] > 1.000001 * $widest_step} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc check {wave pattern vdd vddh} {
-    global bits
+    global bits widest_step
     set times [wave::time $wave]
     set edges [clock_edges $times [wave::column $wave clk] $vddh $pattern]
     for {set b 0} {$b < $bits} {incr b} {
@@ -200,6 +221,10 @@ proc check {wave pattern vdd vddh} {
                 if {$opened eq {} || $flipped eq {} || !$kept} {
                     wave::note "cycle $k does not write bit $b of word $word"
                     incr write_missing
+                } elseif {![resolved $times $opened $flipped]} {
+                    wave::note [format "cycle %d writes bit %d of word %d between samples more than %g ns apart" \
+                        $k $b $word [expr {1e9 * $widest_step}]]
+                    incr write_missing
                 } else {
                     lappend write [expr {$flipped - $opened}]
                 }
@@ -219,6 +244,10 @@ proc check {wave pattern vdd vddh} {
                 set arrival [wave::first_crossing $times $q($b) [expr {$vddh / 2.0}] $edge $start $stop]
                 if {$arrival eq {}} {
                     wave::note "q$b does not change in read cycle $k"
+                    incr access_missing
+                } elseif {![resolved $times $start $arrival]} {
+                    wave::note [format "q%d or CLK changes in read cycle %d between samples more than %g ns apart" \
+                        $b $k [expr {1e9 * $widest_step}]]
                     incr access_missing
                 } else {
                     lappend access [expr {$arrival - $start}]
