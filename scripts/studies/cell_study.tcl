@@ -1,10 +1,17 @@
 #!/usr/bin/env tclsh
 # One-column DC sizing study of the bitcell and generator, outside signoff.
 # Prints read SNM, VB and the column's hold current for each size set and
-# corner. Usage: tclsh scripts/studies/cell_study.tcl ?JOBS?
+# corner, and exits 1 when a point gives no figure.
+# Usage: tclsh scripts/studies/cell_study.tcl ?--jobs N?
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set jobs [expr {[llength $argv] ? [lindex $argv 0] : 4}]
+source [file join $root scripts lib files.tcl]
+source [file join $root scripts lib runs.tcl]
+
+if {[catch {runs::jobs_option $argv 4} jobs]} {
+    puts stderr "usage: cell_study.tcl ?--jobs N? ($jobs)"
+    exit 2
+}
 set work [file join $root build study]
 file mkdir $work
 
@@ -44,31 +51,24 @@ proc run_point {name sizes corner} {
     lassign $corner label process temp vdd vddh
     set dir [file join $work $name $label]
     file mkdir $dir
-    exec tclsh [file join $root scripts lib header.tcl] $process $temp $vdd $vddh > [file join $dir hdr.spice]
-    set fh [open [file join $dir sizes.spice] w]
-    puts $fh ".include hdr.spice\n.param [join $sizes]"
-    close $fh
+    file delete [file join $dir deck.log] [file join $dir cell_read.dat] [file join $dir cell_write.dat]
+    exec [info nameofexecutable] [file join $root scripts lib header.tcl] $process $temp $vdd $vddh > [file join $dir hdr.spice]
+    files::write_file [file join $dir sizes.spice] ".include hdr.spice\n.param [join $sizes]\n"
     file copy -force [file join $root benches study cell_sizing.sp] [file join $dir deck.sp]
-    return [list sh -c "cd $dir && ngspice -b deck.sp > deck.log 2>&1"]
+    return $dir
 }
 
 # RUN, a few points at a time
-set pending {}
+set folders {}
 foreach {name sizes} $sets {
     foreach {label process temp vdd vddh} $corners {
-        lappend pending [list $name $label [run_point $name $sizes [list $label $process $temp $vdd $vddh]]]
+        lappend folders [run_point $name $sizes [list $label $process $temp $vdd $vddh]]
     }
 }
-set running {}
-while {[llength $pending] || [llength $running]} {
-    while {[llength $running] < $jobs && [llength $pending]} {
-        set pending [lassign $pending point]
-        lappend running [open "|[lindex $point 2] 2>@1" r]
-    }
-    set channel [lindex $running 0]
-    read $channel
-    catch {close $channel}
-    set running [lrange $running 1 end]
+set failed 0
+if {[catch {runs::run_decks $folders $jobs} message]} {
+    puts stderr "cell_study: $message"
+    set failed 1
 }
 
 # TABLE
@@ -76,14 +76,17 @@ puts [format "%-18s %-5s %8s %8s %8s %10s" set corner snm_mv wm_mv vb_mv column_
 foreach {name sizes} $sets {
     foreach {label process temp vdd vddh} $corners {
         set dir [file join $work $name $label]
-        set snm [catch {exec tclsh [file join $root scripts bench measure butterfly.tcl] --data [file join $dir cell_read.dat]} out]
+        set snm [catch {exec [info nameofexecutable] [file join $root scripts bench measure butterfly.tcl] --data [file join $dir cell_read.dat]} out]
         set snm [expr {$snm ? "fail" : [lindex $out end]}]
-        set wm [catch {exec tclsh [file join $root scripts bench measure write_margin.tcl] --vdd $vdd --data [file join $dir cell_write.dat]} out]
+        set wm [catch {exec [info nameofexecutable] [file join $root scripts bench measure write_margin.tcl] --vdd $vdd --data [file join $dir cell_write.dat]} out]
         set wm [expr {$wm ? "fail" : [lindex $out end]}]
-        set log [read [set fh [open [file join $dir deck.log]]]]
-        close $fh
+        set log [expr {[file isfile [file join $dir deck.log]] ? [files::read_file [file join $dir deck.log]] : ""}]
         set vb [expr {[regexp {vb_mv = (\S+)} $log -> v] ? [format %.0f $v] : "-"}]
         set current [expr {[regexp {column_na = (\S+)} $log -> c] ? [format %.2f $c] : "-"}]
+        if {"fail" in [list $snm $wm] || "-" in [list $vb $current]} {
+            set failed 1
+        }
         puts [format "%-18s %-5s %8s %8s %8s %10s" $name $label $snm $wm $vb $current]
     }
 }
+exit $failed
