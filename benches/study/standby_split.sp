@@ -36,8 +36,9 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 * The trapezoidal method rings on the VDDH rails at the simulator's own step.
 * The default gmin of 1e-12 S across every junction passes about 0.3 pA a
 * junction at 0 C, which is as much as the junctions themselves, so it is
-* lowered to 1e-18 S.
-.option klu method=gear gmin=1e-18
+* lowered to 1e-18 S. chgtol=1e-16 C as in the standby bench, whose reads
+* before each window can leave a sense latch at its balance point without it.
+.option klu method=gear gmin=1e-18 chgtol=1e-16
 
 .control
 set num_threads=1
