@@ -28,7 +28,7 @@ namespace eval standby_parts {
     variable array_leaves {bitcell array replica_cell array fbb_gen generator}
 
     variable window_figures {total vddl vddh junctions generators gen_channel channels bitlines
-        columns_vddl shifters_vddl shifters_vddh control_vddl control_vddh decoder_vddl
+        columns_vddl columns_vddh shifters_vddl shifters_vddh control_vddl control_vddh decoder_vddl
         decoder_vddh data_vddh array_n gen_n reverse dnw}
     variable emitter_figures {area_n_um2 perim_n_um junctions_n area_p_um2 perim_p_um junctions_p
         channels_off_n_na channels_off_p_na}
@@ -43,7 +43,7 @@ proc standby_parts::fail {message} {
 # The parts must add up to the total, VB must balance, and the channels found
 # by difference must match their direct sum, each within tolerance percent.
 proc standby_parts::check_split {figures window {tolerance 1.0}} {
-    set parts {junctions generators channels columns_vddl shifters_vddl shifters_vddh
+    set parts {junctions generators channels columns_vddl columns_vddh shifters_vddl shifters_vddh
         control_vddl control_vddh decoder_vddl decoder_vddh data_vddh}
     set total [dict get $figures total_${window}_na]
     if {$total <= 0} {
@@ -117,10 +117,7 @@ proc standby_parts::run_split {root labels jobs} {
     variable array_leaves
     variable emitter_figures
 
-    set netlists [glob -nocomplain -directory [file join $root build netlist] *.spice]
-    if {[llength $netlists] == 0} {
-        fail "no leaf netlists in build/netlist (make netlist)"
-    }
+    set design [runs::leaf_design $root scripts/studies/standby_split.tcl]
     set split [rail_split::split_rails "[files::read_file [file join $root spice column.spice]]\n[files::read_file [file join $root spice woonap.spice]]" $split_spec]
     set deck [files::read_file [file join $root benches study standby_split.sp]]
     check_instance $deck xdut [dict get $split ports woonap_split]
@@ -133,16 +130,11 @@ proc standby_parts::run_split {root labels jobs} {
     set circuits [dict merge $circuits [netlist_reader::subckts [files::read_file [file join $root spice well_junction.spice]]]]
     lappend devices {*}[junction_currents::devices $circuits well_junction xdut.xwell $array_leaves]
 
-    set design "* Written by scripts/studies/standby_split.tcl\n"
-    foreach path [lsort $netlists] {
-        append design ".include $path\n"
-    }
     foreach path {spice/control.spice spice/row_decoder.spice spice/array.spice
             spice/well_junction.spice benches/harness.spice} {
         append design ".include [file join $root $path]\n"
     }
     append design ".include stimulus.spice\n"
-    append design ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 
     set folders {}
     foreach label $labels {
