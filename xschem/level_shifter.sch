@@ -57,7 +57,7 @@ C {lab_pin.sym} 480 200 0 0 {name=l18 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 520 230 0 1 {name=l19 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 520 200 0 1 {name=l20 sig_type=std_logic lab=VDDH}
 T {diode, the LEVEL pull-up never exceeds what MNAB sinks} 570 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MPOUT L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MPOUT L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1020 170 0 1 {name=l21 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 980 200 0 0 {name=l22 sig_type=std_logic lab=PULL}
 C {lab_pin.sym} 1020 230 0 1 {name=l23 sig_type=std_logic lab=LEVEL}
 C {lab_pin.sym} 1020 200 0 1 {name=l24 sig_type=std_logic lab=VDDH}
-T {cuts the diode path once PULL rises, as wide as the diode} 1070 190 0 0 0.2 0.2 {}
+T {cuts the diode path once PULL rises; minimum, since the diode sets the current and a wider device only loads PULL and LEVEL (read energy)} 1070 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MPINV1 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
