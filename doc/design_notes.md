@@ -261,6 +261,44 @@ The charge tolerance costs 1.6 times a macro run and cannot be eased while the l
 
 In `.ci/run` the faults are planted only after every row has run, and signoff gives each of the three faults a third of the cores. The wordline driver fault then runs the model bench at five corners two at a time, which took 887 s of wall time on commit f5e221f, while the generator gate fault's one standby run took 652 s. The model bench used to start its read path deck only when both the reference read and the array deck had ended. It now starts it as soon as the array deck ends, beside the reference read, which takes about 80 s off a model run at ss (the reference read alone takes 275 s there).
 
+## Periphery with wire loads
+
+Every net above the leaf cells now carries an estimated wire load beside its instance in the SPICE above the leaves (spice/woonap.spice, spice/column.spice, spice/control.spice, spice/row_decoder.spice), and the model bench's read-path deck carries the same loads. Each estimate is a length from the floorplan at 0.1 fF/um on metal 1 or 2, and the gates and drains on the net stay in the leaves. The floorplan places the control and decoder left of the array and the data latches and column circuits below it, at the array's 6.44 um column pitch and 1.7 um row pitch.
+
+| Nets | Length | Load |
+|---|---|---|
+| PASS, HDR, SAE, SAED, RST | across the 16 columns (103 um) and 7 um to the sense enable gate | 11 fF each |
+| WEN | across the 16 columns | 11 fF |
+| PCH | across the 16 columns and the replica column | 12 fF |
+| DOPEN (data latch opening) | under the 16 data latches | 13 fF |
+| WD and WDB (write data) | through the column circuits' height | 2.5 fF each |
+| SL and SR (sense nodes), DL and DLB | within the sense amplifier and to the shifter, 10 um | 1 fF each |
+| PULL and LEVEL (shifter) | across the shifter, 5 um | 0.5 fF each |
+| Q | from the shifter to the macro's pin, 20 um | 2 fF |
+| predecode lines and WLEN in the decoder | along the 16 rows, 30 um | 3 fF each |
+| VWL | along the 17 wordline drivers | 3.5 fF |
+| address lines, RDEN, control and decoder locals | 3 to 30 um | 0.3 to 3 fF |
+
+The sense nodes and the shifter's PULL and LEVEL became ports of their leaf cells to carry these loads. LEVELB, MIRROR and REF of the shifter join two devices each and carry none. The write data nets, which were named DL and DLB like the output latch's nodes, are now WD and WDB.
+
+### Read energy and access with the loads
+
+The loads alone took read energy at tt from 3.49 to 3.96 pJ, over the target of 3.6 pJ and within 1% of the specification's 4 pJ. Three changes brought it back, each run with `signoff sim signoff/woonap.toml energy --corner tt` on the extracted array:
+
+| Change | Read energy at tt |
+|---|---|
+| none, before the loads (clean-clone run of b89cf45) | 3.49 pJ |
+| wire loads | 3.96 pJ |
+| data latches open only ahead of a write (DOPEN) | 3.72 pJ |
+| shifter's LEVEL pull-up MPOUT from 2 to 0.42 um | 3.48 pJ |
+
+The energy split of the loaded macro before the last two changes (`tclsh scripts/studies/energy_split.tcl`, whose blocks summed to 3.938 pJ against the bench's 3.963 pJ) gave the level shifters 1.134 pJ, the sense enable gate with its five lines 0.813 pJ, the sense amplifiers 0.564 pJ, the precharge enable 0.281 pJ, the latch opening 0.232 pJ and the clock and delay line 0.234 pJ, all from VDDH.
+
+- **Data latch opening.** Every cycle opened all 22 input latches, so a read swung the 16 data latches' opening line and their inner inverters for nothing. The control now makes DOPEN from LOPEN and the latched WE (one nand2_h and one inv4_h), so the data latches open only while the next cycle is a write. They close with LOPEN at CLK's rise, one gate later, and the data inputs change only after CLK's fall. After a write the first opening can still pass a short DOPEN pulse until WE's latch takes the new value, which loads the data latches with the read cycle's inputs and has no other effect.
+- **Shifter pull-up.** A test deck of one shifter with a flip-flop D pin on its own supply, DL and DLB ramps of 10 ns and the wire loads above gave 60.4 fJ from VDDH a toggle at tt, almost all of it switched capacitance (2 and 30 ns ramps gave within 1.5% of it). MPOUT, which feeds LEVEL from the diode's node MIRROR, was 2 um wide, although the diode sets its current, and it loaded PULL through its gate and LEVEL through its drain. At 0.42 um the deck gives 46.7 fJ at tt. CLK-to-Q of the shifter moved from 8.2 and 9.1 ns to 8.3 and 7.7 ns at tt, from 86 and 69 ns to 84 and 52 ns at ss 0 C, 0.5 V, and from 23 to 43 ns (rise) at sf 0 C, where reads are fastest. A long hvt inverter input of 0.5 um instead of 1 um would have saved 3 fJ more, but the kit's pfet_01v8_hvt model at 0.42 by 0.5 um fails its parameter check at ss.
+
+Read access at ss 0 C, 0.5 V with the loads is 580.0 ns (before the last two changes) and 579.7 ns (after them), against 575.0 ns without loads (`signoff sim signoff/woonap.toml macro --corner ss --at temp=0`, extracted array, access measured on ngspice's native time points since the later run).
+
 ## Rail-current measurements and the energy split
 
 The first cut's 5.57 pJ of read energy integrated the trapezoidal method's ringing after `linearize` (finding 21 of the review). The energy bench now runs with gear and takes its charge with ngspice's own `meas tran ... integ` on the native time points of each rail, inside the deck: 2.32 pJ at tt on the schematic of the first cut and 2.351 pJ with the drawn array extracted, before the read path changes. The standby bench measures each window's average the same way and prints each rail's peak-to-peak in its windows (VDDH 0.8 nA at tt), and the Tcl integration and averaging that did this before are gone.
