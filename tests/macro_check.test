@@ -244,16 +244,16 @@ test macro-4.3 {writes under a nanosecond apart, slower one first and last} -bod
 
 set short {q_init 0x0000 words {0 0x0000 15 0x0000} cycles {{W 0 0x8001} {R 0} {N}}}
 
-test macro-4.4 {samples 1 ns apart time the crossings, samples further apart do not} -body {
-    set fine [macro [dict merge $short {grid 1}]]
-    set coarse [macro [dict merge $short {grid 1.25}]]
-    list [dict keys [figures $fine]] [figures $coarse] [string match "*more than 1 ns apart*" [dict get $coarse stderr]]
+test macro-4.4 {samples 2 ns apart time the crossings, samples further apart do not} -body {
+    set fine [macro [dict merge $short {grid 2}]]
+    set coarse [macro [dict merge $short {grid 2.5}]]
+    list [dict keys [figures $fine]] [figures $coarse] [string match "*more than 2 ns apart*" [dict get $coarse stderr]]
 } -result {{errors access_ns write_ns} {errors 0} 1}
 
 test macro-4.5 {linearized data on a 5 ns grid still count errors and time nothing} -body {
     set result [macro [dict merge $short {grid 5 wrong {{2 4}}}]]
-    list [figures $result] [string match "*q0 or CLK*more than 1 ns apart*" [dict get $result stderr]] \
-        [string match "*bit 0 of word 0 between samples more than 1 ns apart*" [dict get $result stderr]]
+    list [figures $result] [string match "*q0 or CLK*more than 2 ns apart*" [dict get $result stderr]] \
+        [string match "*bit 0 of word 0 between samples more than 2 ns apart*" [dict get $result stderr]]
 } -result {{errors 1} 1 1}
 
 test macro-4.6 {a time point written twice or out of order is refused} -body {

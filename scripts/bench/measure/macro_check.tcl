@@ -26,7 +26,7 @@ longest time from CLK to a Q bit that a read changes, and write_ns the
 longest time from the wordline's rise through VDDL/2 to a cell flip. The
 data must keep the simulator's own time points around each crossing. Either
 figure is left out, with a note on stderr and exit status 0, when a
-transition that it needs is missing or lies between samples more than 1 ns
+transition that it needs is missing or lies between samples more than 2 ns
 apart, a flipped cell has not kept its value at the end of the cycle, or the
 pattern has no such transition at all.}
 
@@ -34,8 +34,10 @@ set bits 16
 
 # A crossing is interpolated between the samples on either side of it, so one
 # between samples further apart than this is not timed. On a linearized 5 ns
-# grid access_ns moved in steps of 5 ns.
-set widest_step 1e-9
+# grid access_ns moved in steps of 5 ns. ngspice's own points lie at most
+# 0.53 ns apart around any crossing timed at ss 0 C, and 2 ns leaves room for
+# the slower corners.
+set widest_step 2e-9
 
 # PATTERN
 
