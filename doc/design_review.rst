@@ -145,7 +145,7 @@ shown to hold at every corner.
      - A whole-macro run holds 2.2 GB, and signoff runs eight at once, about 18 GB. Beside three more runs of that size on a 23 GB machine the out-of-memory killer ended two of them and then the sign-off's own macro run at tt (exit code -9), and the function rows failed.
      - Medium
      - .ci/run gives signoff its cores from the free memory as well as from the cores, at about 2.5 GB a whole-macro run, and the README's bench table gives each bench's peak memory.
-     - bench table with peak memory in README.md, from a clean-clone run of .ci/run, RUN-TBD
+     - the README's bench table with peak memory, from a clean-clone run of .ci/run, RUN-TBD
    * - 33
      - The output latch's held low drifts at fs 70 C. In the standby bench DL, holding a 0, rises from 0.097 to 0.171 V over the 20 us that CLK is parked high, because the minimum regular-threshold keepers leak through the off PMOS about as much as the on NMOS conducts. A low at 0.17 V half opens the shifter's lvt input device.
      - Medium
