@@ -299,6 +299,47 @@ The energy split of the loaded macro before the last two changes (`tclsh scripts
 
 Read access at ss 0 C, 0.5 V with the loads is 580.0 ns (before the last two changes) and 579.7 ns (after them), against 575.0 ns without loads (`signoff sim signoff/woonap.toml macro --corner ss --at temp=0`, extracted array, access measured on ngspice's native time points since the later run).
 
+## Scripts and measurements
+
+### Access on native time points
+
+The macro bench wrote its waveforms after `linearize` onto the 5 ns print grid, so access_ns and write_ns moved in steps of 5 ns and were known to about half a step. The bench now writes ngspice's own time points. The macro check times a crossing only when the samples on either side of it lie at most 2 ns apart, so data on a linearized grid leave both figures out instead of rounding them. The errors check still samples Q 1 ns before each rising edge.
+
+A run keeps about 8000 time points (7.1 to 7.7 MB), and the check takes under a second. Around the crossings that are timed, the samples lie at most 0.53 ns apart (Q at ss 0 C). Around the clock they lie at most 0.02 ns apart, around the write wordline 0.13 ns and around the cell nodes 0.05 ns.
+
+The runs below are `signoff sim signoff/woonap.toml macro` on the extracted array with the leaves from their schematics, before the periphery carried wire loads. The 5 ns figures come from the same run's data resampled onto 5 ns points and checked by the previous macro check. Errors are 0 in every run.
+
+| Condition | Commit | access_ns, 5 ns grid | access_ns, native | write_ns, 5 ns grid | write_ns, native |
+|---|---|---|---|---|---|
+| ff 0 C 0.5 V, VDDH 1.98 V | 7b3a2d9 | 35.000 | 38.302 | 2.145 | 0.246 |
+| ss 0 C 0.5 V, VDDH 1.62 V | 05481ac | 575.006 | 577.855 | 2.597 | 0.640 |
+| ss 70 C 0.5 V, VDDH 1.62 V | b7297cf | 150.093 | 153.922 | 2.321 | 0.636 |
+
+Row 2 at ss 0 C is 577.9 ns on native points, against 575.0 ns on the grid, and write_ns falls to a quarter, since the flip that the grid placed up to 5 ns late now lies within a fraction of a nanosecond of the wordline's crossing. The standby bench keeps `linearize`, because it reads settled Q levels at fixed times at least 100 ns after Q has settled and prints no time.
+
+### Failures and fixes of the scripts
+
+Every file under scripts/ was read line by line (gen_stimulus.tcl and column_check.tcl were read while they were being changed for the step control and the output latch).
+
+- **Standby split stopped at its own instance check.** When the sense path moved to VDDH, the split macro gained the port VDDH_COLUMNS, so the study deck had 50 nodes for 51 ports. `make standby-split` and `make bipolar` stopped before simulating. The sense latches now have their own VDDH source, and their current is one of the parts that must add up to the total. The deck also sets chgtol=1e-16 C, as the standby bench does.
+- **Energy split without the charge tolerance.** The study's deck had lost chgtol=1e-16 C, although it copies the energy bench's method. It now takes its `.option` and `tran` lines from the energy bench.
+- **Cell study printed failed points as dashes.** `make cell-study` ignored ngspice's exit status, could show an earlier run's outputs for a failed point, and exited 0. It now clears each point's outputs before the run and exits 1 when a point gives no figure.
+- **Smaller mends.** ground_couplings.tcl named its old path in the netlist header, the macro check kept a procedure that nothing called, the flip-flop standby study an unused variable, and the sense circle's comment misplaced the origin of its 10.63 mV. The node names read the array's cell entry through one parser, and the self-test, reset and flow scripts write their logs through files::write_file.
+
+Runs of the studies after these mends (before the periphery carried wire loads):
+
+| Run | Commit | Result |
+|---|---|---|
+| `tclsh scripts/studies/standby_split.tcl --jobs 1 tt` (schematic array) | e63b214 | 9 min 42 s on one core. 88.7 nA in both windows (82.7 nA VDDL, 6.0 nA VDDH), VB 331.0 mV, sense latches 0.34 nA from VDDH. The parts add up and VB balances within 1%. ff 70 C and `make bipolar` were not run. |
+| `tclsh scripts/studies/energy_split.tcl` at tt (extracted array) | e63b214 | 13 min. The blocks sum to 3.494 pJ, against the energy bench's 3.49 pJ from the run of b89cf45. The largest parts from VDDH are the level shifters at 0.967 pJ, the sense enable gate at 0.636 pJ and the sense amplifiers at 0.551 pJ. |
+| `tclsh scripts/studies/cell_study.tcl --jobs 1` | 04886ea | 64 s. It repeats the recorded figures: 4.86 nA for a column with its 40 um generator at tt, and VB 145 mV at sf 0 C and 369 mV at fs 70 C. |
+
+Left as they are: plots.tcl keeps its own reader of named columns; runs::run_decks waits for its runs in start order, which is slower but not wrong; four studies write the same .spiceinit text; bipolar_study.tcl and standby_split.tcl parse --jobs themselves and cap it at two whole-macro runs; crossings.tcl ignores a corner's params, which it does not need; the node check reads benches/*.sp and not the model bench's deck fragments, where a wrong probe fails the model bench; flow.tcl was not run after its log change. The model bench still hands a linearized read.dat to the macro check, which then leaves access out with a note, since the bench reads only errors from it. Found in gen_stimulus.tcl and not changed: pattern values go through expr, so a decimal with a leading zero reads as octal; an unknown cycle kind becomes a read; the period and first rise are not checked; q_init defaults to 0 where the macro check requires it. Found in column_check.tcl: if SAE never falls, DL is judged at the end of the data rather than the read failing.
+
+### Grounded couplings
+
+The merged netlist was checked against Magic's extraction by a script outside the project. Every net sees the same capacitance before and after (largest difference 2e-27 F). The 798 couplings of 0.25 fF or more are kept unchanged, and each net has one capacitor to VSS. The total grows from 1649.82 fF by the 271.75 fF of grounded couplings to 1921.57 fF, as the script prints. With the script's own checks switched off, its tests fail for a factor of 2 on the grounded couplings, for the ground side taken as the net, for both halves put on one net, and for lumps written on the wrong nets.
+
 ## Rail-current measurements and the energy split
 
 The first cut's 5.57 pJ of read energy integrated the trapezoidal method's ringing after `linearize` (finding 21 of the review). The energy bench now runs with gear and takes its charge with ngspice's own `meas tran ... integ` on the native time points of each rail, inside the deck: 2.32 pJ at tt on the schematic of the first cut and 2.351 pJ with the drawn array extracted, before the read path changes. The standby bench measures each window's average the same way and prints each rail's peak-to-peak in its windows (VDDH 0.8 nA at tt), and the Tcl integration and averaging that did this before are gone.
@@ -425,7 +466,7 @@ Run times on the extracted array, on a machine shared with other work (up to fou
 | startup, tt 70 C | 93 s | |
 | retention, tt 0.4 V | 11 s | 11 s |
 
-`time signoff sim signoff/woonap.toml macro --corner tt`, which runs the three macro rows above (two at a time), took 11 min 50 s of wall time and 11 min 51 s of CPU time, with errors = 0 in every run, access_ns 79.9, 82.7 and 245.2 and write_ns 3.35, 2.63 and 5.42 (27 C, 70 C and 0 C). The startup command took 1 min 36 s and the retention command 15 s.
+`time signoff sim signoff/woonap.toml macro --corner tt`, which runs the three macro rows above (two at a time), took 11 min 50 s of wall time and 11 min 51 s of CPU time, with errors = 0 in every run, access_ns 79.9, 82.7 and 245.2 and write_ns 3.35, 2.63 and 5.42 (27 C, 70 C and 0 C, read on the 5 ns linearized grid that the macro bench used then). The startup command took 1 min 36 s and the retention command 15 s.
 
 ### Failures and fixes
 
@@ -444,7 +485,7 @@ Run times on the extracted array, on a machine shared with other work (up to fou
 
 ## Standby split and parasitic bipolars
 
-The idle macro's standby current is split into its parts here, with an estimate of the vertical bipolars under the forward-biased junctions. Every figure in this section comes from the schematic with estimated wire loads.
+The idle macro's standby current is split into its parts here, with an estimate of the vertical bipolars under the forward-biased junctions. Every figure in this section comes from the schematic. The tables were made before the periphery carried wire loads, and spice/array.spice has carried none since the array was drawn.
 
 ### How the split is measured
 
@@ -452,7 +493,7 @@ The idle macro's standby current is split into its parts here, with an estimate 
 - Every current is ngspice's `meas tran ... avg` on its own time points, with the gear method, over the standby bench's two windows: CLK parked low (10 to 25 us) and parked high (36 to 50 us), each after a read.
 - Inside the array, ngspice sums the junction currents (ibs, ibd) of every device whose body is on VB and the channel currents of the generators. The cells' channel leakage is the array's current to VSS less the current through VB. It includes the pass-gate leakage that the precharge feeds through the bit lines, which is taken out of the columns' share. Gate current and GIDL are zero in these models (igcmod, igbmod and agidl are 0).
 - The script fails unless the parts add up to the rails, the current into VB equals the current out of it, and the channel share equals the sum over the array's off devices at the end of the run, each within 1%.
-- Both study decks set gmin to 1e-18 S (see the failures below). A run of `make standby-split` takes about 5 minutes on two cores, and `make bipolar` about 12.
+- Both study decks set gmin to 1e-18 S (see the failures below). A run of `make standby-split` at tt alone took 9 min 42 s on one core on commit e63b214, and `make bipolar` took about 12 minutes when it last ran.
 
 ### Standby split
 
