@@ -297,7 +297,7 @@ The energy split of the loaded macro before the last two changes (`tclsh scripts
 - **Data latch opening.** Every cycle opened all 22 input latches, so a read swung the 16 data latches' opening line and their inner inverters for nothing. The control now makes DOPEN from LOPEN and the latched WE (one nand2_h and one inv4_h), so the data latches open only while the next cycle is a write. They close with LOPEN at CLK's rise, one gate later, and the data inputs change only after CLK's fall. After a write the first opening can still pass a short DOPEN pulse until WE's latch takes the new value, which loads the data latches with the read cycle's inputs and has no other effect.
 - **Shifter pull-up.** A test deck of one shifter with a flip-flop D pin on its own supply, DL and DLB ramps of 10 ns and the wire loads above gave 60.4 fJ from VDDH a toggle at tt, almost all of it switched capacitance (2 and 30 ns ramps gave within 1.5% of it). MPOUT, which feeds LEVEL from the diode's node MIRROR, was 2 um wide, although the diode sets its current, and it loaded PULL through its gate and LEVEL through its drain. At 0.42 um the deck gives 46.7 fJ at tt. CLK-to-Q of the shifter moved from 8.2 and 9.1 ns to 8.3 and 7.7 ns at tt, from 86 and 69 ns to 84 and 52 ns at ss 0 C, 0.5 V, and from 23 to 43 ns (rise) at sf 0 C, where reads are fastest. A long hvt inverter input of 0.5 um instead of 1 um would have saved 3 fJ more, but the kit's pfet_01v8_hvt model at 0.42 by 0.5 um fails its parameter check at ss.
 
-The energy split after both changes (`tclsh scripts/studies/energy_split.tcl` on commit 065974a, tt, extracted array, charge tolerance as the energy bench) sums to 3.484 pJ against the bench's 3.483 pJ. Each of the five sense lines leaves the sense enable gate through a zero-volt source of its own in the split's copy of the macro, and VDDH times the charge that flows into the line while it rises is the line's part.
+The energy split after both changes (`tclsh scripts/studies/energy_split.tcl` on commit ac05e87, tt, extracted array, charge tolerance as the energy bench) sums to 3.484 pJ against the bench's 3.483 pJ. Each of the five sense lines leaves the sense enable gate through a zero-volt source of its own in the split's copy of the macro, and VDDH times the charge that flows into the line while it rises is the line's part.
 
 | Block | VDDL (pJ) | VDDH (pJ) |
 |---|---|---|
