@@ -148,6 +148,8 @@ xwl3 wl3_in wl3 vwl_weak vss wl_driver
 .nodeset v(dl)=0 v(dlb)={vdd}
 .ic v(dl)=0 v(dlb)={vdd}
 
+.csparam vddh={vddh}
+
 * Gear and a 5 ns step cap. Under the trapezoidal method the sharp VDDH edges
 * of the sense enables rang in the latch nodes.
 * chgtol=1e-16 C: the sense latch regenerates from VDDH within a nanosecond on
@@ -160,8 +162,14 @@ xwl3 wl3_in wl3 vwl_weak vss wl_driver
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sae) v(bl) v(blb) v(dl) v(q) v(vb)
+save v(sae) v(rden) v(bl) v(blb) v(dl) v(dlb) v(q) v(vb)
 tran 2n 8500n 0 5n
+let kick_reads = 4
+.endc
+
+.include measure/latch_kick.spice
+
+.control
 linearize
 let sae = v(sae)
 let bl = v(bl)

@@ -188,16 +188,16 @@ C {lab_pin.sym} 20 1170 0 1 {name=l73 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} -20 1200 0 0 {name=l74 sig_type=std_logic lab=DLB}
 C {lab_pin.sym} 20 1230 0 1 {name=l75 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 20 1200 0 1 {name=l76 sig_type=std_logic lab=VDDL}
-T {keeper, regular threshold, since it only holds DL between reads and must leak little} 70 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=MNKL L=0.15 W=0.42 nf=1 mult=1
+T {keeper, minimum regular threshold. A longer or high-threshold PMOS conducts less than the lvt NMOS keeper leaks at sf 0 C, and this one still conducts 800 times that leakage} 70 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1200 0 0 {name=MNKL L=0.3 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 1 {name=l77 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 480 1200 0 0 {name=l78 sig_type=std_logic lab=DLB}
 C {lab_pin.sym} 520 1230 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 1200 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {keeper} 570 1190 0 0 0.2 0.2 {}
+T {keeper, low threshold and 0.3 um long, so that it conducts about 80 times the off PMOS keeper's leakage at fs 70 C, where a minimum regular device matched it. 0.3 um leaks less and conducts more than 0.15 um in this kit} 570 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MPKB L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -207,12 +207,56 @@ C {lab_pin.sym} 980 1200 0 0 {name=l82 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 1020 1230 0 1 {name=l83 sig_type=std_logic lab=DLB}
 C {lab_pin.sym} 1020 1200 0 1 {name=l84 sig_type=std_logic lab=VDDL}
 T {as MPKL} 1070 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MNKB L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MNKB L=0.3 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l85 sig_type=std_logic lab=DLB}
 C {lab_pin.sym} -20 1400 0 0 {name=l86 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 20 1430 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1400 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {keeper} 70 1390 0 0 0.2 0.2 {}
+T {as MNKL} 70 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1400 0 0 {name=MPCI L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1370 0 1 {name=l89 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 480 1400 0 0 {name=l90 sig_type=std_logic lab=SAED}
+C {lab_pin.sym} 520 1430 0 1 {name=l91 sig_type=std_logic lab=SAEDB}
+C {lab_pin.sym} 520 1400 0 1 {name=l92 sig_type=std_logic lab=VDDH}
+T {inverts SAED for the dummies. Minimum, since its input and output swing VDDH in every read} 570 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MNCI L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 1 {name=l93 sig_type=std_logic lab=SAEDB}
+C {lab_pin.sym} 980 1400 0 0 {name=l94 sig_type=std_logic lab=SAED}
+C {lab_pin.sym} 1020 1430 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1400 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {as MPCI} 1070 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNCL L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l97 sig_type=std_logic lab=DL}
+C {lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=SAEDB}
+C {lab_pin.sym} 20 1630 0 1 {name=l99 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 20 1600 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {dummy, source and drain on DL. It takes back the charge that MNEUL and MNEL put on DL when SAED falls, so half their joint width} 70 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=MNCB L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1570 0 1 {name=l101 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 480 1600 0 0 {name=l102 sig_type=std_logic lab=SAEDB}
+C {lab_pin.sym} 520 1630 0 1 {name=l103 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 520 1600 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {as MNCL, on DLB} 570 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1600 0 0 {name=CL model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1570 0 1 {name=l105 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 1000 1630 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {about 34 fF. The dummy acts about 0.1 ns after the enables have let go of DL, and this holds the dip meanwhile under 25 mV} 1070 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 1 {name=l107 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 0 1830 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {as CL, on DLB} 70 1790 0 0 0.2 0.2 {}
