@@ -4,12 +4,12 @@ column: one column with replica timing reads a 1 and a 0, then again with the re
 * (21.7 mV sigma for 0.42 by 0.15 um), and the bitline that must stay high is
 * precharged offset_mv low, which stands for the sense amplifier's offset
 * against the read. The stress sits at radius 2 of the joint circle: pass gate
-* 1.5 sigma weak (33 mV) and 1.3 offset sigmas against the read (13.8 mV, from
+* 1.5 sigma weak (33 mV) and 1.3 offset sigmas against the read (14.3 mV, from
 * the largest offset sigma that scripts/studies/sense_offset.tcl measured,
-* 10.63 mV at fs 70 C). The row's 20 mismatch samples add the rest.
+* 10.97 mV at ss 0 C). The row's 20 mismatch samples add the rest.
 * scripts/studies/sense_circle.tcl replaces this one .param line to read the
 * points of the 4 sigma circle without mismatch.
-.param wl_weak_mv=33 offset_mv=13.8
+.param wl_weak_mv=33 offset_mv=14.3
 
 * SUPPLIES
 vddl vddl 0 {vdd}

@@ -7,6 +7,8 @@
 * measure is preset to -1 before it runs, because a failed measure keeps its
 * old value. A missing window or level prints no figure.
 .control
+let kick_dl = v(dl)
+let kick_dlb = v(dlb)
 let kick_half = 0.5 * vddh
 let kick_worst = 0
 let kick_missing = 0
@@ -28,13 +30,13 @@ while kick_read <= kick_reads
   end
 
   if kick_missing = 0
-    foreach kick_node dl dlb
+    foreach kick_node kick_dl kick_dlb
       let kick_held = -1
-      meas tran kick_held find v($kick_node) at=$&kick_start
+      meas tran kick_held find $kick_node at=$&kick_start
       if kick_held = -1
         let kick_missing = 1
       end
-      let kick_distance = abs(v($kick_node) - kick_held)
+      let kick_distance = abs($kick_node - kick_held)
       let kick_excursion = -1
       meas tran kick_excursion max kick_distance from=$&kick_start to=$&kick_end
       if kick_excursion = -1

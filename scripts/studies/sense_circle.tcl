@@ -22,7 +22,7 @@ set points {{4 0} {3.5 1.9} {3 2.6} {2 3.5} {0 4}}
 set pass_gate_sigma_mv 21.7
 # Offset sigma of the sense amplifier, the largest of the three conditions in
 # the run of scripts/studies/sense_offset.tcl recorded in doc/design_notes.md
-set offset_sigma_mv 10.63
+set offset_sigma_mv 10.97
 
 set deck [files::read_file [file join $root benches column.sp]]
 set pattern {(?n)^\.param wl_weak_mv=\S+ offset_mv=\S+$}
@@ -49,6 +49,8 @@ foreach {process temperature vddl vddh} $conditions {
         files::write_file [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
         files::write_file [file join $folder design.spice] $design
         set text [regsub $pattern $deck ".param wl_weak_mv=$wl_mv offset_mv=$os_mv"]
+        # The deck runs from its own folder here, so its includes are made absolute.
+        set text [regsub -all -line {^\.include (\S+)$} $text ".include [file join $root benches]/\\1"]
         # The bench's title line stays first; models and cells follow it.
         set first [string first \n $text]
         files::write_file [file join $folder deck.sp] \
