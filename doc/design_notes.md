@@ -163,7 +163,7 @@ Every PMOS on a node that reaches VDDH sits in the VDDH well. The sense enable g
 | PASS | RDEN is high and the detector has not fired | 32 pass gates |
 | HDR (active low) | the detector has fired and PASS has fallen | 16 headers |
 | SAE | as HDR | 16 tails |
-| SAED | SAE, delayed by three starved stages | 64 output latch enables |
+| SAED | SAE, delayed by three starved stages | 64 output latch enables and 16 inverters of the kick's cancellation |
 | RST | RDEN and SAED are both low | 32 return devices |
 
 In a read, RDEN rises, RST falls and PASS rises, so the sense nodes follow the bitlines. When RBL trips the detector, PASS falls first, then HDR falls and SAE rises, and the pair regenerates. SAED rises 7.6 ns later at ss 0 C (3.4 ns at ff 70 C, model bench) and the output latch moves. When RDEN falls the detector's node is preset, HDR, SAE and SAED fall in turn, and RST returns the sense nodes to VDDL. Writes never reach the sense nodes, because PASS stays low without RDEN.
@@ -325,6 +325,44 @@ The energy split after both changes (`tclsh scripts/studies/energy_split.tcl` on
 The five lines take 0.469 pJ together. SAED is the largest, since it enables four devices in each output latch.
 
 Read access at ss 0 C, 0.5 V with the loads is 580.0 ns (before the last two changes) and 579.7 ns (after them), against 575.0 ns without loads (`signoff sim signoff/woonap.toml macro --corner ss --at temp=0`, extracted array, access measured on ngspice's native time points since the later run).
+
+## Output latch: kick and hold
+
+The output latch now cancels the charge that SAED's fall puts on DL and DLB, and its keepers hold a low at fs 70 C. A minimum inverter on VDDH in each sense amplifier makes SAEDB. SAEDB gates one dummy nfet_01v8 0.42/0.15 on DL and one on DLB, each with source and drain on its node, half the joint width of the node's two enables. A 34 fF MIM capacitor (cap_mim_m3_1, 4 by 4 um) from each node to VSS holds the node for the 0.1 ns before the dummy acts. The NMOS keepers are nfet_01v8_lvt 0.42/0.3 and the PMOS keepers stay minimum pfet_01v8.
+
+At fs 70 C the new NMOS keeper conducts 86 nA against the off PMOS keeper's 1.1 nA, where the old one gave 1.7 nA. At sf 0 C the PMOS keeper conducts 0.60 nA against 0.73 pA of lvt NMOS leakage. A longer or hvt PMOS would give only about 4 pA there.
+
+The column bench prints latch_kick_mv. For each read it measures the largest distance of DL and DLB from the level that they held when RDEN fell, up to the next RDEN rise. The latch bench (one column, a 1 and a 0 each held for 20 us) prints latch_hold_mv, the larger distance of DL and DLB from their rails. Both measures are ngspice measures in benches/measure, with their tests in tests/latch_measures.test. The project rows hold latch_kick_mv to 25 mV at tt, ss and fs under the sense row's conditions, and latch_hold_mv to 50 mV at every corner.
+
+Column and latch benches without mismatch, schematic of e4d71bb (before) against commit 08e9e0b (after):
+
+| Corner | latch_kick_mv before | after | latch_hold_mv before | after |
+|---|---|---|---|---|
+| tt 27 C 0.5 V | 98.6 | 20.7 | | |
+| tt 27 C 0.55 V | | 20.4 | 0.017 | 0.0035 |
+| ss 0 C 0.5 V | 87.5 | 16.3 | 1.70 | 0.057 |
+| fs 70 C 0.5 V | 105.0 | 19.9 | 170.8 | 0.60 |
+| sf 0 C 0.5 V | 88.6 | 20.3 | 0.118 | 0.217 |
+| ff 70 C 0.6 V | 98.7 | 23.5 | 0.068 | 0.013 |
+
+Every read of the column bench writes the opposite word into the latch, and all of them read right at all five corners, so the set and clear paths overpower the new keepers. Over the 20 mismatch samples of the sense row's conditions (commit 3495962) the kick is 15.5 to 17.9 mV at ss, 19.8 to 22.4 mV at tt and 18.7 to 21.6 mV at fs, and every sample reads.
+
+The offset study (`tclsh scripts/studies/sense_offset.tcl --jobs 2` on commit 08e9e0b, schematic) gives means of -1.16, -0.81 and -0.34 mV and sigmas of 10.97, 10.69 and 10.70 mV at ss 0 C, tt 27 C and fs 70 C. The same study with the sense amplifier of e4d71bb gives 9.96, 9.87 and 10.60 mV. Since the study reads the decision from DL, the output latch is part of the offset. The column bench's stress is now 14.3 mV (1.3 times 10.97 mV), and the circle uses 10.97 mV. Every circle point reads at ss 0 C, tt 27 C and fs 70 C (`tclsh scripts/studies/sense_circle.tcl --jobs 2` on commit 3495962), with the smallest split at SAE 26.7 mV at ss (the point 3.5 sigma weak, 1.9 offset sigmas against), 59.8 mV at tt and 65.8 mV at fs.
+
+Per column and read at tt the inverter and dummies take 9.9 fJ and the MIM capacitors 8.6 fJ (column bench). On the whole macro the cancellation costs about 0.35 pJ a read in the energy bench, where every bit toggles: 0.175 pJ from VDDL for the MIM capacitors and 0.176 pJ from VDDH for the inverters and dummies (energy bench at tt on commit 3495962 against e4d71bb, both before the data latch opening and the shifter change).
+
+### Failures and fixes
+
+- **Dummies alone left most of the kick.** With the dummies and a minimum inverter, the kick was still 58 to 63 mV at tt, ss and fs. The enables release their charge as SAED falls, but the dummy's channel forms only after SAEDB has risen past the node's level plus a threshold. Even an ideal mirror of SAED (VDDH - SAED) left 30 to 41 mV. The MIM capacitors hold the node over that lag.
+- **A complement that leads SAED did worse.** Both leading versions (SAEDB as the inverse of the delay line's SD2 stage, and enables driven from a local buffer behind the dummy's inverter) gave 40 to 73 mV. The dummy formed while the enables still held the node, so its charge came from the rails instead of from DL.
+- **A slower SAED fall did not help.** With the sense enable gate's SAED pull-down 1 to 8 um long, the kick stayed at 50 to 70 mV. The NMOS follower cannot hold a high DL once SAED is less than a threshold above VDDL, and RST reset SL and SR while the enables were still partly on.
+- **A stronger inverter cost too much energy.** An inverter with a pfet_01v8_lvt 2/0.35 pull-up cut the kick with dummies alone to 36 to 49 mV. With 17 fF on each node it reached 17 to 19 mV, but it cost 54 fJ per column and read.
+- **A low crept up at fs 70 C.** The minimum regular keepers let a held low creep to 0.171 V over 20 us, because the off PMOS leaked about as much as the on NMOS conducted. The lvt 0.42/0.3 NMOS keepers hold it within 0.6 mV.
+- **The first kick measure looked in the wrong place.** Its windows started at SAED's fall through 0.9 VDDH and took the held level at the window's end. By that crossing DLB had already moved 15 mV, and at fs 70 C the largest distance came from the hold creep at the window's end, not from the kick. The windows now start at RDEN's fall and take the held level there.
+- **The node check failed on the new measure.** The node check of make test read `v($kick_node)` as a node name. The measure now works on vector copies of v(dl) and v(dlb).
+- **The circle could not find the deck's include.** The circle runs the column deck from its own folder, where the relative `.include` failed. The script now makes the deck's includes absolute.
+
+The sizing runs behind these failures used copies of the column deck outside the project and are not recorded elsewhere.
 
 ## Scripts and measurements
 
