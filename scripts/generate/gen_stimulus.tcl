@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Writes the stimulus of a macro bench from a pattern file: the clock, the PWL
-# sources that feed the input flip-flops, and the start values of the words.
+# sources that feed the input flip-flops, the start values of the words and
+# breakpoints across each read's sense window.
 # Usage: tclsh scripts/generate/gen_stimulus.tcl ?--view schematic|drawn? PATTERN > STIMULUS
 #   --view  names the array's cell nodes for that view instead of the one that
 #           signoff/woonap.toml gives
@@ -108,6 +109,25 @@ foreach cycle $cycles edge $launch {
     }
 }
 
+# SENSE WINDOWS
+# ngspice's step control can cross the sense enables and the latch's
+# regeneration in one accepted step of a few ns and leave the latch on the
+# wrong side. Every corner of a PWL source is a breakpoint, after which ngspice
+# restarts at a tenth of the interval, so corners 2 ns apart bound the step to
+# about 1 ns across each read's sense window and nowhere else. The window spans
+# SAE over the corners, 12.9 ns after the CLK edge at ff 70 C, 0.6 V (model
+# bench) to 490 ns at ss 0 C, 0.5 V (macro bench), and runs on for the
+# regeneration and SAED. Corners 0.5 ns apart cost 2.5 times a macro run.
+set sense_from 10.0
+set sense_to 520.0
+set sense_spacing 2.0
+set windows {}
+foreach cycle $cycles rise $rises {
+    if {[lindex $cycle 0] eq "R"} {
+        lappend windows [expr {$rise + $sense_from}] [expr {$rise + $sense_to}]
+    }
+}
+
 proc pwl {points} {
     set out {}
     foreach {t v} $points {
@@ -132,5 +152,23 @@ dict for {word data} $words {
 puts "* read data held in the sense latches before the first read"
 for {set b 0} {$b < 16} {incr b} {
     puts [cells::pair xdut.xcolumn$b.dl xdut.xcolumn$b.dlb [expr {($q_init >> $b) & 1}]]
+}
+if {[llength $windows] > 0} {
+    puts "* breakpoints across each read's sense window, on a node of their own"
+    set corners [list 0n 0]
+    foreach {start end} $windows {
+        set count [expr {round(($end - $start) / $sense_spacing)}]
+        for {set k 0} {$k <= $count} {incr k} {
+            lappend corners [format %.1fn [expr {$start + $k * $sense_spacing}]] [expr {$k % 2}]
+        }
+    }
+    set rows {}
+    for {set k 0} {$k < [llength $corners]} {incr k 16} {
+        lappend rows [join [lrange $corners $k [expr {$k + 15}]]]
+    }
+    lset rows end "[lindex $rows end])"
+    puts "vsense_steps sense_steps 0 pwl("
+    foreach row $rows {puts "+ $row"}
+    puts "rsense_steps sense_steps 0 1meg"
 }
 puts "* end of stimulus at [format %gn [expr {[lindex $rises end] + 100.0}]]"

@@ -1,0 +1,96 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+# Runs scripts/generate/gen_stimulus.tcl on a pattern given as text and
+# returns a dict of status, stdout and stderr.
+proc stimulus {pattern} {
+    set path [write_file stimulus.pattern $pattern]
+    set status 0
+    set stderr ""
+    if {[catch {exec [info nameofexecutable] [file join $::root scripts generate gen_stimulus.tcl] \
+            $path 2>@1} stdout options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -code error $stdout
+        }
+        set status [lindex $code 2]
+        set stderr $stdout
+        set stdout ""
+    }
+    return [dict create status $status stdout $stdout stderr $stderr]
+}
+
+# Corners of the breakpoint source as a flat list {ns level ns level ...}.
+# A stimulus without the source gives an empty list.
+proc sense_corners {result} {
+    if {[dict get $result status] != 0} {
+        return -code error "exit status [dict get $result status]: [dict get $result stderr]"
+    }
+    set text [dict get $result stdout]
+    if {![regexp {vsense_steps sense_steps 0 pwl\(([^)]*)\)} $text -> body]} {
+        return {}
+    }
+    set corners {}
+    foreach {time level} [string map {+ " " \n " "} $body] {
+        if {![regexp {^([0-9.]+)n$} $time -> ns]} {
+            return -code error "not a time: '$time'"
+        }
+        lappend corners $ns $level
+    }
+    return $corners
+}
+
+# Windows of corners that lie at most 5 ns apart, as {start end ...}.
+proc windows {corners} {
+    set windows {}
+    set last ""
+    foreach {time level} $corners {
+        if {$last ne "" && $time - $last <= 5.0} {
+            lset windows end $time
+        } else {
+            lappend windows $time $time
+        }
+        set last $time
+    }
+    return [lrange $windows 2 end]
+}
+
+set header "period_ns 2000\nfirst_rise_ns 2000\nq_init 0\nword_init 0 0x5555\n"
+
+test stimulus-1.1 {a read gets one window after its CLK rise, corners 2 ns apart} -body {
+    set corners [sense_corners [stimulus "${header}cycle W 0 0xaaaa\ncycle R 0\n"]]
+    set window [windows $corners]
+    set steps {}
+    set levels {}
+    foreach {time level} [lrange $corners 2 end] {
+        if {[info exists previous]} {
+            lappend steps [format %.1f [expr {$time - $previous}]]
+        }
+        set previous $time
+        lappend levels $level
+    }
+    list [lindex $window 0] [expr {[lindex $window 1] >= 4490 && [lindex $window 1] <= 4700}] \
+        [lsort -unique $steps] [lsort -unique $levels]
+} -result {4010.0 1 2.0 {0 1}}
+
+test stimulus-1.2 {a write and a CE-low cycle get none, and the window follows a park} -body {
+    set corners [sense_corners [stimulus "${header}cycle W 0 0xaaaa\ncycle N\npark high 20000\ncycle R 0\ncycle N\n"]]
+    lrange [windows $corners] 0 0
+} -result {26010.0}
+
+test stimulus-1.3 {every read has its own window} -body {
+    set corners [sense_corners [stimulus "${header}cycle R 0\ncycle W 0 0xaaaa\ncycle R 0\n"]]
+    set window [windows $corners]
+    list [llength $window] [lindex $window 0] [lindex $window 2]
+} -result {4 2010.0 6010.0}
+
+test stimulus-1.4 {a pattern without reads writes no breakpoint source} -body {
+    sense_corners [stimulus "${header}cycle W 0 0xaaaa\ncycle N\n"]
+} -result {}
+
+test stimulus-1.5 {a garbled pattern fails} -body {
+    set result [stimulus "${header}cycle R 0\nreed 0\n"]
+    list [dict get $result status] [string match *unknown* [dict get $result stderr]]
+} -result {2 1}
+
+cleanupTests
