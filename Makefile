@@ -44,7 +44,10 @@ generate:
 	$(TCLSH) scripts/generate/gen_ic.tcl xlow 0x5555 0xaaaa 0x3c3c > benches/ic/startup.spice
 	$(TCLSH) scripts/generate/gen_ic.tcl xhigh 0x5555 0xaaaa 0x3c3c >> benches/ic/startup.spice
 	$(TCLSH) scripts/generate/gen_ic.tcl xarray 0x5555 0xaaaa 0x3c3c > benches/ic/retention.spice
-	for bench in macro energy standby model; do $(TCLSH) scripts/generate/gen_stimulus.tcl benches/$$bench.pattern > benches/stimulus/$$bench.spice; done
+	$(TCLSH) scripts/generate/gen_stimulus.tcl --no-sense-steps benches/macro.pattern > benches/stimulus/macro.spice
+	for bench in energy standby model; do $(TCLSH) scripts/generate/gen_stimulus.tcl benches/$$bench.pattern > benches/stimulus/$$bench.spice; done
+	$(TCLSH) scripts/generate/gen_stimulus.tcl --sense-steps-at "1010 3010 5010 7010" > benches/stimulus/column_steps.spice
+	$(TCLSH) scripts/generate/gen_stimulus.tcl --sense-steps-at "1010 23010" > benches/stimulus/latch_steps.spice
 	$(TCLSH) scripts/generate/gen_probes.tcl xdut.xarray "0 15" q=n > benches/probes/macro.spice
 	$(TCLSH) scripts/generate/gen_probes.tcl xarray all q=q qb=qb > benches/probes/retention.spice
 

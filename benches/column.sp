@@ -112,6 +112,11 @@ vwl3_src wl3_src 0 pwl(0 0 7010n 0 7011n {vddh} 8000n {vddh} 8001n 0)
 xwlinv3 wl3_src vss vss vddh_bench vddh_bench wl3_in sky130_fd_sc_hd__inv_2
 xwl3 wl3_in wl3 vwl_weak vss wl_driver
 
+* STEP CONTROL
+* Breakpoints across each read's sense window, from RDEN's rise, so that no
+* accepted step crosses the sense enables and the regeneration.
+.include stimulus/column_steps.spice
+
 * START
 .nodeset v(xr0.q)={vdd} v(xr0.qb)=0
 .ic v(xr0.q)={vdd} v(xr0.qb)=0

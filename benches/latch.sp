@@ -128,6 +128,11 @@ xwl1 wl1_in wl1 vwl_read vss wl_driver
 
 .csparam vdd={vdd}
 
+* STEP CONTROL
+* Breakpoints across each read's sense window, from RDEN's rise, so that no
+* accepted step crosses the sense enables and the regeneration.
+.include stimulus/latch_steps.spice
+
 * Gear, a 5 ns step cap and chgtol=1e-16 C, as in the column bench, for the
 * same reasons.
 .option klu method=gear chgtol=1e-16

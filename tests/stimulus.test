@@ -93,4 +93,35 @@ test stimulus-1.5 {a garbled pattern fails} -body {
     list [dict get $result status] [string match *unknown* [dict get $result stderr]]
 } -result {2 1}
 
+# OPTIONS
+
+proc generate {args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::root scripts generate gen_stimulus.tcl] \
+            {*}$args 2>@1} stdout options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [dict create status $status stdout $stdout stderr $stdout]
+}
+
+test stimulus-2.1 {--no-sense-steps leaves out the breakpoint source} -body {
+    set path [write_file stimulus.pattern "${header}cycle R 0\n"]
+    set result [generate --no-sense-steps $path]
+    list [dict get $result status] [sense_corners $result] [string match *vclk* [dict get $result stdout]]
+} -result {0 {} 1}
+
+test stimulus-2.2 {--sense-steps-at writes the source alone, one window from each time} -body {
+    set result [generate --sense-steps-at "1010 3010"]
+    set window [windows [sense_corners $result]]
+    list [dict get $result status] $window [string match *vclk* [dict get $result stdout]]
+} -result {0 {1010.0 1520.0 3010.0 3520.0} 0}
+
+test stimulus-2.3 {--sense-steps-at refuses a time that is not a number} -body {
+    dict get [generate --sense-steps-at "1010 later"] status
+} -result 2
+
+test stimulus-2.4 {an unknown option fails} -body {
+    dict get [generate --steps [write_file stimulus.pattern "${header}cycle R 0\n"]] status
+} -result 2
+
 cleanupTests
