@@ -8,7 +8,7 @@ C {iopin.sym} -400 30 0 0 {name=p_BL lab=BL}
 C {iopin.sym} -400 60 0 0 {name=p_BLB lab=BLB}
 C {ipin.sym} -400 90 0 0 {name=p_PCH lab=PCH}
 C {iopin.sym} -400 120 0 0 {name=p_VDDL lab=VDDL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPBL L=0.35 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPBL L=0.35 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -17,7 +17,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PCH}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDL}
 T {bitline pull-up, low threshold because its gate swings to VDDH} 70 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MPBLB L=0.35 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MPBLB L=0.35 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
