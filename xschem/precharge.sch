@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PCH}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDL}
-T {bitline pull-up, low threshold because its gate swings to VDDH} 70 -10 0 0 0.2 0.2 {}
+T {bitline pull-up, low threshold because its gate swings to VDDH; 0.6 um restores a read bitline within a few ns at ss 0 C, and a wider device only loads PCH (read energy)} 70 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MPBLB L=0.35 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
