@@ -239,7 +239,7 @@ The same run with trtol=1 instead of the charge tolerance read every bit too, wi
 - **A small PMOS pair.** In a test deck of 16 amplifiers outside the project, a pair of 1/0.3 um gave an offset sigma of 12 to 15 mV at ss 0 C. 4/0.3 um gave about 9 mV and 6/0.3 um hardly less, since the offset per mV of the pair's threshold difference rose from 1.1 to 1.2 as the pair widened.
 - **Read energy over the target.** The first sizes (PMOS 4/0.3 um, 2 um header, 1 um tail) read 3.77 pJ at tt, against the target of 3.6 pJ. The second sizing reads 3.48 pJ, with the offset sigma up from about 9 to 10.6 mV.
 - **The model at sf 0 C.** With the wordline taken as settled two driver time constants after half swing, the model's SAE came 34 ns late at sf 0 C. The new sense path takes only 25 ns after SAE there, so the access error rose to 19.1%, over the 15% limit. The settled time is now measured on the decoder's own wordline (CLK to within 10% of VDDL, model bench), which brings sf to 2.7%. At ss 0 C the same change moves SAE 16 ns earlier and the error rises from 10.4 to 13.1%.
-- **A read at fs 70 C still decided wrong in one simulator step.** With chgtol=1e-16 C, the standby bench at fs 70 C (`signoff sim signoff/woonap.toml standby --corner ss,sf,fs`, which CI does not run at fs) read word 0 after CLK was parked high for 20 us as the previous word. Run again with more nodes saved, the same deck read that word right and the word before it wrong in column 0, where one accepted step of 3.4 ns took FIRE from 0.21 to 1.66 V, PASS and HDR to VSS, SAE to VDDH and the sense nodes from 0.295 and 0.581 V to 1.93 and 0.04 V, the wrong way round for a 286 mV split. A latch whose offset sigma is about 10 mV cannot resolve a split of that size the wrong way, so it is taken for ngspice's step control and not the design. A bench's verdict can therefore change with its step history. Open: every bench of the sign-off run reads right at its corners, and the fix is a step control that cannot cross the sense enables, at a cost that the CPU budget does not yet allow.
+- **A read at fs 70 C still decided wrong in one simulator step.** With chgtol=1e-16 C, the standby bench at fs 70 C (`signoff sim signoff/woonap.toml standby --corner ss,sf,fs`, which CI does not run at fs) read word 0 after CLK was parked high for 20 us as the previous word. Run again with more nodes saved, the same deck read that word right and the word before it wrong in column 0, where one accepted step of 3.4 ns took FIRE from 0.21 to 1.66 V, PASS and HDR to VSS, SAE to VDDH and the sense nodes from 0.295 and 0.581 V to 1.93 and 0.04 V, the wrong way round for a 286 mV split. A latch whose offset sigma is about 10 mV cannot resolve a split of that size the wrong way, so it is taken for ngspice's step control and not the design. A bench's verdict could therefore change with its step history. The stimulus generator now writes a PWL source on a node of its own with a corner every 2 ns from 10 to 520 ns after each read's CLK rise. That window spans SAE over the corners, 12.9 ns at ff 70 C, 0.6 V (model bench) and 485 to 490 ns at ss 0 C, 0.5 V (the five reads of the macro bench), and runs on for the regeneration and SAED. ngspice takes a time point at every corner and restarts after it at a tenth of the interval, so the step stays under about 1 ns across the window. On commit 646f58a the standby bench at fs 70 C reads every word with it (`signoff sim signoff/woonap.toml standby --corner fs`, extracted array, 9.264 uA, 714 CPU s), and the same deck without the source reads word 0 after the high park as 0xaaaa (32 wrong bits, 636 CPU s). The energy, standby and model stimuli and the column and latch benches carry the breakpoints. The macro bench does not, because they add 63% to each of its twelve runs at the charge tolerance that every bench keeps (CPU, below).
 
 ### CPU
 
@@ -258,6 +258,17 @@ The whole sign-off run is timed from `.ci/run` on a clean clone (README). These 
 | the same deck without signoff's start-up file | 854 s | 258 s subcircuit expansion, 75 s parsing |
 
 The charge tolerance costs 1.6 times a macro run and cannot be eased while the latch needs it. The first timings of subcircuit expansion (323 s of a 488 s run of the first 6.1 us) had expansion take a third of every macro run. They match the run above without signoff's start-up file; how they were run was not recorded, so they are taken to have been made the same way. Under signoff's settings, which CI uses, expansion takes 10 s. The analysis takes the rest. In the run above it accepted 7904 time points and rejected 2902 in 39085 Newton iterations, and loading the devices took 524 s, 13.4 ms an iteration. 6540 of the accepted steps were shorter than 1 ns, in the first tens of nanoseconds after each clock edge, where the charge tolerance holds every switching node to 1e-16 C. The 1042 steps of 10 ns or more cover 20.4 of the 22.1 us. Fewer devices per deck would shorten each iteration but not cut their number, and the bench's 23 input flip-flops are 552 of the 4025 kit devices of a macro deck.
+
+Breakpoints across the sense window were timed on the macro deck at tt (extracted array, ngspice on copies of signoff's deck under its start-up file, `/usr/bin/time` on this machine with other runs beside it). Each corner of the breakpoint source costs about four time points, so corners 0.5 ns apart force about 9 points per ns and corners 2 ns apart about 2. A PULSE source with a pulse count does not force its corners the same way.
+
+| Breakpoints | Charge tolerance | CPU time | Analysis |
+|---|---|---|---|
+| none (commit 4417d5c) | 1e-16 C | 864 s, 250 s of it expansion without the start-up file | 600 s |
+| 0.5 ns apart, 10 to 520 ns | 1e-16 C | 1566 s | 1533 s |
+| 2 ns apart, 10 to 520 ns (commit 646f58a) | 1e-16 C | 992 s | 979 s |
+| 2 ns apart, 10 to 520 ns | default | 527 s | 480 s |
+
+SAE moves from 13 ns to 490 ns over the corners, so no common window is narrow. With the charge tolerance kept, the breakpoints add 63% to a macro run's analysis, 12% to a standby run and 58% to a column run. With the breakpoints in place the macro bench read every bit at all twelve of its conditions at ngspice's default tolerance, in 516 to 734 CPU s against 992 to 1128 s at 1e-16 C (runs on 646f58a; the 1e-16 C references were run at tt, ss 0 C and fs 70 C only). The figures moved, however. At tt the read energy fell from 3.498 to 3.352 pJ (4.2%) and the write time rose from 3.30 to 4.86 ns, a figure then read off the 5 ns grid of the linearized data. Since a figure moved by more than 1%, every deck keeps 1e-16 C. The macro bench then goes without the breakpoints, because they would add about 100 core-minutes to the whole run, and its twelve runs read every bit at 1e-16 C in every sign-off run so far. The column bench at the default tolerance and the standby bench at tt and ff were not run.
 
 In `.ci/run` the faults are planted only after every row has run, and signoff gives each of the three faults a third of the cores. The wordline driver fault then runs the model bench at five corners two at a time, which took 887 s of wall time on commit f5e221f, while the generator gate fault's one standby run took 652 s. The model bench used to start its read path deck only when both the reference read and the array deck had ended. It now starts it as soon as the array deck ends, beside the reference read, which takes about 80 s off a model run at ss (the reference read alone takes 275 s there).
 
