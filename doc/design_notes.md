@@ -294,7 +294,7 @@ The sense nodes and the shifter's PULL and LEVEL became ports of their leaf cell
 
 ### Read energy and access with the loads
 
-The loads alone took read energy at tt from 3.49 to 3.96 pJ, over the target of 3.6 pJ and within 1% of the specification's 4 pJ. Three changes brought it back, each run with `signoff sim signoff/woonap.toml energy --corner tt` on the extracted array:
+The loads alone took read energy at tt from 3.49 to 3.96 pJ, over the target of 3.6 pJ and within 1% of the specification's 4 pJ. Two changes brought it back to 3.48 pJ. The output latch's kick cancellation then added 0.36 pJ, and a third change took back 0.06 pJ. Each step was run with `signoff sim signoff/woonap.toml energy --corner tt` on the extracted array:
 
 | Change | Read energy at tt |
 |---|---|
@@ -302,6 +302,8 @@ The loads alone took read energy at tt from 3.49 to 3.96 pJ, over the target of 
 | wire loads | 3.96 pJ |
 | data latches open only ahead of a write (DOPEN) | 3.72 pJ |
 | shifter's LEVEL pull-up MPOUT from 2 to 0.42 um | 3.48 pJ |
+| output latch's kick cancelled and keepers resized (Output latch: kick and hold) | 3.84 pJ |
+| bitline precharge devices from 1 to 0.6 um | 3.78 pJ |
 
 The energy split of the loaded macro before the last two changes (`tclsh scripts/studies/energy_split.tcl`, whose blocks summed to 3.938 pJ against the bench's 3.963 pJ) gave the level shifters 1.134 pJ, the sense enable gate with its five lines 0.813 pJ, the sense amplifiers 0.564 pJ, the precharge enable 0.281 pJ, the latch opening 0.232 pJ and the clock and delay line 0.234 pJ, all from VDDH.
 
@@ -334,6 +336,10 @@ The energy split after both changes (`tclsh scripts/studies/energy_split.tcl` on
 | total | 3.484 | |
 
 The five lines take 0.469 pJ together. SAED is the largest, since it enables four devices in each output latch.
+
+- **Precharge width.** The bitline precharge devices (pfet_01v8_lvt, L 0.35 um) were 1 um wide with no reason given for the width. At 0.6 um PCH carries about a third less gate, the bitline less drain, and the macro bench at ss 0 C still reads every bit, 5.7 ns faster (576.3 against 582.0 ns), since the bitlines are lighter.
+
+The target of 3.6 pJ is missed at 3.78 pJ with all of these, and stands in signoff/pending. The specification's row 7 (4 pJ) is met.
 
 Read access at ss 0 C, 0.5 V with the loads is 580.0 ns (before the last two changes) and 579.7 ns (after them), against 575.0 ns without loads (`signoff sim signoff/woonap.toml macro --corner ss --at temp=0`, extracted array, access measured on ngspice's native time points since the later run).
 
