@@ -341,7 +341,7 @@ The five lines take 0.469 pJ together. SAED is the largest, since it enables fou
 
 The target of 3.6 pJ is missed at 3.78 pJ with all of these, and stands in signoff/pending. The specification's row 7 (4 pJ) is met.
 
-Read access at ss 0 C, 0.5 V with the loads is 580.0 ns (before the last two changes) and 579.7 ns (after them), against 575.0 ns without loads (`signoff sim signoff/woonap.toml macro --corner ss --at temp=0`, extracted array, access measured on ngspice's native time points since the later run).
+Read access at ss 0 C, 0.5 V with the loads is 580.0 ns before the data latch opening and the shifter change, 579.7 ns after them, 582.0 ns with the output latch's cancellation and 576.3 ns with the narrower precharge, against 575.0 ns without loads (`signoff sim signoff/woonap.toml macro --corner ss --at temp=0`, extracted array, access measured on ngspice's native time points since the later run).
 
 ## Output latch: kick and hold
 
