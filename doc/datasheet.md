@@ -2,7 +2,7 @@
 
 Woonap is a 256-bit SRAM hard macro, 16 words of 16 bits, for the always-on domain of a wake-up radio on SKY130. The array and its column circuits run from VDDL (0.5 to 0.6 V), and the interface, row decoder and access control from VDDH (1.62 to 1.98 V). Every row is one word, so there is no column multiplexer and no cell is ever half-selected. The wells of the array are forward biased from one node, VB, which a two-transistor generator in every column sets between the NMOS and PMOS leakage. Writes are assisted by driving the written row's wordline to VDDH.
 
-The array, its replica and dummy columns, generators, well taps and deep n-well are drawn in Magic and extracted. The periphery is simulated on its schematic. Every figure below names the run that made it and says whether it comes from the extracted array, the schematic or the timed model.
+The array, its replica and dummy columns, generators, well taps and deep n-well are drawn in Magic and extracted. The periphery is simulated on its schematic, with an estimated wire load on every net above its leaf cells, from the floorplan at 0.1 fF/um. Every figure below names the run that made it and says whether it comes from the extracted array, the schematic or the timed model.
 
 ## Ports
 
@@ -24,9 +24,9 @@ VB is internal to the macro and labelled on the drawn array for probing. Each Q 
 
 The input latches are transparent while CLK is low and close at its rising edge. With CE high the addressed wordline rises one delay stage after the edge and stays up for the high phase of CLK, at VDDL for a read and at VDDH for a write.
 
-- A read lets two replica cells discharge the replica bitline RBL. While the latched read enable is high, NMOS pass gates join each column's bitlines to the nodes of its sense amplifier. When RBL falls to about VDDL/2 the sense enable gate isolates the bitlines and lets the amplifier's cross-coupled pair regenerate from VDDH. A few nanoseconds later the decision is copied through NMOS into an output latch on VDDL, which holds the word and drives its level shifter, so Q changes only after a read and holds between reads. At the end of the read the sense nodes return to VDDL, so the next read starts with no memory of this one.
+- A read lets two replica cells discharge the replica bitline RBL. While the latched read enable is high, NMOS pass gates join each column's bitlines to the nodes of its sense amplifier. When RBL falls to about VDDL/2 the sense enable gate isolates the bitlines and lets the amplifier's cross-coupled pair regenerate from VDDH. A few nanoseconds later the decision is copied through NMOS into an output latch on VDDL, which holds the word and drives its level shifter, so Q changes only after a read and holds between reads. When the copy ends, half-width dummy devices on the latch's nodes take back the charge that the enables release, so the held levels move by less than 25 mV, and lvt keepers hold them within 1 mV of their rails over a 20 us park at every corner. At the end of the read the sense nodes return to VDDL, so the next read starts with no memory of this one.
 - A write pulls one bitline of every column low through NMOS write drivers with VDDH gates, while the wordline is at VDDH.
-- At the falling edge of CLK the wordline falls first, precharge returns one delay stage later and the input latches open a stage after that. Inputs launched on the falling edge therefore never reach a selected word.
+- At the falling edge of CLK the wordline falls first, precharge returns one delay stage later and the input latches open a stage after that. Inputs launched on the falling edge therefore never reach a selected word. The data latches open only when the latched WE is high, so a read does not swing them.
 - Bitlines and RBL are precharged to VDDL whenever no access is active, whatever level CLK rests at.
 - Standby is CE low with CLK stopped at either level. Only leakage and the well junction currents flow.
 
