@@ -9,7 +9,7 @@ This release builds the whole specification: the bitcell array drawn in Magic an
 ```
         VDDH (1.8 V)                                   VDDL (0.5-0.6 V)
  CLK,CE,WE,A,D  +---------------------------+   +-----------------------------------+
- -------------->| input latches (LOPEN)     |   | 16 x 16 bitcells, replica and     |
+ -------------->| input latches, LOPEN DOPEN|   | 16 x 16 bitcells, replica and     |
                 | control: CLK_D1, CLK_D2,  |   | dummy columns, 16 fbb_gen, every  |
                 | WLEN, PCH, WEN, RDEN      |   | well on VB (drawn and extracted)  |
                 | row decoder, 17 wl_driver |==> WL[15:0], RWL on VWL             |
@@ -17,7 +17,8 @@ This release builds the whole specification: the bitcell array drawn in Magic an
                 |   (read), VDDH (write)    |   | per column: precharge, write      |
                 | sae_gate: PASS, HDR, SAE, |   | driver, sense amplifier (samples  |
                 |   SAED, RST from RBL      |   | at VDDL, regenerates from VDDH),  |
-                |                           |   | output latch on VDDL              |
+                |                           |   | output latch on VDDL, its kick    |
+                |                           |   | cancelled by dummies              |
                 +------------+--------------+   +-----------------+-----------------+
                              | PCH WEN PASS HDR SAE SAED RST      | 16 level shifters
                              +----------------------------------->+-------> Q[15:0] (VDDH)
@@ -59,7 +60,7 @@ With the wordline at VDDH the pass gates outpull the cell, so every cell writes 
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the machine, which this project needs and does not provide. It runs every bench of `signoff/woonap.toml` at the corners and over the mismatch samples that the locked limits in `signoff/woonap.limits.toml` ask for, and compares each figure with its limit. Only a last line of SIGNOFF PASS is signed off. `signoff/array.toml` and `signoff/woonap.toml` both end SIGNOFF PASS in the run above. [signoff/pending](signoff/pending) holds what is open beyond the checks that signoff makes, under the project's own keys, which signoff does not judge and `.ci/run` prints after the sign-off runs: the CPU target, a simulator step control for the sense enables, and the drowsy retention mode. `make pending` prints the list.
+The project is judged by `signoff`, the sign-off command installed on the machine, which this project needs and does not provide. It runs every bench of `signoff/woonap.toml` at the corners and over the mismatch samples that the locked limits in `signoff/woonap.limits.toml` ask for, and compares each figure with its limit. Only a last line of SIGNOFF PASS is signed off. `signoff/array.toml` and `signoff/woonap.toml` both end SIGNOFF PASS in the run above. [signoff/pending](signoff/pending) holds what is open beyond the checks that signoff makes, under the project's own keys, which signoff does not judge and `.ci/run` prints after the sign-off runs: the CPU target, the macro bench's step control across the sense windows, the read energy target of 3.6 pJ, the stretch standby row at ff 70 C, and the drowsy retention mode. `make pending` prints the list.
 
 ## Getting started
 
