@@ -135,24 +135,24 @@ shown to hold at every corner.
      - The SPICE levels above the leaves and the harness carry no wire load, so the five sense lines across 16 columns (about 103 um, 10 to 15 fF each), PCH, WEN, the sense nodes, DL, DLB and the shifters' nodes are simulated without it. Read energy would rise from 3.49 to about 4.0 pJ against 4 pJ, and the model row has 2 to 13 ns of room at the five corners.
      - High
      - Estimated wire loads beside every instance in the SPICE above the leaves, and the same loads in the model bench's read-path deck. They give way to the extraction's own where a block is drawn. The loads took read energy to 3.96 pJ. The data latches now open only ahead of a write, the shifter's LEVEL pull-up is minimum and the precharge devices are 0.6 um wide. Open: the read energy target of 3.6 pJ is missed at 3.78 pJ once the output latch's kick is cancelled (signoff/pending), while row 7 is met.
-     - read_access, read_energy and model_read_access rows with the loads in place, RUN-TBD
+     - read_access, read_energy and model_agreement rows with the loads in place, whole run of .ci/run on a clean clone of 671526d (576.3 ns at ss 0 C, 3.78 pJ at tt, 2.5 to 13.1%)
    * - 30
      - SAED's fall couples into DL and DLB through the enable devices' overlap capacitance on every read. At ss 0 C DL falls from 0.50 to 0.41 V and DLB from 0 to -0.12 V within a nanosecond, and the keepers take several hundred nanoseconds to restore them, so the shifter's input shrinks after each read.
      - Low
      - The kick is cancelled by half-width dummies on DL and DLB gated by SAED's complement from a minimum inverter in each sense amplifier, and a 34 fF MIM capacitor on each node holds it for the tenth of a nanosecond before the dummy's channel forms. The column bench prints the kick as latch_kick_mv, and a project row holds it to 25 mV at tt, ss and fs.
-     - latch_kick_mv row on the column bench, RUN-TBD
+     - latch_kick row on the column bench, whole run of .ci/run on a clean clone of 671526d (22.4 mV at most over 20 samples at tt, ss and fs)
    * - 32
      - A whole-macro run holds 2.2 GB, and signoff runs eight at once, about 18 GB. Beside three more runs of that size on a 23 GB machine the out-of-memory killer ended two of them and then the sign-off's own macro run at tt (exit code -9), and the function rows failed.
      - Medium
      - .ci/run gives signoff its cores from the free memory as well as from the cores, at about 2.5 GB a whole-macro run, and the README's bench table gives each bench's peak memory.
-     - the README's bench table with peak memory, from a clean-clone run of .ci/run, RUN-TBD
+     - the README's bench table with peak memory, from the whole run of .ci/run on a clean clone of 671526d (2.14 GB at most a run, signoff given 8 runs at once with 23 GB free)
    * - 33
      - The output latch's held low drifts at fs 70 C. In the standby bench DL, holding a 0, rises from 0.097 to 0.171 V over the 20 us that CLK is parked high, because the minimum regular-threshold keepers leak through the off PMOS about as much as the on NMOS conducts. A low at 0.17 V half opens the shifter's lvt input device.
      - Medium
      - The keepers are resized so that the on device outpulls the off one by a wide margin at every corner. DL and DLB must stay within 50 mV of their rails after a 20 us park at every corner (latch_hold_mv).
-     - latch_hold_mv project row at every corner, RUN-TBD
+     - latch_hold project row at every corner, whole run of .ci/run on a clean clone of 671526d (0.60 mV at most, at fs)
    * - 34
      - At fs 70 C the standby bench read word 0 after the 20 us high park as 0xaaaa, and read it right with breakpoints every 0.2 ns across the read. One accepted step of a few nanoseconds crossed the sense enables and the regeneration, so the verdict depended on the step history.
      - Medium
      - The stimulus generator writes breakpoints every 2 ns across each read's sense window (10 to 520 ns after CLK) into the energy, standby and model stimuli, and the column and latch benches include the same. Open: the macro bench goes without them, since they add 63% to each of its twelve runs at the charge tolerance of 1e-16 C that every bench keeps (signoff/pending).
-     - standby bench at fs 70 C on commit 646f58a (every word right with the breakpoints, 32 wrong bits without), RUN-TBD
+     - standby bench at fs 70 C on commit 646f58a (every word right with the breakpoints, 32 wrong bits without) and the energy, standby, model, column and latch benches in the whole run of .ci/run on a clean clone of 671526d

@@ -48,48 +48,50 @@ Q        ==== previous read =================X=========== this read ============
 | Clock period | 2 us or more | 500 kHz at most, at 0.5 V |
 | CLK high, CLK low | 1 us or more each | a read needs SAE to fire within the high phase |
 | CE, WE, A, D | launched on the falling edge before the access | held until the falling edge that ends it |
-| Read access, CLK to Q | 575.0 ns worst (ss, 0 C, 0.5 V) | Q is sampled at the next rising edge |
-| Write, wordline to cell flip | 5.98 ns worst | |
+| Read access, CLK to Q | 576.3 ns worst (ss, 0 C, 0.5 V) | Q is sampled at the next rising edge |
+| Write, wordline to cell flip | 0.65 ns worst | |
 
 ## Results
 
-The figures come from the whole sign-off run in `.ci/run` on a clean clone of commit b89cf45 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic, with couplings under 0.25 fF merged to ground, and the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
+The figures come from the whole sign-off run in `.ci/run` on a clean clone of commit 671526d (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic, with couplings under 0.25 fF merged to ground, and the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | 1. Checkerboard and inverse, words 0 and 15 | 0 bits | 0 bits | every corner, 0.5 V, 0 and 70 C | extracted array |
-| 2. Read access, CLK to latched Q | 1000 ns | 575.0 ns | ss, 0 C, 0.5 V | extracted array |
-| 3. Write time, wordline to cell flip | 500 ns | 5.98 ns | tt, 0 C, 0.5 V | extracted array |
+| 2. Read access, CLK to latched Q | 1000 ns | 576.3 ns | ss, 0 C, 0.5 V | extracted array |
+| 3. Write time, wordline to cell flip | 500 ns | 0.65 ns | ss, 0 C, 0.5 V | extracted array |
 | 4. Read SNM, mean - 4 sigma, 100 samples | 25 mV | 41.6 mV | mean 76.3 mV, sigma 8.7 mV, sf 0 C | schematic |
 | 5. Bitline write margin, mean - 4 sigma | 50 mV | 490.0 mV | mean 498.6 mV, sigma 2.2 mV, sf 70 C | schematic |
-| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.086 uA | CLK parked low and high | extracted array |
-| 7. Read energy, tt, 0.55 V | 4 pJ | 3.49 pJ | word and inverse alternately, 2 us period | extracted array |
+| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.085 uA | CLK parked low and high | extracted array |
+| 7. Read energy, tt, 0.55 V | 4 pJ | 3.78 pJ | word and inverse alternately, 2 us period | extracted array |
 | Function at tt | 0 bits | 0 bits | tt, 27 C, 0.55 V | extracted array |
 | Function at every corner | 0 bits | 0 bits | tt and ff at their own supply and temperature, the rest under row 1 | extracted array |
 | Well bias start-up | 2000 us | 350.6 us | ss, 0 C | extracted array |
 | Sense under mismatch, 20 samples | 0 bits | 0 bits | tt, ss and fs, 0.5 V | schematic |
 | Model read access against the transistors | 15% | 13.08% | ss, 0 C | model against extracted array |
-| Model read access (project row) | 1000 ns | 502.3 ns | ss, 0 C | model |
+| Model read access (project row) | 1000 ns | 501.7 ns | ss, 0 C | model |
 | Self-test bench, wrong verdicts | 0 | 0 | two read timings, twelve memories | model and RTL |
 | Reset test, unknown outputs | 0 | 0 | | RTL |
 | Flow, router violations | 0 | 0 | | routed controller |
 | Flow, setup slack with a 5% derate | 0 ns | 3.466 ns | slow and fast corners | routed controller |
 | Flow, hold slack with a 5% derate | 0 ns | 0.108 ns | slow and fast corners | routed controller |
-| Standby budget before margin (project row) | 0.3 uA | 0.086 uA | tt | extracted array |
+| Standby budget before margin (project row) | 0.3 uA | 0.085 uA | tt | extracted array |
+| Output latch kick (project row) | 25 mV | 22.4 mV | tt, 0.5 V, 20 samples | schematic |
+| Output latch hold after 20 us (project row) | 50 mV | 0.60 mV | fs | schematic |
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | extracted array |
-| Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.89 uA | ff | extracted array |
+| Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.86 uA | ff | extracted array |
 
 Read access and write time at every corner, 0.5 V:
 
 | Corner | Access, 0 C | Access, 70 C | Write, 0 C | Write, 70 C |
 |---|---|---|---|---|
-| tt | 120.0 ns | 55.0 ns | 5.98 ns | 2.08 ns |
-| ss | 575.0 ns | 150.1 ns | 2.60 ns | 2.32 ns |
-| ff | 35.0 ns | 25.0 ns | 2.15 ns | 2.10 ns |
-| sf | 170.4 ns | 50.0 ns | 2.65 ns | 2.56 ns |
-| fs | 550.0 ns | 160.0 ns | 2.26 ns | 2.26 ns |
+| tt | 118.8 ns | 54.2 ns | 0.38 ns | 0.40 ns |
+| ss | 576.3 ns | 151.3 ns | 0.65 ns | 0.64 ns |
+| ff | 38.4 ns | 26.6 ns | 0.25 ns | 0.28 ns |
+| sf | 198.4 ns | 55.1 ns | 0.53 ns | 0.52 ns |
+| fs | 549.3 ns | 156.8 ns | 0.31 ns | 0.34 ns |
 
-The macro bench checks Q on waveforms resampled every 5 ns, so most of its access figures lie on that grid. The model bench's transistor reference takes its times on ngspice's own time points (the Timed model section).
+The macro bench times its crossings on ngspice's own time points, which lie at most 0.53 ns apart around a Q edge. The figures before commit 7b3a2d9 were read from waveforms resampled every 5 ns, which placed a cell's flip up to 5 ns late, so the write times above are a fraction of those published earlier. At their own supply and temperature, tt reads in 47.1 ns and ff in 18.6 ns.
 
 Every row of the specification is met. The stretch standby row at ff 70 C misses by 3.4 times.
 
@@ -99,7 +101,7 @@ The plots of this datasheet are drawn by `make plots` (scripts/studies/plots.tcl
 
 ![Read at ss 0 C](read_ss.png)
 
-A read of word 0 at ss, 0 C, 0.5 V with VDDH at 1.62 V, the slowest corner, from the model bench's transistor reference in the same sign-off run (whole macro with the extracted array, build/signoff/woonap/spec/model/ss/reference). The wordline reaches VDDL/2 31.5 ns after CLK, SAE fires at 489.8 ns with 244.9 mV of split on column 0, and the last Q bit crosses VDDH/2 at 577.9 ns. Of the 88 ns after SAE the level shifter takes about 77 ns.
+A read of word 0 at ss, 0 C, 0.5 V with VDDH at 1.62 V, the slowest corner, from the model bench's transistor reference in the same sign-off run (whole macro with the extracted array, build/signoff/woonap/spec/model/ss/reference). The wordline reaches VDDL/2 31.9 ns after CLK, SAE fires at 485.3 ns with 233.8 mV of split on column 0, and the last Q bit crosses VDDH/2 at 577.1 ns. Of the 92 ns after SAE the level shifter takes about 82 ns.
 
 The sense amplifier of each column samples its bitlines through NMOS pass gates gated at VDDH, so they pass VDDL with about 0.5 V of gate drive even at ss, 0 C. When the replica fires the sense enable gate, the pass gates turn off and a cross-coupled pfet_01v8 pair in the VDDH well, fed through a header, regenerates the split toward VDDH, with a small lvt NMOS pair pulling the losing node to VSS. Its offset sigma is 9.5 to 10.5 mV and its mean within 1.3 mV of zero at ss 0 C, tt 27 C and fs 70 C (`make sense-offset`, 64 samples at each, schematic). The output latch on VDDL is set and cleared through NMOS whose gates are the sense nodes, enabled by SAED a few nanoseconds after SAE, and keeps the shifter's inputs complementary at all times.
 
@@ -143,8 +145,8 @@ Writes cannot rest on body bias, since the NMOS to PMOS strength ratio spans abo
 
 | Corner | Macro from VDDL | Macro from VDDH | Macro in all | 256 dfxtp_1 from VDDH | Macro over flip-flops |
 |---|---|---|---|---|---|
-| tt, 27 C, 0.55 V, VDDH 1.8 V | 43.4 nW (78.9 nA) | 12.0 nW (6.64 nA) | 55.4 nW | 4.91 nW (2.73 nA) | 11.3 |
-| ff, 70 C, 0.6 V, VDDH 1.98 V | 3814 nW (6357 nA) | 1058 nW (534 nA) | 4872 nW | 51.9 nW (26.2 nA) | 94 |
+| tt, 27 C, 0.55 V, VDDH 1.8 V | 43.4 nW (79.0 nA) | 11.5 nW (6.38 nA) | 54.9 nW | 4.91 nW (2.73 nA) | 11.2 |
+| ff, 70 C, 0.6 V, VDDH 1.98 V | 3814 nW (6357 nA) | 999 nW (505 nA) | 4813 nW | 51.9 nW (26.2 nA) | 93 |
 
 The macro's figures are each rail's average current in the standby bench's window with CLK parked high at tt and low at ff, the window of its idd_ua, times the rail's voltage, on the extracted array from the sign-off run above. The flip-flops' figure is 256 times the mean of one dfxtp_1 holding 0 and holding 1 with CLK parked high, the worse level at every corner (`make flipflop-standby`, the kit's netlist with junction areas from its extracted layout), times VDDH.
 
@@ -152,13 +154,13 @@ The macro's figures are each rail's average current in the standby bench's windo
 
 | Corner | Macro (VDDL and VDDH) | 256 dfxtp_1 on VDDH | Macro over flip-flops |
 |---|---|---|---|
-| tt, 27 C, 0.55 V, VDDH 1.8 V | 85.6 nA | 2.73 nA | 31 |
+| tt, 27 C, 0.55 V, VDDH 1.8 V | 85.3 nA | 2.73 nA | 31 |
 | ss, 0 C, 0.5 V, VDDH 1.62 V | 2.82 nA | 1.03 nA | 2.7 |
-| ff, 70 C, 0.6 V, VDDH 1.98 V | 6891 nA | 26.2 nA | 263 |
+| ff, 70 C, 0.6 V, VDDH 1.98 V | 6862 nA | 26.2 nA | 262 |
 | sf, 0 C, 0.5 V, VDDH 1.62 V | 6.49 nA | 1.05 nA | 6.2 |
 | fs, 70 C, 0.5 V, VDDH 1.98 V | 9264 nA | 20.1 nA | 461 |
 
-Current from both rails at every corner, the plot's figures. The macro's tt and ff figures come from the sign-off run above, and its ss, sf and fs figures from `signoff sim signoff/woonap.toml standby --corner ss,sf,fs` on commit b89cf45 (extracted array), which gave the same figures on commit 7b1f91b. In that run at fs 70 C the read after CLK was parked high for 20 us put the wrong word on Q (32 bits over its last two checks), which the current does not depend on. The design notes give the cause, a simulator step that crossed the sense latch's regeneration.
+Current from both rails at every corner, the plot's figures. The macro's tt and ff figures come from the sign-off run above, and its ss, sf and fs figures from `signoff sim signoff/woonap.toml standby --corner ss,sf,fs` on commit b89cf45 (extracted array), which gave the same figures on commit 7b1f91b and were not run again with the wire loads, so the plot keeps them. In that run at fs 70 C the read after CLK was parked high for 20 us put the wrong word on Q (32 bits over its last two checks), a simulator step that crossed the sense latch's regeneration. With breakpoints across the sense window the same bench reads every word at fs 70 C (commit 646f58a, 9.264 uA).
 
 The macro draws more than the flip-flops that it would replace at every corner. The flip-flops are built from high-threshold and standard devices on a 1.8 V rail and leak a few picoamps each, while the macro's low-threshold pull-ups and generator PMOS, forward biased by VB, leak nanoamps at 27 C and microamps at 70 C. The macro meets row 6 of the specification (0.5 uA at tt), but on this kit it does not lower the sleep power against dfxtp_1 flip-flops.
 
@@ -195,13 +197,13 @@ model/woonap.sv is a behavioural SystemVerilog model with the macro's ports, who
 
 | Corner | Model | Transistors | Error |
 |---|---|---|---|
-| tt, 27 C, 0.55 V | 41.98 ns | 46.51 ns | 9.75% |
-| ss, 0 C, 0.5 V | 502.26 ns | 577.85 ns | 13.08% |
-| ff, 70 C, 0.6 V | 16.59 ns | 17.67 ns | 6.13% |
-| sf, 0 C, 0.5 V | 169.34 ns | 174.10 ns | 2.74% |
-| fs, 70 C, 0.5 V | 140.88 ns | 159.90 ns | 11.90% |
+| tt, 27 C, 0.55 V | 42.57 ns | 47.17 ns | 9.76% |
+| ss, 0 C, 0.5 V | 501.68 ns | 577.14 ns | 13.08% |
+| ff, 70 C, 0.6 V | 17.47 ns | 18.63 ns | 6.23% |
+| sf, 0 C, 0.5 V | 193.92 ns | 198.83 ns | 2.47% |
+| fs, 70 C, 0.5 V | 137.65 ns | 155.96 ns | 11.74% |
 
-Read access of one read of word 0 after word 15, model in Icarus against the whole macro with the extracted array, from the model bench in the same sign-off run. The latch regenerates in well under a nanosecond at every corner (τ from 0.07 ns at ff to 0.36 ns at ss), so the access is set by the split to SAE and the shifter. The model errs most on the split to SAE, where SAE comes 75 ns early at ss. The parameters of each corner are printed by the bench (build/signoff/woonap/spec/model/CORNER/command.log) and can be passed to the model as parameter overrides.
+Read access of one read of word 0 after word 15, model in Icarus against the whole macro with the extracted array, from the model bench in the same sign-off run. The latch regenerates in well under a nanosecond at every corner (τ from 0.08 ns at ff to 0.40 ns at ss), so the access is set by the split to SAE and the shifter. The model errs most on the split to SAE, where SAE comes 75 ns early at ss. The parameters of each corner are printed by the bench (build/signoff/woonap/spec/model/CORNER/command.log) and can be passed to the model as parameter overrides.
 
 ## Self-test controller
 
