@@ -48,6 +48,7 @@ generate:
 	for bench in energy standby model; do $(TCLSH) scripts/generate/gen_stimulus.tcl benches/$$bench.pattern > benches/stimulus/$$bench.spice; done
 	$(TCLSH) scripts/generate/gen_stimulus.tcl --sense-steps-at "1010 3010 5010 7010" > benches/stimulus/column_steps.spice
 	$(TCLSH) scripts/generate/gen_stimulus.tcl --sense-steps-at "1010 23010" > benches/stimulus/latch_steps.spice
+	$(TCLSH) scripts/generate/gen_stimulus.tcl --sense-steps-at "25010 27010" > benches/stimulus/drowsy_steps.spice
 	$(TCLSH) scripts/generate/gen_probes.tcl xdut.xarray "0 15" q=n > benches/probes/macro.spice
 	$(TCLSH) scripts/generate/gen_probes.tcl xarray all q=q qb=qb > benches/probes/retention.spice
 

@@ -51,3 +51,15 @@ xload13 CLK_LOAD Q13 VSS VSS VDDH_BENCH VDDH_BENCH QLOAD13 sky130_fd_sc_hd__dfxt
 xload14 CLK_LOAD Q14 VSS VSS VDDH_BENCH VDDH_BENCH QLOAD14 sky130_fd_sc_hd__dfxtp_1
 xload15 CLK_LOAD Q15 VSS VSS VDDH_BENCH VDDH_BENCH QLOAD15 sky130_fd_sc_hd__dfxtp_1
 .ends harness
+
+* Retention supply of the bench. A retention regulator sources current and
+* sinks none, so VRET is fed through a diode, 5 mV above the diode's drop at
+* the array's drowsy current, and holds the decoupling that the datasheet
+* states. An ideal source would absorb the charge of an overlapping switch
+* sequence unseen.
+.subckt retention_supply VRET VSS level=0.4
+vfeed feed VSS {level + 0.005}
+dfeed feed VRET retention_diode
+cdecouple VRET VSS 24p
+.model retention_diode d(is=1e-12 n=0.02)
+.ends retention_supply

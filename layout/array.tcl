@@ -40,7 +40,7 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
-# Vertical metal 2 lines of a column: VSS on both edges, BL, VDDL, BLB
+# Vertical metal 2 lines of a column: VSS on both edges, BL, VDDA, BLB
 proc column_lines {y0 y1} {
     global W XC
     twin m2 -0.14 $y0 0.14 $y1
@@ -51,7 +51,7 @@ proc column_lines {y0 y1} {
 # BITCELL
 # The halves are mirror images except for the cross-couple: Q crosses to the
 # right gate on local interconnect and QB to the left gate on metal 1.
-# VSS and VDDL contacts lie on the bottom edge and the bitline contacts on the
+# VSS and VDDA contacts lie on the bottom edge and the bitline contacts on the
 # top edge, each shared with the mirrored row beside it.
 
 load bitcell
@@ -113,7 +113,7 @@ column_lines -0.16 [expr {$H + 0.16}]
 save bitcell
 
 # REPLICA CELL
-# The bitcell with QB tied to VDDL, so that Q holds 0
+# The bitcell with QB tied to VDDA, so that Q holds 0
 
 load replica_cell
 getcell bitcell child 0 0 parent 0 0
@@ -139,7 +139,7 @@ save tap
 
 # GENERATOR
 # NMOS of eight 5 um fingers with gate and source on VSS and drain on VB, and
-# the PMOS with gate and source on VDDL, in a patch of the n-well ring below.
+# the PMOS with gate and source on VDDA, in a patch of the n-well ring below.
 
 load fbb_gen
 rect ndiff 0.72 2.4 5.72 6.09
@@ -375,8 +375,8 @@ foreach after $strap_after {
 }
 
 # METAL 2 ENDS AND BUSES
-# VSS lines end on the substrate ring at both ends, VDDL lines and the dummy
-# bitlines on the VDDL bus at the top, the other bitlines above it.
+# VSS lines end on the substrate ring at both ends, VDDA lines and the dummy
+# bitlines on the VDDA bus at the top, the other bitlines above it.
 set vss_ring_top [expr {$array_top + 0.4 + 2.3}]
 set vss_ring_bottom -2.3
 set bus_bottom [expr {$array_top + 3.4}]
@@ -428,7 +428,7 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 pin RBL m2 [local_x $last 1.71] [expr {$top_end - 0.2}]
 pin RBLB m2 [local_x $last [expr {$W - 1.71}]] [expr {$top_end - 0.2}]
-pin VDDL m3 [expr {$array_left - 2}] $bus_middle
+pin VDDA m3 [expr {$array_left - 2}] $bus_middle
 pin VSS m1 [expr {$array_left - 2.5}] 10
 pin VB m1 [expr {$array_left - 1.0}] 10
 

@@ -1,5 +1,5 @@
-.subckt control CLK CE WE A0 A1 A2 A3 RBL DOPEN WLEN PCH WEN RDEN WRITE
-+ A0T A0C A1T A1C A2T A2C A3T A3C PASS HDR SAE SAED RST VDDL VDDH VSS
+.subckt control CLK CE WE A0 A1 A2 A3 DROWSY RBL DOPEN WLEN PCH WEN RDEN WRITE
++ A0T A0C A1T A1C A2T A2C A3T A3C PASS HDR SAE SAED RST ACTIVE RETAIN VDDL VDDH VSS
 
 * CLOCK BUFFER AND DELAY LINE
 XCLK1 CLK CLKB VDDH VSS inv_h
@@ -14,7 +14,13 @@ CCLKD1 CLKD1 VSS 1f
 CCLKD2 CLKD2 VSS 1f
 
 * INPUT LATCHES
-XLCE CE LOPEN CEL CELB VDDH VSS input_latch
+* CE reaches its latch only while DROWSY is low, so a clock edge in drowsy
+* mode starts no access.
+XCEG1 CE CEB VDDH VSS inv_h
+XCEG2 CEB DROWSY CEG VDDH VSS nor2_h
+XLCE CEG LOPEN CEL CELB VDDH VSS input_latch
+CCEB CEB VSS 0.5f
+CCEG CEG VSS 0.5f
 XLWE WE LOPEN WEL WELB VDDH VSS input_latch
 XLA0 A0 LOPEN A0T A0C VDDH VSS input_latch
 XLA1 A1 LOPEN A1T A1C VDDH VSS input_latch
@@ -72,5 +78,26 @@ CRDENB RDENB VSS 0.5f
 
 * SENSE ENABLE
 XSAE RBL RDEN PASS HDR SAE SAED RST VDDL VDDH VSS sae_gate
+
+* ARRAY SUPPLY SWITCHES
+* Break before make: a switch's gate rises only after the other gate has
+* fallen and a delay stage (5 ns or more) has passed, because the retention
+* rail cannot sink the current that both switches on at once would drive.
+XSWD DROWSY DROWSYB VDDH VSS inv_h
+XACT1 DROWSY RETAIND ACTIVEI VDDH VSS nor2_h
+XACT2 ACTIVEI ACTIVEB VDDH VSS inv_h
+XACT3 ACTIVEB ACTIVE VDDH VSS inv4_h
+XRET1 DROWSYB ACTIVED RETAINI VDDH VSS nor2_h
+XRET2 RETAINI RETAINB VDDH VSS inv_h
+XRET3 RETAINB RETAIN VDDH VSS inv4_h
+XACTD ACTIVE ACTIVED VDDH VSS delay_h
+XRETD RETAIN RETAIND VDDH VSS delay_h
+CDROWSYB DROWSYB VSS 0.5f
+CACTIVEI ACTIVEI VSS 0.5f
+CACTIVEB ACTIVEB VSS 0.5f
+CACTIVED ACTIVED VSS 0.5f
+CRETAINI RETAINI VSS 0.5f
+CRETAINB RETAINB VSS 0.5f
+CRETAIND RETAIND VSS 0.5f
 
 .ends control

@@ -1,11 +1,11 @@
-.subckt woonap CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDL VDDH VSS
+.subckt woonap CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DROWSY
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDL VDDH VRET VSS
 
 * CONTROL AND DECODE
 * Control and decoder sit left of the array, the data latches and column
 * circuits below it. Wire estimates at 0.1 fF/um on metal 1 or 2.
-xcontrol CLK CE WE A0 A1 A2 A3 RBL DOPEN WLEN PCH WEN RDEN WRITE
-+ A0T A0C A1T A1C A2T A2C A3T A3C PASS HDR SAE SAED RST VDDL VDDH VSS control
+xcontrol CLK CE WE A0 A1 A2 A3 DROWSY RBL DOPEN WLEN PCH WEN RDEN WRITE
++ A0T A0C A1T A1C A2T A2C A3T A3C PASS HDR SAE SAED RST ACTIVE RETAIN VDDL VDDH VSS control
 xdecoder A0T A0C A1T A1C A2T A2C A3T A3C WLEN RDEN WRITE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDL VDDH VSS row_decoder
 CA0T A0T VSS 1.5f $ address latch to predecoders, 15 um
@@ -20,10 +20,17 @@ CWLEN WLEN VSS 1f  $ to the decoder's edge, 10 um; its run along the rows is in 
 CWRITE WRITE VSS 1f
 CRDEN RDEN VSS 3f  $ to the replica wordline driver and the sense enable gate, 30 um
 
+* ARRAY SUPPLY
+* The switches sit at the left end of the array's supply bus, next to the
+* control.
+xswitch VDDA VDDL VRET ACTIVE RETAIN VSS supply_switch
+CACTIVE ACTIVE VSS 2f $ control to the switches, 20 um
+CRETAIN RETAIN VSS 2f
+
 * ARRAY
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL RBLB VDDL VSS VB array
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL RBLB VDDA VSS VB array
 xwell VB VSS well_junction
 xreplica_precharge RBL RBLB PCH VDDL precharge
 

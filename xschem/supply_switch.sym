@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -40 -60 60 {}
+L 4 60 -40 60 60 {}
+L 4 -80 -20 -60 -20 {}
+L 4 60 -20 80 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+L 4 -80 20 -60 20 {}
+L 4 60 20 80 20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VDDA dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=VDDL dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VRET dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=ACTIVE dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=RETAIN dir=in}
+B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
+T {@symname} -30 -35 0 0 0.2 0.2 {}
+T {@name} -30 65 0 0 0.2 0.2 {}
+T {VDDA} -55 -25 0 0 0.15 0.15 {}
+T {VDDL} 55 -25 0 1 0.15 0.15 {}
+T {VRET} -55 -5 0 0 0.15 0.15 {}
+T {ACTIVE} 55 -5 0 1 0.15 0.15 {}
+T {RETAIN} -55 15 0 0 0.15 0.15 {}
+T {VSS} 55 15 0 1 0.15 0.15 {}
