@@ -90,6 +90,12 @@ standby-split: netlist
 bipolar: netlist
 	$(TCLSH) scripts/studies/bipolar_study.tcl
 
+# Drowsy mode with the generators kept or cut and the bitlines held or
+# floating, one column at every corner
+.PHONY: drowsy-options
+drowsy-options: netlist
+	$(TCLSH) scripts/studies/drowsy_options.tcl
+
 # Offset sigma of the sense amplifier under mismatch, and the column bench at
 # five points of the joint 4 sigma circle without mismatch
 .PHONY: sense-offset sense-circle
