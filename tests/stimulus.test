@@ -93,6 +93,57 @@ test stimulus-1.5 {a garbled pattern fails} -body {
     list [dict get $result status] [string match *unknown* [dict get $result stderr]]
 } -result {2 1}
 
+# DROWSY STEPS
+
+# Corners of the DROWSY source as a flat list {ns level ...}
+proc drowsy_corners {result} {
+    if {[dict get $result status] != 0} {
+        return -code error "exit status [dict get $result status]: [dict get $result stderr]"
+    }
+    if {![regexp {vdrowsy drowsy 0 pwl\(([^)]*)\)} [dict get $result stdout] -> body]} {
+        return -code error "no DROWSY source"
+    }
+    set corners {}
+    foreach {time level} $body {
+        regexp {^([0-9.]+)n$} $time -> ns
+        lappend corners $ns $level
+    }
+    return $corners
+}
+
+# Times of the CLK source's rising edges, as the ns of each 0 -> vddh pair
+proc clock_rises {result} {
+    regexp {vclk clk_src 0 pwl\(([^)]*)\)} [dict get $result stdout] -> body
+    set rises {}
+    set previous ""
+    foreach {time level} $body {
+        regexp {^([0-9.]+)n$} $time -> ns
+        if {$previous eq "0" && $level eq "vddh"} {
+            lappend rises [expr {$ns - 1}]
+        }
+        set previous $level
+    }
+    return $rises
+}
+
+test stimulus-3.1 {DROWSY rises where the next CLK rise would come and the next rise is one period after it falls} -body {
+    set result [stimulus "${header}cycle R 0\ncycle N\ndrowsy 20000\ncycle N\ncycle R 0\n"]
+    list [drowsy_corners $result] [lrange [clock_rises $result] 3 end]
+} -result {{0 0 6000 0 6001 vddh 26000 vddh 26001 0} {28000 30000 32000}}
+
+test stimulus-3.2 {a pattern without a drowsy step holds DROWSY low} -body {
+    drowsy_corners [stimulus "${header}cycle R 0\ncycle N\n"]
+} -result {0 0}
+
+test stimulus-3.3 {a drowsy step next to an access fails} -body {
+    set result [stimulus "${header}cycle R 0\ndrowsy 20000\ncycle N\n"]
+    list [dict get $result status] [string match *drowsy* [dict get $result stderr]]
+} -result {2 1}
+
+test stimulus-3.4 {a drowsy step without a duration fails} -body {
+    dict get [stimulus "${header}cycle N\ndrowsy\ncycle N\n"] status
+} -result 2
+
 # OPTIONS
 
 proc generate {args} {
