@@ -7,6 +7,7 @@ module woonap #(
     // SUPPLIES (V)
     parameter real VDDL = 0.5,
     parameter real VDDH = 1.62,
+    parameter real VRET = 0.4,              // array supply in drowsy mode
 
     // CLOCK AND WORDLINE
     parameter real T_LOGIC_NS = 15.55,      // CLK to wordline driver input, VDDH logic
@@ -39,15 +40,20 @@ module woonap #(
     parameter real T_SHIFT_FALL_NS = 79.51,
 
     // WRITE
-    parameter real T_WRITE_NS = 10.0        // wordline rise to cell flip
+    parameter real T_WRITE_NS = 10.0,       // wordline rise to cell flip
+
+    // DROWSY MODE
+    parameter real T_WAKE_NS = 2000.0       // DROWSY fall to the first access
 ) (
 `ifdef USE_POWER_PINS
     input wire VDDL_PIN,
     input wire VDDH_PIN,
+    input wire VRET_PIN,
     input wire VSS_PIN,
 `endif
     input wire CLK,
     input wire CE,
+    input wire DROWSY,
     input wire WE,
     input wire [3:0] A,
     input wire [15:0] D,
@@ -97,6 +103,9 @@ module woonap #(
     reg [15:0] read_word;
     realtime rise_time;
     integer access_id;                  // tells an access from a later one
+    reg ce_latched;                     // CE's input latch, held low in drowsy mode
+    reg [3:0] a_latched;                // address latches
+    realtime wake_time;                 // DROWSY's last fall
 
     integer index;
     initial begin
@@ -109,6 +118,9 @@ module woonap #(
         reading = 1'b0;
         rise_time = 0.0;
         access_id = 0;
+        ce_latched = 1'b0;
+        a_latched = 4'b0;
+        wake_time = -T_WAKE_NS;
     end
 
     task automatic corrupt_all;
@@ -116,25 +128,41 @@ module woonap #(
             mem[index] = 16'bx;
     endtask
 
+    // An unknown address may select any word.
+    task automatic corrupt_word(input [3:0] address);
+        if (^address === 1'bx)
+            corrupt_all;
+        else
+            mem[address] = 16'bx;
+    endtask
+
     // ACCESS START
     always @(posedge CLK) begin
         access_id = access_id + 1;
         rise_time = $realtime;
         writing = 1'b0;
+        ce_latched = CE & ~DROWSY;
+        a_latched = A;
         if (reading) begin
             // The previous read had not reached Q by this edge.
             Q = 16'bx;
             reading = 1'b0;
         end
-        if (CE === 1'b0) begin
+        if (ce_latched === 1'b0) begin
             // no access, Q held
-        end else if (CE !== 1'b1 || (WE !== 1'b0 && WE !== 1'b1)) begin
+        end else if (ce_latched !== 1'b1 || (WE !== 1'b0 && WE !== 1'b1)) begin
             Q = 16'bx;
             if (WE !== 1'b0)
                 corrupt_all;
         end else if (^A === 1'bx) begin
             if (WE === 1'b1)
                 corrupt_all;
+            else
+                Q = 16'bx;
+        end else if ($realtime - wake_time < T_WAKE_NS) begin
+            // The array is not yet back on VDDL.
+            if (WE === 1'b1)
+                mem[A] = 16'bx;
             else
                 Q = 16'bx;
         end else begin
@@ -202,6 +230,44 @@ module woonap #(
             writing = 1'b0;
             reading = 1'b0;
             Q = 16'bx;
+        end
+    end
+
+    // DROWSY MODE
+    // While DROWSY is high the array sits on VRET and CE's input latch is
+    // held low, so an edge starts no access and Q, whose circuits stay on
+    // VDDL, holds. The array is back on VDDL T_WAKE after DROWSY falls, and
+    // ACCESS START gives X for an access before that. The inputs' first
+    // levels at time 0 are no change. Retention on VRET is specified from
+    // 0.4 V up, so drowsy mode below that leaves the memory unknown.
+    localparam real VRET_MIN = 0.4;
+
+    always @(DROWSY) begin
+        if ($realtime > 0.0) begin
+            if (DROWSY === 1'b0)
+                wake_time = $realtime;
+            else if (VRET < VRET_MIN) begin
+                $display("%m: drowsy mode at %.1f ns with VRET %.3f V below %.3f V, memory unknown",
+                    $realtime, VRET, VRET_MIN);
+                corrupt_all;
+            end
+            // DROWSY may change only while CE is low. A change while CLK is
+            // low reaches no word, since the input latches are open and no
+            // wordline is up, and the next edge starts no access or one
+            // within T_WAKE. A change in the high phase of an access moves
+            // the array's supply under its raised wordline, so its word is
+            // unknown, and so is Q for a read in progress. The other words
+            // only see the change of supply that drowsy mode makes anyway.
+            if (CLK !== 1'b0 && ce_latched !== 1'b0) begin
+                $display("%m: DROWSY changed in an access at %.1f ns, word %0d unknown",
+                    $realtime, a_latched);
+                corrupt_word(a_latched);
+                writing = 1'b0;
+                if (reading) begin
+                    Q = 16'bx;
+                    reading = 1'b0;
+                end
+            end
         end
     end
 

@@ -22,7 +22,7 @@ module bist_tb #(
     wire        fail_background;
 
     woonap #(.T_SAE_NS(T_SAE_NS)) memory (
-        .CLK(clk), .CE(ce), .WE(we), .A(address), .D(data), .Q(q)
+        .CLK(clk), .CE(ce), .DROWSY(1'b0), .WE(we), .A(address), .D(data), .Q(q)
     );
 
     woonap_bist bist (

@@ -15,7 +15,7 @@ module model_tb;
     integer changes;
 
     woonap dut (
-        .CLK(clk), .CE(ce), .WE(we), .A(address), .D(data), .Q(q)
+        .CLK(clk), .CE(ce), .DROWSY(1'b0), .WE(we), .A(address), .D(data), .Q(q)
     );
 
     // PARAMETERS OF THE CORNER
