@@ -126,6 +126,29 @@ proc selftest::parse_reset {text} {
     return [dict get $result unknown]
 }
 
+# DROWSY BENCH
+
+# Words on Q at each step of benches/bist/drowsy_tb.sv, as printed, with
+# the model's reports of a DROWSY change in an access (misuse_reports) and
+# of drowsy mode below the lowest VRET (vret_reports) counted. A run that
+# printed no whole result, or a word that is not four hexadecimal digits
+# (x or z where unknown), is an error.
+proc selftest::parse_drowsy {text} {
+    set keys {stored held early late woken misused}
+    set result [result_line $text drowsy]
+    if {[lsort [dict keys $result]] ne [lsort $keys]} {
+        fail "the drowsy result gives [join [dict keys $result] {, }], expected [join $keys {, }]"
+    }
+    dict for {key word} $result {
+        if {![regexp {^[0-9a-fxzXZ]{4}$} $word]} {
+            fail "$key '$word' is not a word of four hexadecimal digits"
+        }
+    }
+    dict set result misuse_reports [regexp -all -line {: DROWSY changed in an access at } $text]
+    dict set result vret_reports [regexp -all -line {: drowsy mode at .* with VRET } $text]
+    return $result
+}
+
 # FLOW REPORTS
 
 # Variables that the flow's print-NAME targets give, as a dictionary.
