@@ -30,33 +30,35 @@ The ports, the operation, the results at every corner, the body-bias generator, 
 
 ## Results
 
-Unless a row says otherwise, the figures come from the whole run of `.ci/run` on a clean clone of commit b89cf45 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), in which every row was met and every planted fault was caught. The macro, energy, standby, start-up and retention benches simulate the drawn array with the periphery on the schematic. Their array netlist is the project's own (build/extracted/array_grounded.spice from `make extract`): Magic's extraction with every coupling under 0.25 fF merged to ground on both its nets, which signoff matches to the schematic and which keeps 1921.6 fF of capacitance against Magic's 1649.8 fF. It is faster than Magic's netlist (252 against 303 CPU s for one macro run at sf 0 C), so every bench uses it. The cell and column benches simulate their cells' schematics. The model rows compare the timed model with one read of the whole macro on the extracted array. Worst means the worst over the corners and temperatures that the row names.
+Unless a row says otherwise, the figures come from the whole run of `.ci/run` on a clean clone of commit c226927 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), in which every row was met and every planted fault was caught. The macro, energy, standby, start-up and retention benches simulate the drawn array with the periphery on the schematic, which carries an estimated wire load on every net above its leaf cells (doc/design_notes.md, Periphery with wire loads). Their array netlist is the project's own (build/extracted/array_grounded.spice from `make extract`): Magic's extraction with every coupling under 0.25 fF merged to ground on both its nets, which signoff matches to the schematic and which keeps 1921.6 fF of capacitance against Magic's 1649.8 fF. It is faster than Magic's netlist (252 against 303 CPU s for one macro run at sf 0 C), so every bench uses it. The cell and column benches simulate their cells' schematics. The model rows compare the timed model with one read of the whole macro on the extracted array. Worst means the worst over the corners and temperatures that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | 1. Checkerboard and inverse, words 0 and 15 | 0 bits | 0 bits | every corner, 0.5 V, 0 and 70 C | met (extracted array) |
-| 2. Read access, CLK to latched Q | 1000 ns | 575.0 ns | ss, 0 C, 0.5 V | met (extracted array) |
-| 3. Write time, wordline to cell flip | 500 ns | 5.98 ns | tt, 0 C, 0.5 V | met (extracted array) |
+| 2. Read access, CLK to latched Q | 1000 ns | 576.3 ns | ss, 0 C, 0.5 V, on ngspice's own time points | met (extracted array) |
+| 3. Write time, wordline to cell flip | 500 ns | 0.65 ns | ss, 0 C, 0.5 V | met (extracted array) |
 | 4. Read SNM, mean - 4 sigma, 100 samples | 25 mV | 41.6 mV | mean 76.3 mV at sf 0 C, sigma 8.7 mV | met (schematic) |
 | 5. Bitline write margin, mean - 4 sigma | 50 mV | 490.0 mV | mean 498.6 mV at sf 70 C, sigma 2.2 mV | met (schematic), see below |
-| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.086 uA | CLK parked low and high | met (extracted array) |
-| 7. Read energy, tt, 0.55 V | 4 pJ | 3.49 pJ | 13% under the limit | met (extracted array) |
+| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.085 uA | CLK parked low and high | met (extracted array) |
+| 7. Read energy, tt, 0.55 V | 4 pJ | 3.78 pJ | 5% under the limit, over the target of 3.6 pJ | met (extracted array) |
 | Function at tt | 0 bits | 0 bits | tt, 27 C, 0.55 V | met (extracted array) |
 | Function at every corner | 0 bits | 0 bits | tt and ff at their own supply and temperature | met (extracted array) |
 | Well bias start-up | 2000 us | 350.6 us | ss, 0 C | met (extracted array) |
 | Sense under mismatch, 20 samples | 0 bits | 0 bits | tt, ss and fs, 0.5 V, every sample | met (schematic) |
-| Model read access against the transistors | 15% | 13.08% | ss, 0 C; 2.7 to 13.1% over the five corners | met (model against extracted array) |
-| Model read access (project row) | 1000 ns | 502.3 ns | ss, 0 C | met (model) |
+| Model read access against the transistors | 15% | 13.08% | ss, 0 C; 2.5 to 13.1% over the five corners | met (model against extracted array) |
+| Model read access (project row) | 1000 ns | 501.7 ns | ss, 0 C | met (model) |
 | Self-test bench, wrong verdicts | 0 | 0 | twelve memories at two read timings | met (RTL with the model) |
 | Reset test, unknown outputs | 0 | 0 | | met (RTL) |
 | Flow, router violations | 0 | 0 | | met (routed controller) |
 | Flow, setup slack, 5% derate | 0 ns | 3.466 ns | slow and fast libraries, 20 ns clock | met (routed controller) |
 | Flow, hold slack, 5% derate | 0 ns | 0.108 ns | slow and fast libraries | met (routed controller) |
-| Standby budget before margin (project row) | 0.3 uA | 0.086 uA | tt | met (extracted array) |
+| Standby budget before margin (project row) | 0.3 uA | 0.085 uA | tt | met (extracted array) |
+| Output latch kick (project row) | 25 mV | 22.4 mV | tt, 0.5 V, 20 samples | met (schematic) |
+| Output latch hold after 20 us (project row) | 50 mV | 0.60 mV | fs | met (schematic) |
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | met (extracted array) |
-| Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.89 uA | ff | missed (extracted array) |
+| Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.86 uA | ff | missed (extracted array) |
 
-With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS. All four planted faults are caught: the generator's PMOS gate on VB by the standby budget row, the deep n-well drawn one column short by the array's LVS, a wordline driver drawn with a regular-threshold PMOS by the model's read access (above 1 us at tt, ss, sf and fs, where the wordline never comes within 10% of VDDL in the model bench's window), and a March C- element run upward by the self-test bench. Outside CI, `make sense-offset` (commit 7b1f91b) measures an offset sigma of 10.52 mV at most with a mean within 1.31 mV of zero, `make sense-circle` (commit 7b1f91b) reads every point of the joint 4 sigma circle at ss 0 C, tt 27 C and fs 70 C, and the column bench reads every bit at every crossing of the specification's ranges (commit 16ae449). `make crossings` last found every block working at every crossing before the sense path regenerated from VDDH. The macro draws more standby power than the 256 flip-flops that it would replace, 11 times at tt and 94 times at ff 70 C (doc/datasheet.md). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
+With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS. All four planted faults are caught: the generator's PMOS gate on VB by the standby budget row, the deep n-well drawn one column short by the array's LVS, a wordline driver drawn with a regular-threshold PMOS by the model's read access (above 1 us at tt, ss, sf and fs, where the wordline never comes within 10% of VDDL in the model bench's window), and a March C- element run upward by the self-test bench. Outside CI, `make sense-offset` (commit 08e9e0b, with the quiet output latch) measures an offset sigma of 10.97 mV at most with a mean within 1.16 mV of zero, `make sense-circle` (commit 3495962) reads every point of the joint 4 sigma circle at ss 0 C, tt 27 C and fs 70 C, and the column bench reads every bit at every crossing of the specification's ranges (commit 16ae449). `make crossings` last found every block working at every crossing before the sense path regenerated from VDDH. The macro draws more standby power than the 256 flip-flops that it would replace, 11 times at tt and 93 times at ff 70 C (doc/datasheet.md). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
 
 ## Sign-off
 
@@ -75,27 +77,27 @@ make test     # the tests of the measurement scripts (after make extract)
 
 ## Benches
 
-Times of each run from the file times of its command and log in the whole run of `.ci/run` on a clean clone of commit b89cf45, on 8 cores with up to 8 simulations at once, so each includes sharing the machine. Core-minutes are the sum of a bench's run times, each run on one core, except the model bench, which runs two decks at once for most of a run.
+Times of each run from the file times of its command and log in the whole run of `.ci/run` on a clean clone of commit c226927, on 8 cores with up to 8 simulations at once, so each includes sharing the machine. Core-minutes are the sum of a bench's run times, each run on one core, except the model bench, which runs two decks at once for most of a run. Peak memory is the largest resident set of one ngspice process of the bench, sampled every 5 s with ps during the same run (outside `.ci/run`).
 
-| Bench | Circuit and stimulus | Prints | Runs | Time a run | Core-minutes |
-|---|---|---|---|---|---|
-| cell | one column of 16 cells with its generator, butterfly with the wordline at VDDL, BL sweep with it at VDDH (schematic) | read_snm_mv, write_margin_mv | 1000 (100 samples at 10 conditions) | 2.8 s (5.1 s at most) | 46.7 |
-| column | one column with its replica column, reads of a 1 and a 0, then again with the wordline 33 mV low and 13.8 mV of sense offset against the read (schematic) | errors, split_mv | 60 (20 samples at 3 corners) | 11.3 s (15.0 s at most) | 11.3 |
-| macro | whole macro with the extracted array, inputs from dfxtp_1 flip-flops on the falling edge, W0 = C, W15 = ~C, R0, R15, W0 = ~C, W15 = C, R0, R15, a CE-low cycle and R0, Q checked at every rising edge | errors, access_ns, write_ns | 12 | 834 s (970 s at most) | 166.8 |
-| energy | whole macro reading words 0 and 15 alternately at a 2 us period, eight reads, of which the fourth to the seventh are measured | read_pj | 1 | 878 s | 14.6 |
-| standby | whole macro with CLK parked low, then high, each followed by a read whose Q is checked | idd_ua, errors | 2 (tt, and ff for the stretch row) | 584 s (656 s at most) | 19.5 |
-| startup | two copies of the extracted array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 67.6 s (114 s at most) | 11.3 |
-| retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 18.0 s (19.5 s at most) | 1.5 |
-| model | the array's lines and the read path's blocks at the corner, the timed model in Icarus with their figures, and one read of the whole macro with the extracted array as its reference | access_ns, transistor_access_ns, access_error_pct and the model's parameters | 5 | 318 s (426 s at most) | 26.5 |
-| bist | March C- controller against the timed model in Icarus, a good memory and eleven faulty ones at two read timings | failures | 1 | 0.6 s | 0.0 |
-| reset | the controller's reset in Icarus | unknown_outputs | 1 | 0.1 s | 0.0 |
-| flow | stock OpenROAD flow of the controller on sky130hd, slack read at the slow and fast libraries | router_violations, setup_slack_ns, hold_slack_ns | 1 | 161 s | 2.7 |
-| generator gate fault | `make netlist extract` on the patched copy, then the standby bench at tt | standby_budget | 1 | 684 s | 11.4 |
-| wordline driver fault | the model bench at five corners on the patched copy, two at a time | model_read_access | 5 | 205 s (299 s at most) | 17.1 |
-| march order fault | the bist bench on the patched copy | bist_bench | 1 | 0.6 s | 0.0 |
-| array configuration | DRC, LVS and extraction of the drawn array, the start-up bench on it at three corners, and the deep n-well fault | | 3 | 58.3 s (66.3 s at most) | 3.5 |
-
-The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 57.1 minutes of wall time and 344.3 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against the target of 150 core-minutes. The run of commit f5e221f, whose benches differ only in the model bench's order of decks, took 58.3 minutes and 312.9 core-minutes, with about 25 core-minutes of other runs on the machine beside it, so the two differ mostly by the spread between runs on this machine. The run of commit 836fcaa, with the benches of b89cf45, took 58.4 minutes and 354.1 core-minutes, and that of 00d3801, with the same benches again, 50.0 minutes and 300.1 core-minutes, the lowest so far; runs of the same benches on this machine thus spread by about 18%. The faults are planted only after every row has run, and the last row to start is the standby bench at ff, so the sign-off's wall time is about 44 minutes of rows and 11 of faults. The sense latch needs a charge tolerance of 1e-16 C, which costs about 1.6 times a whole-macro run (doc/design_notes.md, CPU), and the target stands in signoff/pending with three recorded attempts. On a machine 1.7 times slower than the one that made these figures the whole run would take about 97 minutes, within CI's limit of 120, and on one 2.7 times slower about 154 minutes, over it. A macro run would take up to about 44 minutes there, so the macro, energy and standby benches have a time-out of 60 minutes instead of signoff's 30.
+| Bench | Circuit and stimulus | Prints | Runs | Time a run | Core-minutes | Peak memory |
+|---|---|---|---|---|---|---|
+| cell | one column of 16 cells with its generator, butterfly with the wordline at VDDL, BL sweep with it at VDDH (schematic) | read_snm_mv, write_margin_mv | 1000 (100 samples at 10 conditions) | 2.2 s (2.8 s at most) | 36.5 | 0.06 GB |
+| column | one column with its replica column, reads of a 1 and a 0, then again with the wordline 33 mV low and 14.3 mV of sense offset against the read, breakpoints across each sense window (schematic) | errors, split_mv, latch_kick_mv | 60 (20 samples at 3 corners) | 15.7 s (18.2 s at most) | 15.7 | 0.20 GB |
+| latch | one column reads a 1 and a 0 and holds each for 20 us (schematic) | latch_hold_mv | 5 | 21.1 s (22.3 s at most) | 1.8 | 0.19 GB |
+| macro | whole macro with the extracted array, inputs from dfxtp_1 flip-flops on the falling edge, W0 = C, W15 = ~C, R0, R15, W0 = ~C, W15 = C, R0, R15, a CE-low cycle and R0, Q checked at every rising edge, crossings timed on ngspice's own time points | errors, access_ns, write_ns | 12 | 836 s (932 s at most) | 167.2 | 2.14 GB |
+| energy | whole macro reading words 0 and 15 alternately at a 2 us period, eight reads, of which the fourth to the seventh are measured, breakpoints across each sense window | read_pj | 1 | 1164 s | 19.4 | 2.13 GB |
+| standby | whole macro with CLK parked low, then high, each followed by a read whose Q is checked, breakpoints across each sense window | idd_ua, errors | 2 (tt, and ff for the stretch row) | 672 s (731 s at most) | 22.4 | 2.14 GB |
+| startup | two copies of the extracted array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 45.9 s (53.9 s at most) | 7.6 | 1.49 GB |
+| retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 13.1 s (14.5 s at most) | 1.1 | 0.75 GB |
+| model | the array's lines and the read path's blocks at the corner, the timed model in Icarus with their figures, and one read of the whole macro with the extracted array as its reference, breakpoints across its sense window | access_ns, transistor_access_ns, access_error_pct and the model's parameters | 5 | 421 s (483 s at most) | 35.1 | 2.13 GB |
+| bist | March C- controller against the timed model in Icarus, a good memory and eleven faulty ones at two read timings | failures | 1 | 0.8 s | 0.0 |  |
+| reset | the controller's reset in Icarus | unknown_outputs | 1 | 0.0 s | 0.0 |  |
+| flow | stock OpenROAD flow of the controller on sky130hd, slack read at the slow and fast libraries | router_violations, setup_slack_ns, hold_slack_ns | 1 | 169 s | 2.8 | not sampled (openroad) |
+| generator gate fault | `make netlist extract` on the patched copy, then the standby bench at tt | standby_budget | 1 | 667 s | 11.1 | 2.14 GB |
+| wordline driver fault | the model bench at five corners on the patched copy, two decks at a time | model_read_access | 5 | 252 s (330 s at most) | 21.0 | 2.14 GB |
+| march order fault | the bist bench on the patched copy | bist_bench | 1 | 0.5 s | 0.0 | |
+| array configuration | DRC, LVS and extraction of the drawn array, the start-up bench on it at three corners, and the deep n-well fault | | 3 | 48.9 s (52.5 s at most) | 2.4 | 1.49 GB at most (start-up) |
+The whole of `.ci/run` on that clone (netlists, layout and extraction, tests, and the sign-off runs of both configurations with their planted faults) took 59.2 minutes of wall time and 356.7 core-minutes of CPU time (user and system, from `/usr/bin/time -v`), against the target of 150 core-minutes; the benches' own runs above add up to 343 core-minutes, of which the twelve macro runs take 167. The run of 671526d, with the same benches, took 358 core-minutes by the same sum of bench times. The sign-off rows took 46 minutes of wall time and the planted faults 12, so on a machine with 2 cores the whole run would take about 180 minutes, past CI's limit of 120: cpu_budget stays in signoff/pending with its three recorded attempts. The global charge tolerance of 1e-16 C stays, because the runs at ngspice's default tolerance moved figures by more than 1% (doc/design_notes.md, CPU). .ci/run gives signoff no more runs at once than the free memory holds at 2.5 GB each; with 23 GB free on this machine that was 8, and the largest resident set of one run was 2.14 GB. A macro run would take up to about 44 minutes on a machine 2.7 times slower, so the macro, energy and standby benches have a time-out of 60 minutes instead of signoff's 30.
 
 ## Layout of the project
 
