@@ -44,6 +44,7 @@ generate:
 	$(TCLSH) scripts/generate/gen_ic.tcl xlow 0x5555 0xaaaa 0x3c3c > benches/ic/startup.spice
 	$(TCLSH) scripts/generate/gen_ic.tcl xhigh 0x5555 0xaaaa 0x3c3c >> benches/ic/startup.spice
 	$(TCLSH) scripts/generate/gen_ic.tcl xarray 0x5555 0xaaaa 0x3c3c > benches/ic/retention.spice
+	$(TCLSH) scripts/generate/gen_ic.tcl --level vret xarray 0x5555 0xaaaa 0x3c3c > benches/ic/drowsy.spice
 	$(TCLSH) scripts/generate/gen_stimulus.tcl --no-sense-steps benches/macro.pattern > benches/stimulus/macro.spice
 	for bench in energy standby model; do $(TCLSH) scripts/generate/gen_stimulus.tcl benches/$$bench.pattern > benches/stimulus/$$bench.spice; done
 	$(TCLSH) scripts/generate/gen_stimulus.tcl --sense-steps-at "1010 3010 5010 7010" > benches/stimulus/column_steps.spice
@@ -95,6 +96,12 @@ bipolar: netlist
 .PHONY: drowsy-options
 drowsy-options: netlist
 	$(TCLSH) scripts/studies/drowsy_options.tcl
+
+# Current of a level shifter holding Q at 0 and at 1 from VDDH, each device's
+# share, and its delay
+.PHONY: shifter-idle
+shifter-idle: netlist
+	$(TCLSH) scripts/studies/shifter_idle.tcl tt ff ss
 
 # Offset sigma of the sense amplifier under mismatch, and the column bench at
 # five points of the joint 4 sigma circle without mismatch

@@ -5,14 +5,16 @@ drowsy: data held at VRET through drowsy mode, and the first reads after it
 .include ../spice/array.spice
 .include ../spice/well_junction.spice
 .include harness.spice
-.include ic/retention.spice
+.include ic/drowsy.spice
 
 * SUPPLIES
 * Zero-volt sources in series with each switch measure its own current.
 vddl vddl 0 {vdd}
 vddh vddh 0 {vddh}
 vss vss 0 0
-xretention vret vss retention_supply
+* The retention supply's level, also the cells' start level (ic/drowsy.spice)
+.param vret=0.4
+xretention vret vss retention_supply level={vret}
 vactive vddl vddl_switch 0
 vretain vret vret_switch 0
 
@@ -113,13 +115,13 @@ tran 10n 28.2u 0 100n
 let half = vddh / 2
 meas tran q_entry find v(q0) at=2.9u
 meas tran q_held find v(q0) at=22.9u
-let errors = (q_entry > half) + (q_held > half)
+let errors = (q_entry gt half) + (q_held gt half)
 
 * FIRST READS AFTER WAKE-UP
 * Word 0 holds 1 in bit 0 and word 15 holds 0.
 meas tran q_read0 find v(q0) at=26.9u
 meas tran q_read15 find v(q0) at=28.15u
-let wake_errors = (q_read0 < half) + (q_read15 > half)
+let wake_errors = (q_read0 lt half) + (q_read15 gt half)
 meas tran wake_access trig v(clk) val=half td=24.9u rise=1 targ v(q0) val=half td=24.9u rise=1
 let wake_access_ns = 1e9 * wake_access
 
@@ -145,8 +147,11 @@ let retain_current = abs(i(vretain))
 let both = (active_current + retain_current - abs(active_current - retain_current)) / 2
 meas tran overlap integ both from=0 to=28.2u
 let overlap_pc = 1e12 * overlap
-meas tran entry_charge integ i(vretain) from=3u to=4u
-let entry_pc = -1e12 * entry_charge
+* The entry charge is what VDDA pushes into VRET after DROWSY rises; the
+* array's own drowsy current out of VRET is left out of it.
+let into_vret = (abs(i(vretain)) - i(vretain)) / 2
+meas tran entry_charge integ into_vret from=3u to=4u
+let entry_pc = 1e12 * entry_charge
 meas tran vdda_active avg v(vdda) from=2u to=2.9u
 let vdda_drop_mv = 1000 * (vdd - vdda_active)
 

@@ -85,6 +85,15 @@ test cells-word {bit 0 of a word is column 0} -body {
     lrange [split [cells::word xa 2 0x0001] \n] 0 1
 } -cleanup {set cells::drawn ""} -result {{.ic v(xa.xr2c0.q)={vdd} v(xa.xr2c0.qb)=0} {.ic v(xa.xr2c1.q)=0 v(xa.xr2c1.qb)={vdd}}}
 
+test cells-level {a cell on the retention supply starts at the vret parameter} -body {
+    set cells::drawn 0
+    cells::start xa xr1c2 0 0 vret
+} -cleanup {set cells::drawn ""} -result ".ic v(xa.xr1c2.q)=0 v(xa.xr1c2.qb)={vret}"
+
+test cells-bad-level {a level that is not a parameter name fails} -body {
+    cells::pair a b 1 0 {0.4 }
+} -returnCodes error -result {cells: level '0.4 ' is not a parameter name}
+
 test cells-bad-bit {a bit other than 0 or 1 fails} -body {
     cells::pair a b 2
 } -returnCodes error -result {cells: bit '2' is not 0 or 1}

@@ -84,15 +84,15 @@ C {lab_pin.sym} 480 400 0 0 {name=l30 sig_type=std_logic lab=LEVEL}
 C {lab_pin.sym} 520 430 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {minimum} 570 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPINV2 L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 400 0 0 {name=MPINV2 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l33 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 980 400 0 0 {name=l34 sig_type=std_logic lab=LEVELB}
 C {lab_pin.sym} 1020 430 0 1 {name=l35 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1020 400 0 1 {name=l36 sig_type=std_logic lab=VDDH}
-T {drives one dfxtp_1 D pin and 10 fF} 1070 390 0 0 0.2 0.2 {}
+T {high threshold, since with Q at 0 it holds VDDH off and took nine tenths of the shifter's standby current as a regular device (make shifter-idle); drives one dfxtp_1 D pin and 10 fF} 1070 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNINV2 L=0.15 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -97,12 +97,15 @@ proc cells::bitcell {row column} {
 
 # The .ic line (and with nodeset 1 the .nodeset line too) that holds bit in
 # a storage pair, high on node and low on node_bar for a 1.
-proc cells::pair {node node_bar bit {nodeset 0}} {
+proc cells::pair {node node_bar bit {nodeset 0} {level vdd}} {
     if {$bit ni {0 1}} {
         return -code error "cells: bit '$bit' is not 0 or 1"
     }
-    set high [expr {$bit ? "{vdd}" : 0}]
-    set low [expr {$bit ? 0 : "{vdd}"}]
+    if {![regexp {^[a-z][a-z0-9_]*$} $level]} {
+        return -code error "cells: level '$level' is not a parameter name"
+    }
+    set high [expr {$bit ? "{$level}" : 0}]
+    set low [expr {$bit ? 0 : "{$level}"}]
     set values "v($node)=$high v($node_bar)=$low"
     set lines {}
     if {$nodeset} {
@@ -112,15 +115,15 @@ proc cells::pair {node node_bar bit {nodeset 0}} {
     return [join $lines \n]
 }
 
-proc cells::start {prefix name bit {nodeset 0}} {
-    return [pair [node $prefix $name q] [node $prefix $name qb] $bit $nodeset]
+proc cells::start {prefix name bit {nodeset 0} {level vdd}} {
+    return [pair [node $prefix $name q] [node $prefix $name qb] $bit $nodeset $level]
 }
 
 # Start values of a 16-bit word in row of the array at prefix.
-proc cells::word {prefix row data {nodeset 0}} {
+proc cells::word {prefix row data {nodeset 0} {level vdd}} {
     set lines {}
     for {set bit 0} {$bit < 16} {incr bit} {
-        lappend lines [start $prefix [bitcell $row $bit] [expr {($data >> $bit) & 1}] $nodeset]
+        lappend lines [start $prefix [bitcell $row $bit] [expr {($data >> $bit) & 1}] $nodeset $level]
     }
     return [join $lines \n]
 }

@@ -6,7 +6,8 @@ source [file join $root scripts lib runs.tcl]
 source [file join $root scripts lib offsets.tcl]
 
 namespace eval plots {
-    variable names {read_butterfly vb_corners standby_flipflops read_ss}
+    variable names {read_butterfly vb_corners standby_flipflops read_ss drowsy_transitions}
+    variable drowsy_columns {time drowsy active retain vdda vret vb}
     variable read_columns {time clk wl0 bl0 blb0 sae q0}
     variable size {640 400}
     variable largest_bytes 61440
@@ -333,6 +334,42 @@ unset multiplot
     return [draw $work read_ss $out $script [list read.dat $rows]]
 }
 
+# Drowsy bench at one corner: the whole run, and the entry at 3 us
+proc plots::drowsy_transitions {work out path} {
+    variable drowsy_columns
+    set data [columns [need $path "drowsy waveform data"] $drowsy_columns]
+    set rows [lmap t [dict get $data time] drowsy [dict get $data drowsy] active [dict get $data active] \
+            retain [dict get $data retain] vdda [dict get $data vdda] vret [dict get $data vret] vb [dict get $data vb] {
+        format "%.6g %.6g %.6g %.6g %.6g %.6g %.6g" [expr {1e6 * $t}] $drowsy $active $retain $vdda \
+            [expr {1000.0 * $vret}] $vb
+    }]
+    set script {set multiplot layout 2,1 title 'Drowsy bench at tt, 27 C, VDDL 0.55 V, VRET 0.4 V'
+set grid
+set key outside right
+set lmargin 9
+set rmargin 16
+set xlabel 'Time (us)'
+set ylabel 'V'
+set y2label 'VRET (mV)'
+set y2tics
+set ytics nomirror
+plot 'drowsy.dat' using 1:5 with lines lw 2 title 'VDDA', \
+     '' using 1:7 with lines lw 2 title 'VB', \
+     '' using 1:6 axes x1y2 with lines lw 2 title 'VRET'
+unset y2label
+unset y2tics
+set ytics mirror
+set xrange [2.99:3.08]
+set xlabel 'Time (us), drowsy entry'
+plot 'drowsy.dat' using 1:2 with lines lw 2 title 'DROWSY', \
+     '' using 1:3 with lines lw 2 title 'ACTIVE', \
+     '' using 1:4 with lines lw 2 title 'RETAIN', \
+     '' using 1:5 with lines lw 2 title 'VDDA'
+unset multiplot
+}
+    return [draw $work drowsy_transitions $out $script [list drowsy.dat $rows]]
+}
+
 # MAIN
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
@@ -372,6 +409,7 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
     if {$read_path eq ""} {
         set read_path [file join $run spec model ss reference read.dat]
     }
+    set drowsy_path [file join $run spec drowsy tt drowsy_supply.dat]
 
     if {[auto_execok gnuplot] eq ""} {
         puts stderr "plots: gnuplot is not installed (apt-get install gnuplot-nox)"
@@ -385,7 +423,8 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
             read_butterfly [list $run] \
             vb_corners [list [file join $root build study]] \
             standby_flipflops [list $standby_folders [file join $root build study flipflop standby.dat]] \
-            read_ss [list $read_path]] $name]
+            read_ss [list $read_path] \
+            drowsy_transitions [list $drowsy_path]] $name]
         if {[catch {plots::$name $work $out {*}$arguments} message]} {
             puts stderr "plots: $name: $message"
             set failed 1
