@@ -53,13 +53,16 @@ xload15 CLK_LOAD Q15 VSS VSS VDDH_BENCH VDDH_BENCH QLOAD15 sky130_fd_sc_hd__dfxt
 .ends harness
 
 * Retention supply of the bench. A retention regulator sources current and
-* sinks none, so VRET is fed through a diode, 5 mV above the diode's drop at
-* the array's drowsy current, and holds the decoupling that the datasheet
-* states. An ideal source would absorb the charge of an overlapping switch
-* sequence unseen.
+* sinks none, so VRET is fed through a diode from 5 mV above the level, which
+* drops 1 to 5 mV between the array's drowsy currents at tt and at fs 70 C,
+* and holds the decoupling that the datasheet states: the entry charge at ff,
+* 0.40 pC, over 10 mV. An ideal source would absorb the charge of an
+* overlapping switch sequence unseen. The diode's saturation current is held
+* apart from temperature (eg=0, xti=0): with n=0.02 the kit's own scaling
+* made it a short at 70 C, which held VRET at its feed.
 .subckt retention_supply VRET VSS level=0.4
 vfeed feed VSS {level + 0.005}
 dfeed feed VRET retention_diode
-cdecouple VRET VSS 24p
-.model retention_diode d(is=1e-12 n=0.02)
+cdecouple VRET VSS 40p
+.model retention_diode d(is=1e-9 n=0.02 eg=0 xti=0)
 .ends retention_supply

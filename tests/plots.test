@@ -107,6 +107,23 @@ test plots-3.2 {no read data} -body {
     rejected {plots::read_ss [temporaryDirectory] [temporaryDirectory] [file join [temporaryDirectory] read.dat]}
 } -result 1
 
+test plots-3.3 {the drowsy plot from the made-up entry and exit} -constraints gnuplot -body {
+    set out [file join [temporaryDirectory] png]
+    set work [file join [temporaryDirectory] gp]
+    file mkdir $out $work
+    set png [plots::drowsy_transitions $work $out [case_file drowsy_supply.dat]]
+    list [file tail $png] [expr {[file size $png] > 1000 && [file size $png] < 61440}]
+} -result {drowsy_transitions.png 1}
+
+test plots-3.4 {no drowsy data} -body {
+    rejected {plots::drowsy_transitions [temporaryDirectory] [temporaryDirectory] [file join [temporaryDirectory] drowsy.dat]}
+} -result 1
+
+test plots-3.5 {drowsy data without the VRET column} -body {
+    set path [write_file no_vret.dat [string map {v(vret) v(other)} [files::read_file [case_file drowsy_supply.dat]]]]
+    rejected {plots::drowsy_transitions [temporaryDirectory] [temporaryDirectory] $path}
+} -result 1
+
 # BUTTERFLY
 
 # A cell run folder for each {NAME SNM} under spec/cell of a made-up run
