@@ -95,6 +95,9 @@ xpre15 bl15 blb15 pch vddl precharge
 
 * Q0 starts low, the output latch holding a 0
 .nodeset v(xcolumn0.dl)=0 v(xcolumn0.dlb)={vdd}
+* The supplies near their levels, so that the operating point needs no gmin
+* stepping
+.nodeset v(vret)={vret} v(vdda)={vret}
 .ic v(xcolumn0.dl)=0 v(xcolumn0.dlb)={vdd}
 
 .csparam vdd={vdd}

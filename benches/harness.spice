@@ -53,16 +53,22 @@ xload15 CLK_LOAD Q15 VSS VSS VDDH_BENCH VDDH_BENCH QLOAD15 sky130_fd_sc_hd__dfxt
 .ends harness
 
 * Retention supply of the bench. A retention regulator sources current and
-* sinks none, so VRET is fed through a diode from 5 mV above the level, which
-* drops 1 to 5 mV between the array's drowsy currents at tt and at fs 70 C,
-* and holds the decoupling that the datasheet states: the entry charge at ff,
-* 0.40 pC, over 10 mV. An ideal source would absorb the charge of an
-* overlapping switch sequence unseen. The diode's saturation current is held
-* apart from temperature (eg=0, xti=0): with n=0.02 the kit's own scaling
-* made it a short at 70 C, which held VRET at its feed.
+* sinks none, so VRET is fed through a diode from 5 mV above the level; it
+* drops 1 to 4 mV between the array's drowsy currents at tt and at fs 70 C,
+* and sinks 1 nA at most. The decoupling is the one that the datasheet
+* states: the entry charge at ff, 0.375 pC, over 10 mV, rounded up to 40 pF.
+* An ideal source would absorb the charge of an overlapping switch sequence
+* unseen. The diode's saturation current is held apart from temperature
+* (eg=0, xti=0): with n=0.02 the kit's scaling made it a short at 70 C. So
+* steep a diode sent the operating point into gmin stepping (up to minutes a
+* run), so a 100 ohm switch across it closes VRET's loop for the operating
+* point and opens 10 ns into the transient, long before any transition.
 .subckt retention_supply VRET VSS level=0.4
 vfeed feed VSS {level + 0.005}
 dfeed feed VRET retention_diode
+sstart feed VRET start VSS start_switch
+vstart start VSS pwl(0 1 10n 1 11n 0)
 cdecouple VRET VSS 40p
 .model retention_diode d(is=1e-9 n=0.02 eg=0 xti=0)
+.model start_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 .ends retention_supply

@@ -15,12 +15,19 @@ vddh vddh 0 {vddh}
 vddh_bench vddh_bench 0 {vddh}
 vss vss 0 0
 xretention vret vss retention_supply
+* The current into the macro's VRET pin. The supply's own current is not the
+* macro's: after an entry its decoupling returns the entry charge to the
+* array for tens of microseconds.
+vvret vret vret_pin 0
+* VRET and the array supply near their levels, so that the operating point
+* needs no gmin stepping
+.nodeset v(vret)=0.4 v(xdut.vdda)={vdd}
 
 xbench clk_src ce_in we_in a0_in a1_in a2_in a3_in d0_in d1_in d2_in d3_in d4_in d5_in d6_in d7_in d8_in d9_in d10_in d11_in d12_in d13_in d14_in d15_in
 + clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddh_bench vss harness
 xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 drowsy
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl vddh vret vss woonap
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl vddh vret_pin vss woonap
 
 .csparam vdd={vdd}
 .csparam vddh={vddh}
@@ -36,7 +43,7 @@ xdut clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vddl) i(vddh) i(v.xretention.vfeed) v(vret) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save i(vddl) i(vddh) i(vvret) v(vret) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * Step cap 20 ns: with 50 ns the first read at fs 70 C left Q at its start
 * value, since the latch resolved on too few time points.
 tran 10n 78100n 0 20n
@@ -63,11 +70,11 @@ end
 * From 5 us after entry, when VDDA has settled at VRET, to just before exit.
 meas tran vddl_window3 avg i(vddl) from=61000n to=75900n
 meas tran vddh_window3 avg i(vddh) from=61000n to=75900n
-meas tran vret_window3 avg i(v.xretention.vfeed) from=61000n to=75900n
+meas tran vret_window3 avg i(vvret) from=61000n to=75900n
 meas tran vret_level3 avg v(vret) from=61000n to=75900n
 let vddl_drowsy_nw = -1e9 * vdd * vddl_window3
 let vddh_drowsy_nw = -1e9 * vddh * vddh_window3
-let vret_drowsy_nw = -1e9 * vret_level3 * vret_window3
+let vret_drowsy_nw = 1e9 * vret_level3 * vret_window3
 let drowsy_nw = vddl_drowsy_nw + vddh_drowsy_nw + vret_drowsy_nw
 print drowsy_nw vddl_drowsy_nw vddh_drowsy_nw vret_drowsy_nw vret_level3
 

@@ -126,16 +126,41 @@ shown to hold at every corner.
      - High
      - NMOS pass gates (0.42/0.15 um) gated by PASS at VDDH sample the bitlines and isolate them, NMOS gated by RST at VDDH return the sense nodes to VDDL after every read, and every PMOS on a node that reaches VDDH (the latch pair and its header) sits in the VDDH well. The output latch takes the decision through NMOS. The offset's mean is within 1.31 mV of zero, so no decision carries into the next read.
      - sense_mismatch row of the sign-off run (column bench, 20 samples at each of tt, ss and fs); ``make sense-circle`` at ss 0 C, tt 27 C and fs 70 C and ``make sense-offset`` (doc/design_notes.md)
+   * - 23
+     - The first read after a long sleep meets an unsettled VB. In drowsy mode VB settles below its active level with a time constant near 100 us, so a short bench hardly moves it, and 2 us of wake-up restores little of the difference; the first read then runs with less cell current.
+     - Medium
+     - The drowsy bench starts in drowsy mode, so its operating point puts VB at its drowsy equilibrium (0.299 V at tt), and reads words 0 and 15 one clock period after DROWSY falls. The first access may start 2 us after DROWSY falls, which the datasheet and the model state.
+     - drowsy_wake and drowsy_wake_access rows at every corner (0 wrong bits, 617.2 ns at most, at ss 0 C, against 1000 ns), drowsy bench on the tree of the whole run
+   * - 24
+     - An overlapping switch sequence moves no row when VRET is an ideal source: both switches on at once drive current from VDDL into VRET, while every cell holds and every read is right.
+     - Medium
+     - Every bench feeds VRET from a bench supply that sources and cannot sink (a steep diode, with a switch across it only for the operating point) and 40 pF of decoupling. The switches are sequenced break before make, and a row holds VRET's rise at each transition within 10 mV.
+     - drowsy_vret_rise row at every corner on the drowsy entry bench (9.53 mV at most, at ff 70 C), and the drowsy_overlap fault, which the entry bench catches at tt with a 52.8 mV rise and 1.93 pC of overlap
    * - 25
      - The CPU target had no working lever: the step cap is already below what the latches need, and a whole run on a slower 8-core machine took 80.5 minutes against CI's limit of 120.
      - Medium
      - The locked function row adds only tt and ff, so the macro bench runs 12 times instead of 15. The array's netlist is the project's own with couplings under 0.25 fF merged to ground, which took 252 CPU s against 303 s for one macro run at sf 0 C. The sense path that regenerates from VDDH needs a charge tolerance of 1e-16 C, which costs 1.6 times the macro bench's CPU, spent in sub-nanosecond steps after every clock edge (subcircuit expansion takes 10 s of a run under signoff's settings). The model bench runs its read path deck beside the reference read, and the three longest benches have a 60 minute time-out for slower machines. Open: the whole run took 344 core-minutes and 57 minutes of wall time, which a machine 2.7 times slower would take past CI's limit, with the attempts in signoff/pending.
      - bench table and CPU time in README.md, from a whole run of .ci/run; cpu_budget in signoff/pending
+   * - 26
+     - The drowsy mode leaves the macro above the flip-flops' power at tt: at 0.4 V the off lvt pull-ups and the generator PMOS still draw from VRET, and the shifters from VDDH, against 4.9 nW for 256 dfxtp_1.
+     - Low
+     - The level shifters' output PMOS are high-threshold devices (the shifters' VDDH current from 3.2 to 0.5 nA at tt, `make shifter-idle`). The generators stay on, since cutting them raised the array's drowsy current and weakened the hold at fs 70 C (`make drowsy-options`). Open: the macro in drowsy mode still draws more than the flip-flops at tt; the datasheet states the comparison in power.
+     - drowsy_power row at tt (20 nW) on the standby bench's drowsy window, and the datasheet's drowsy power table from the whole run
    * - 27
      - The SPICE levels above the leaves and the harness carry no wire load, so the five sense lines across 16 columns (about 103 um, 10 to 15 fF each), PCH, WEN, the sense nodes, DL, DLB and the shifters' nodes are simulated without it. Read energy would rise from 3.49 to about 4.0 pJ against 4 pJ, and the model row has 2 to 13 ns of room at the five corners.
      - High
      - Estimated wire loads beside every instance in the SPICE above the leaves, and the same loads in the model bench's read-path deck. They give way to the extraction's own where a block is drawn. The loads took read energy to 3.96 pJ. The data latches now open only ahead of a write, the shifter's LEVEL pull-up is minimum and the precharge devices are 0.6 um wide. Open: the read energy target of 3.6 pJ is missed at 3.78 pJ once the output latch's kick is cancelled (signoff/pending), while row 7 is met.
      - read_access, read_energy and model_agreement rows with the loads in place, whole run of .ci/run on a clean clone of 671526d (576.3 ns at ss 0 C, 3.78 pJ at tt, 2.5 to 13.1%)
+   * - 28
+     - The drawn slice would be checked apart from the array it abuts: the array's supply bus becomes VDDA with the drowsy mode, and a column slice that takes VDDL from it would short VDDL to VDDA, and to VRET in drowsy mode, which neither block's own LVS sees.
+     - Medium
+     - The drawn array's supply bus and its pin are labelled VDDA (layout/array.tcl), and the array's SPICE (spice/array.spice, generated) names its supply VDDA, apart from the column circuits' VDDL. Open until the column circuits are drawn: the core's DRC and LVS with VDDA and VDDL apart, and the planted fault that joins them.
+     - the array configuration's LVS, DRC and start-up rows (SIGNOFF PASS, `signoff run signoff/array.toml` on the drowsy tree and in the whole run)
+   * - 29
+     - The VRET rise row judges the bench's capacitor, not the sequence: a correct entry pushes VDDA's charge into a rail that cannot sink it, about as much as a nanosecond of overlap, so with a small capacitor a correct design fails the row and with a large one a short overlap passes.
+     - Medium
+     - The datasheet states the entry charge (0.375 pC at ff 70 C, 0.282 pC at tt) and the decoupling that holds VRET within 10 mV, 40 pF, which every bench uses. A row holds the charge through the VDDL switch while the retention switch conducts at 0.01 pC, and the planted overlap is aimed at it.
+     - drowsy_overlap row at every corner (6.9e-5 pC at most, at ff 70 C) and the drowsy_overlap fault (1.93 pC at tt), drowsy entry bench
    * - 30
      - SAED's fall couples into DL and DLB through the enable devices' overlap capacitance on every read. At ss 0 C DL falls from 0.50 to 0.41 V and DLB from 0 to -0.12 V within a nanosecond, and the keepers take several hundred nanoseconds to restore them, so the shifter's input shrinks after each read.
      - Low

@@ -27,4 +27,4 @@ C {lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=VRET}
 C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=RETAIN}
 C {lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {array supply in drowsy mode, which carries only the array's leakage at 0.4 V, about 5 uA at fs 70 C (make drowsy-options); 4 um keeps VDDA within about a millivolt of VRET there} 570 -10 0 0 0.2 0.2 {}
+T {array supply in drowsy mode, which carries only the array's leakage at 0.4 V, about 5 uA at fs 70 C (make drowsy-options); 4 um keeps VDDA 1.6 mV under VRET there and under 0.7 mV at the other corners (drowsy entry bench), where the cells hold 389 mV of split at 0.4 V} 570 -10 0 0 0.2 0.2 {}

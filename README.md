@@ -1,8 +1,8 @@
 # Woonap
 
-Woonap is a 256-bit SRAM hard macro (16 words of 16 bits) on SKY130 for the always-on domain of a wake-up radio. The array and its column circuits run from a low rail VDDL of 0.5 to 0.6 V, and the 1.8 V interface, row decoder and access control run from VDDH. The wells of the array are forward biased from one node, VB, set by a two-transistor generator in every column, which pulls the skewed process corners back toward balance. Writes are assisted by driving the written row's wordline to VDDH.
+Woonap is a 256-bit SRAM hard macro (16 words of 16 bits) on SKY130 for the always-on domain of a wake-up radio. The array and its column circuits run from a low rail VDDL of 0.5 to 0.6 V, and the 1.8 V interface, row decoder and access control run from VDDH. The wells of the array are forward biased from one node, VB, set by a two-transistor generator in every column, which pulls the skewed process corners back toward balance. Writes are assisted by driving the written row's wordline to VDDH. In drowsy mode (DROWSY high) the array and its generators are held on a retention supply VRET of 0.4 to 0.45 V through their own supply switch, while Q holds.
 
-This release builds the whole specification: the bitcell array drawn in Magic and extracted back into the macro, a read path whose sense amplifier samples at VDDL and regenerates from VDDH, which meets read access and the sense rows at every corner and both temperature ends, a timed SystemVerilog model checked against the transistors at every corner, and a March C- self-test controller in sky130_fd_sc_hd with its bench, reset test and OpenROAD flow. What is not met stands in [signoff/pending](signoff/pending).
+This release builds the whole specification: the bitcell array drawn in Magic and extracted back into the macro, a read path whose sense amplifier samples at VDDL and regenerates from VDDH, which meets read access and the sense rows at every corner and both temperature ends, a timed SystemVerilog model checked against the transistors at every corner, a drowsy retention mode whose array supply VDDA moves between VDDL and VRET through a break-before-make switch pair, and a March C- self-test controller in sky130_fd_sc_hd with its bench, reset test and OpenROAD flow. What is not met stands in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -11,7 +11,9 @@ This release builds the whole specification: the bitcell array drawn in Magic an
  CLK,CE,WE,A,D  +---------------------------+   +-----------------------------------+
  -------------->| input latches, LOPEN DOPEN|   | 16 x 16 bitcells, replica and     |
                 | control: CLK_D1, CLK_D2,  |   | dummy columns, 16 fbb_gen, every  |
-                | WLEN, PCH, WEN, RDEN      |   | well on VB (drawn and extracted)  |
+                | WLEN, PCH, WEN, RDEN      |   | well on VB (drawn and extracted), |
+ DROWSY ------->| ACTIVE, RETAIN: break     |==>| on VDDA = VDDL (ACTIVE) or VRET   |
+                |   before make; CE blocked |   |   (RETAIN), supply_switch         |
                 | row decoder, 17 wl_driver |==> WL[15:0], RWL on VWL             |
                 | vwl_switch: VWL = VDDL    |   +-----------------------------------+
                 |   (read), VDDH (write)    |   | per column: precharge, write      |
@@ -24,7 +26,7 @@ This release builds the whole specification: the bitcell array drawn in Magic an
                              +----------------------------------->+-------> Q[15:0] (VDDH)
 ```
 
-The ports, the operation, the results at every corner, the body-bias generator, the standby against flip-flops, the timed model and the self-test controller are described in [doc/datasheet.md](doc/datasheet.md). The sizing studies, the read path's closure, the drawn array and every design failure met so far are in [doc/design_notes.md](doc/design_notes.md), and the design review is in [doc/design_review.rst](doc/design_review.rst).
+The ports, the operation, the results at every corner, the body-bias generator, the standby against flip-flops, the drowsy retention mode, the timed model and the self-test controller are described in [doc/datasheet.md](doc/datasheet.md). The sizing studies, the read path's closure, the drawn array and every design failure met so far are in [doc/design_notes.md](doc/design_notes.md), and the design review is in [doc/design_review.rst](doc/design_review.rst).
 
 ![Drawn array](doc/array.png)
 
@@ -55,6 +57,12 @@ Unless a row says otherwise, the figures come from the whole run of `.ci/run` on
 | Standby budget before margin (project row) | 0.3 uA | 0.085 uA | tt | met (extracted array) |
 | Output latch kick (project row) | 25 mV | 22.4 mV | tt, 0.5 V, 20 samples | met (schematic) |
 | Output latch hold after 20 us (project row) | 50 mV | 0.60 mV | fs | met (schematic) |
+| Drowsy hold, 20 us at VRET, cells and Q (project row) | 0 bits | 0 bits | every corner | met (extracted array) |
+| Drowsy wake, first reads 2 us after DROWSY falls (project row) | 0 bits | 0 bits | every corner | met (extracted array) |
+| Drowsy wake read access (project row) | 1000 ns | 617.2 ns | ss, 0 C, VB from its drowsy equilibrium | met (extracted array) |
+| VRET rise at a transition, 40 pF (project row) | 10 mV | 9.53 mV | ff, 70 C | met (extracted array) |
+| Switch overlap charge (project row) | 0.01 pC | 6.9e-5 pC | ff, 70 C | met (extracted array) |
+| Drowsy power from every rail, tt (project row) | 20 nW | 18.27 nW | VRET 0.4 V | met (extracted array) |
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | met (extracted array) |
 | Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.86 uA | ff | missed (extracted array) |
 
@@ -62,7 +70,7 @@ With the wordline at VDDH the pass gates outpull the cell, so every cell writes 
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the machine, which this project needs and does not provide. It runs every bench of `signoff/woonap.toml` at the corners and over the mismatch samples that the locked limits in `signoff/woonap.limits.toml` ask for, and compares each figure with its limit. Only a last line of SIGNOFF PASS is signed off. `signoff/array.toml` and `signoff/woonap.toml` both end SIGNOFF PASS in the run above. [signoff/pending](signoff/pending) holds what is open beyond the checks that signoff makes, under the project's own keys, which signoff does not judge and `.ci/run` prints after the sign-off runs: the CPU target, the macro bench's step control across the sense windows, the read energy target of 3.6 pJ, the stretch standby row at ff 70 C, and the drowsy retention mode. `make pending` prints the list.
+The project is judged by `signoff`, the sign-off command installed on the machine, which this project needs and does not provide. It runs every bench of `signoff/woonap.toml` at the corners and over the mismatch samples that the locked limits in `signoff/woonap.limits.toml` ask for, and compares each figure with its limit. Only a last line of SIGNOFF PASS is signed off. `signoff/array.toml` and `signoff/woonap.toml` both end SIGNOFF PASS in the run above. [signoff/pending](signoff/pending) holds what is open beyond the checks that signoff makes, under the project's own keys, which signoff does not judge and `.ci/run` prints after the sign-off runs: the CPU target, the macro bench's step control across the sense windows, the read energy target of 3.6 pJ, the stretch standby row at ff 70 C, and the drowsy mode's share of the CPU. `make pending` prints the list.
 
 ## Getting started
 

@@ -8,7 +8,8 @@ The array, its replica and dummy columns, generators, well taps and deep n-well 
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| VDDL | supply | 0.5 to 0.6 V | array, column circuits and generators |
+| VDDL | supply | 0.5 to 0.6 V | column circuits, and the array and its generators through the active switch |
+| VRET | supply | 0.4 to 0.45 V | the array and its generators in drowsy mode, through the retention switch; from a retention regulator with at least 40 pF of decoupling |
 | VDDH | supply | 1.62 to 1.98 V | decoder, control, wordline write level, level shifters and Q |
 | VSS | ground | 0 V | common ground and p-substrate |
 | CLK | input | VDDH | rising edge starts an access |
@@ -16,6 +17,7 @@ The array, its replica and dummy columns, generators, well taps and deep n-well 
 | WE | input | VDDH | write when high, read when low |
 | A[3:0] | input | VDDH | word address |
 | D[15:0] | input | VDDH | write data |
+| DROWSY | input | VDDH | high holds the array on VRET and blocks accesses; changes only while CE is low |
 | Q[15:0] | output | VDDH | read data, held until the next read |
 
 VB is internal to the macro and labelled on the drawn array for probing. Each Q output was simulated with one sky130_fd_sc_hd__dfxtp_1 D pin as its load.
@@ -29,6 +31,7 @@ The input latches are transparent while CLK is low and close at its rising edge.
 - At the falling edge of CLK the wordline falls first, precharge returns one delay stage later and the input latches open a stage after that. Inputs launched on the falling edge therefore never reach a selected word. The data latches open only when the latched WE is high, so a read does not swing them.
 - Bitlines and RBL are precharged to VDDL whenever no access is active, whatever level CLK rests at.
 - Standby is CE low with CLK stopped at either level. Only leakage and the well junction currents flow.
+- Drowsy mode is DROWSY high, entered and left while CE is low. The array and its generators move from VDDL to VRET, break before make, and CE is held low inside the macro, so no clock edge starts an access. Q and the column circuits stay on VDDL, so Q holds the last word read. The first access may start 2 us, one clock period, after DROWSY falls (Drowsy retention mode, below).
 
 ```
             rising edge: access starts          falling edge: launch next
@@ -50,6 +53,8 @@ Q        ==== previous read =================X=========== this read ============
 | CE, WE, A, D | launched on the falling edge before the access | held until the falling edge that ends it |
 | Read access, CLK to Q | 576.3 ns worst (ss, 0 C, 0.5 V) | Q is sampled at the next rising edge |
 | Write, wordline to cell flip | 0.65 ns worst | |
+| DROWSY, rise or fall | only while CE is low | CE is held low inside the macro while DROWSY is high |
+| DROWSY fall to the first CLK rise | 2 us or more | VB from its drowsy equilibrium |
 
 ## Results
 
@@ -78,6 +83,12 @@ The figures come from the whole sign-off run in `.ci/run` on a clean clone of co
 | Standby budget before margin (project row) | 0.3 uA | 0.085 uA | tt | extracted array |
 | Output latch kick (project row) | 25 mV | 22.4 mV | tt, 0.5 V, 20 samples | schematic |
 | Output latch hold after 20 us (project row) | 50 mV | 0.60 mV | fs | schematic |
+| Drowsy hold, 20 us at VRET, cells and Q (project row) | 0 bits | 0 bits | every corner | extracted array |
+| Drowsy wake, first reads 2 us after DROWSY falls (project row) | 0 bits | 0 bits | every corner | extracted array |
+| Drowsy wake read access (project row) | 1000 ns | 617.2 ns | ss, 0 C, VB from its drowsy equilibrium | extracted array |
+| VRET rise at a transition, 40 pF (project row) | 10 mV | 9.53 mV | ff, 70 C | extracted array |
+| Switch overlap charge (project row) | 0.01 pC | 6.9e-5 pC | ff, 70 C | extracted array |
+| Drowsy power from every rail, tt (project row) | 20 nW | 18.27 nW | VRET 0.4 V | extracted array |
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | extracted array |
 | Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.86 uA | ff | extracted array |
 
@@ -164,6 +175,45 @@ Current from both rails at every corner, the plot's figures. The macro's tt and 
 
 The macro draws more than the flip-flops that it would replace at every corner. The flip-flops are built from high-threshold and standard devices on a 1.8 V rail and leak a few picoamps each, while the macro's low-threshold pull-ups and generator PMOS, forward biased by VB, leak nanoamps at 27 C and microamps at 70 C. The macro meets row 6 of the specification (0.5 uA at tt), but on this kit it does not lower the sleep power against dfxtp_1 flip-flops.
 
+## Drowsy retention mode
+
+In drowsy mode the array and its generators are held on VRET (0.4 to 0.45 V) while the column circuits, the output latches and Q stay on VDDL and VDDH, so Q keeps the last word read. The macro's array supply VDDA is joined to VDDL by a 40 um nfet_01v8 switch in active mode and to VRET by a 4 um one in drowsy mode, both with gates at VDDH, sequenced break before make inside the control.
+
+```
+            CE low throughout; no CLK edge starts an access while DROWSY is high
+DROWSY  ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________
+ACTIVE  ‾‾‾‾‾\____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+RETAIN  __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________
+VDDA    ‾‾‾‾‾‾‾‾‾‾\___ VRET ________________________________________/‾‾‾ VDDL ‾‾‾‾‾‾
+VRET    ----------/\___ entry charge returns to the array ______________________
+             |<-->|  about 10 ns, neither switch on             |<-->|
+                                                      |<--- 2 us or more --->| first CLK rise
+```
+
+| Figure | tt, 27 C | ff, 70 C | Note |
+|---|---|---|---|
+| DROWSY rise to ACTIVE fall | 0.4 ns | | VDDH/2 crossings, drowsy bench |
+| ACTIVE fall to RETAIN rise | 9.5 ns | | the break, one delay stage |
+| DROWSY fall to RETAIN fall | 0.6 ns | | |
+| RETAIN fall to ACTIVE rise | 9.6 ns | | |
+| Entry charge into VRET | 0.282 pC | 0.375 pC | VDDA's charge above VRET, drowsy entry bench |
+| VRET rise at entry, 40 pF | 7.16 mV | 9.53 mV | at most 10 mV at every corner |
+| VDDA under VDDL, active | 0.003 mV | 0.210 mV | 0.311 mV at fs 70 C |
+| VDDA under VRET, drowsy | 0.009 mV | 0.608 mV | 1.64 mV at fs 70 C |
+| First read after DROWSY falls | 46.6 ns | 17.9 ns | 617.2 ns at ss 0 C, VB from its drowsy equilibrium |
+
+VRET must come from a supply that holds it within the retention range while the entry charge flows in. A retention regulator sources current and sinks none, so that charge is held by its decoupling: the largest entry charge, 0.375 pC at ff 70 C, over 10 mV is 37.5 pF, and the benches use 40 pF. With a supply that can sink, no decoupling is needed beyond its own. The switches conduct together for under 1e-4 pC at every corner, their leakage, so no current flows from VDDL into VRET at either transition.
+
+The figures come from `signoff sim signoff/woonap.toml drowsy` and `drowsy_entry` at every corner (extracted array, the periphery on its schematic, the first read from one column), run on the commit that this datasheet describes before its whole sign-off run. In the drowsy bench every cell and Q held through 20 us at VRET and a write clocked in drowsy mode, and the first reads of words 0 and 15 after DROWSY fell were right, at every corner.
+
+![Drowsy transitions at tt](drowsy_transitions.png)
+
+Power in drowsy mode against active standby and the flip-flops, from the standby bench (extracted array), whose third window holds the macro in drowsy mode with VRET at 0.4 V. Each rail's power is its average current over the window, from 5 us after entry, times its voltage; VRET's current is the one into the macro's pin.
+
+DROWSY_POWER_TABLE
+
+The generators stay on and the bitlines stay precharged in drowsy mode (doc/design_notes.md, Drowsy retention mode): cutting the generators lets VB fall, which raises the cells' pull-up leakage, about twice as much current at tt and ff and a weaker hold at fs 70 C, and floating bitlines would save under 4% of the array's drowsy power. The level shifters' output PMOS are high-threshold devices, which took the shifters' VDDH current from 3.2 to 0.5 nA at tt and from 352 to 65 nA at ff 70 C (`make shifter-idle`).
+
 ## Parasitic bipolars
 
 The forward-biased source junctions are emitters of vertical bipolars that the MOSFET models leave out: n+ to p-well to deep n-well (npn, collector on VB) and p+ to n-well to substrate (pnp, collector on VSS). The kit's sky130_fd_pr__npn_05v5 and sky130_fd_pr__pnp_05v5 were scaled to the emitters' area and perimeter at every corner (`make bipolar`, schematic array with every block on its own rails).
@@ -186,7 +236,7 @@ The drawn array, with its rings and port stubs, is 121.97 um by 45.20 um (5513 u
 
 ## Timed model
 
-model/woonap.sv is a behavioural SystemVerilog model with the macro's ports, whose read access is the sum of its stage delays: clock and wordline, bitline split to SAE, the sense latch and its output latch, and level shifter, each written as the equation that sets it. Its parameters are those of one corner, and its defaults are the ss corner's. The model bench simulates the blocks at each corner to make them, runs the model in Icarus, and compares its read access with one read of the whole macro on the transistors. A read too early, an unknown input or an unknown clock gives X on Q.
+model/woonap.sv is a behavioural SystemVerilog model with the macro's ports, DROWSY and VRET (VRET_PIN, its level the parameter VRET) among them, whose read access is the sum of its stage delays: clock and wordline, bitline split to SAE, the sense latch and its output latch, and level shifter, each written as the equation that sets it. Its parameters are those of one corner, and its defaults are the ss corner's. The model bench simulates the blocks at each corner to make them, runs the model in Icarus, and compares its read access with one read of the whole macro on the transistors. A read too early, an unknown input or an unknown clock gives X on Q, and so does an access while DROWSY is high or within 2 us after it falls. The model keeps its data through drowsy mode, and makes the whole memory unknown if VRET is below 0.4 V at entry (Drowsy retention mode, below).
 
 | Stage | Equation | Parameters from |
 |---|---|---|

@@ -648,7 +648,7 @@ No estimate comes near a tenth of the standby current. The largest is the npn at
 
 ## Timed model
 
-model/woonap.sv is a behavioural model of the macro with the macro's ports. Its read access is the sum of four stages, each written as the equation that sets it, with the parameters of one corner passed in (the defaults are those of ss, 0 C):
+model/woonap.sv is a behavioural model of the macro with the macro's ports, DROWSY and the retention supply (VRET_PIN, with its level as the parameter VRET) among them. Its read access is the sum of four stages, each written as the equation that sets it, with the parameters of one corner passed in (the defaults are those of ss, 0 C):
 
 - Clock and wordline: the VDDH logic from CLK to the wordline driver's input (T_LOGIC), then the driver's pull-up charging the wordline to VDDL/2, C_WL (VDDL/2) / I_WL. The cells conduct fully once the wordline is within 10% of VDDL, T_SETTLE after CLK, which the read path deck measures on the decoder's own wordline.
 - Bitline split to SAE: RBL falls from VDDL plus the kick that PCH couples into it when the precharge device turns off, at the replica cells' current, C_RBL ΔV / I_RBL, with the current taken at VDDL above VDDL/2 and at VDDL/2 below it, down to the detector's trip V_TRIP. The sense enable gate then takes T_SAE to raise SAE. The data bitline falls over the same time as C dV/dt = I_CELL - G_BL V, where G_BL is the conductance that the bitline's off devices present to VDDL, which gives the split at SAE.
@@ -722,3 +722,74 @@ Reset is asserted asynchronously so that CE falls even with CLK stopped.
 - The kit's typical Liberty lists about 0.008 to 0.009 nW a state for the cell at 1.8 V and 25 C, about 5 pA, against 9 to 12 pA simulated at 27 C.
 
 The datasheet compares these figures with the macro's standby at every corner. The macro draws more at every corner, 32 times as much at tt and 270 to 480 times at 70 C, since its lvt pull-ups and generator PMOS leak far more than the flip-flops' high-threshold devices.
+
+## Drowsy retention mode
+
+In drowsy mode the array's supply VDDA moves from VDDL to the retention supply VRET (0.4 to 0.45 V) through two nfet_01v8 switches in xschem/supply_switch.sch, whose gates swing at VDDH. The column circuits stay on VDDL, so Q holds. The control (spice/control.spice) sequences the switches break before make: a switch's gate rises only after the other gate has fallen and a delay_h stage has passed, since VRET cannot sink the current that both switches on at once would drive. While DROWSY is high CE's input latch is held low (CEG = CE and not DROWSY), so a clock edge starts no access.
+
+Two benches judge the mode, both on the extracted array with the switches, the control, the decoder, one column with its data latch and the other columns' precharge, and the same wire loads as the macro. The drowsy bench (benches/drowsy.sp) starts in drowsy mode, so the operating point puts VB at its drowsy equilibrium, leaves it at 1 us, enters again at 3 us, holds 20 us at VRET with a write clocked at 13 us that must be blocked, leaves at 23 us and reads words 0 and 15 at 25 and 27 us, the first one clock period after DROWSY falls. It prints errors (Q through the hold, and every cell from its post), wake_errors and wake_access_ns. The drowsy entry bench (benches/drowsy_entry.sp) starts active with no access, raises DROWSY at 0.2 us and lowers it at 1.2 us, and prints vret_rise_mv, overlap_pc (the integral of the smaller of the two switch currents), entry_pc and the drops across both switches. The rows on the switch sequence come from the entry bench, so that the planted overlap is judged on a short run. VRET comes from the bench's retention supply (benches/harness.spice), a steep diode from 5 mV above 0.4 V, which sources current and sinks at most 1 nA, with the decoupling that the datasheet states.
+
+### Generators and bitlines in drowsy mode
+
+`make drowsy-options` (scripts/studies/drowsy_options.tcl, benches/study/drowsy_options.sp) solves the operating point of one column of 16 cells on VRET = 0.4 V at every corner, with its generator kept or cut (its supply left open) and its bitlines held at VDDL by precharge or floating. It was run on commit b00ae05 (schematic, junction areas on every device); its files are the same on 6617eb1.
+
+| Corner | Option | VB (mV) | BL (mV) | VRET (nA) | VDDL (nA) | Power (nW) | Smallest cell split (mV) |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | kept, held | 289.6 | 550.0 | 1.75 | 0.0456 | 0.727 | 400.0 |
+| tt 27 C | kept, float | 289.0 | 86.2 | 1.77 | 0.00186 | 0.708 | 400.0 |
+| tt 27 C | cut, held | 96.3 | 550.0 | 3.13 | 0.0227 | 1.27 | 399.7 |
+| ff 70 C | kept, held | 312.0 | 600.0 | 138 | 1.92 | 56.2 | 399.3 |
+| ff 70 C | kept, float | 311.5 | 85.0 | 138 | 0.00211 | 55.3 | 399.3 |
+| ff 70 C | cut, held | 75.8 | 600.0 | 277 | 0.474 | 111 | 396.5 |
+| fs 70 C | kept, held | 343.5 | 500.0 | 311 | 0.0481 | 125 | 388.8 |
+| fs 70 C | kept, float | 343.5 | 247.4 | 311 | 0.00106 | 125 | 388.8 |
+| fs 70 C | cut, held | 129.5 | 500.0 | 507 | 0.0142 | 203 | 147.7 |
+| ss 0 C | kept, held | 232.7 | 500.0 | 0.0327 | 0.00888 | 0.0175 | 400.0 |
+| ss 0 C | cut, held | 203.0 | 500.0 | 0.0236 | 0.00975 | 0.0143 | 400.0 |
+| sf 0 C | kept, held | 106.2 | 500.0 | 0.069 | 0.0355 | 0.0454 | 400.0 |
+| sf 0 C | cut, held | 89.7 | 500.0 | 0.0584 | 0.0335 | 0.0401 | 400.0 |
+
+The study's other rows (the floating bitlines with the generator cut, and floating at ss and sf) follow the same pattern. Cutting the generator lets VB fall toward VSS, which raises the forward bias of the cells' lvt pull-ups, so the column draws about twice as much from VRET at tt, ff and fs, and at fs 70 C the weakest cell's split falls from 389 to 148 mV. Cutting would also need a drawn switch in every generator. The generators therefore stay on in drowsy mode. They save about a quarter of the column's tiny current at ss and sf 0 C, which does not weigh against the hot corners. Floating bitlines save the VDDL current through the off access devices, 0.04 nA a column at tt and 1.9 nA at ff 70 C, under 4% of the column's drowsy power at every corner, and would need PCH gated by DROWSY and a precharge from about 85 mV before the first read. The bitlines therefore stay precharged, as CE low leaves them, and the control needs no change for them.
+
+### Supply switches
+
+The first cut had an 8 um active switch (4 fingers) and a 2 um retention switch. In the drowsy bench (commit 914bff1 with the first sizes, extracted array) VDDA stood 1.04 mV under VDDL at ff 70 C and 1.55 mV at fs 70 C (VDDH 1.62 V on the gate, about 9 uA idle at 0.5 V), against a target well under a millivolt. The active switch is now 40 um in 20 fingers and the retention switch 4 um in 2 fingers. The drowsy entry bench then gives (`signoff sim signoff/woonap.toml drowsy_entry` on the tree that was merged for the whole run, extracted array):
+
+| Corner | VDDL to VDDA, active | VRET to VDDA, drowsy | Entry charge into VRET | VRET rise, 40 pF | Overlap charge |
+|---|---|---|---|---|---|
+| tt, 27 C, 0.55 V | 0.003 mV | 0.009 mV | 0.282 pC | 7.16 mV | 5.0e-5 pC |
+| ss, 0 C, 0.5 V | 0.000 mV | 0.000 mV | 0.157 pC | 4.04 mV | 3.3e-5 pC |
+| ff, 70 C, 0.6 V | 0.210 mV | 0.608 mV | 0.375 pC | 9.53 mV | 6.9e-5 pC |
+| sf, 0 C, 0.5 V | 0.000 mV | 0.001 mV | 0.150 pC | 3.82 mV | 3.6e-5 pC |
+| fs, 70 C, 0.5 V | 0.311 mV | 1.639 mV | 0.125 pC | 3.19 mV | 4.5e-5 pC |
+
+The entry charge is what VDDA pushes into VRET after DROWSY rises, the integral of the retention switch's current toward VRET (the array's own draw out of VRET left out). Its largest value, 0.375 pC at ff 70 C, over 10 mV is 37.5 pF, so the bench's decoupling, and the datasheet's, is 40 pF. With it VRET rises 9.53 mV at ff, within 10 mV by a small margin, since the rule ties the capacitor to that corner. The overlap charge of a correct sequence is the two switches' leakage, under 1e-4 pC. With the planted fault (tests/faults/drowsy_overlap.patch, ACTIVE's fall delayed by a delay stage and RETAIN no longer waiting for it) the entry bench at tt gave 1.93 pC and a VRET rise of 52.8 mV (`signoff sim signoff/woonap.toml drowsy_entry --corner tt` on a patched copy, with the behavioural supply described below). The retention switch carries the array's drowsy current, about 5 uA at fs 70 C, with 1.6 mV across it, while the cells keep 389 mV of split there.
+
+The drowsy bench at every corner (same tree) held every cell and Q through the hold and the blocked write, and read words 0 and 15 right 2 us after DROWSY fell, in 46.6 ns at tt, 617.2 ns at ss 0 C, 17.9 ns at ff 70 C, 201.1 ns at sf 0 C and 155.4 ns at fs 70 C. The macro bench's slowest read, with VB at its active level, is 576.3 ns at ss 0 C (clean-clone run of c226927); the first read after a sleep comes about 41 ns later there, near the 45 ns that the design review foresaw for VB's drowsy equilibrium, though the drowsy bench holds one column's circuits and the macro bench sixteen.
+
+### Level shifter output PMOS
+
+`make shifter-idle` (scripts/studies/shifter_idle.tcl, benches/study/shifter_idle.sp) holds one level shifter at Q = 0 and one at Q = 1 from VDDH, each with a dfxtp_1 D pin and the wire loads of spice/column.spice, prints the mean drain current of every device over the last 10 us of a 20 us hold, and times one toggling shifter. With the output buffer's PMOS (MPINV2) a regular pfet_01v8, that device and its NMOS carried 0.343 of the 0.374 nA that a shifter holding 0 drew at tt, and 35.9 of 40.0 nA at ff 70 C (run on commit b00ae05). As a pfet_01v8_hvt of the same size (run on commit 914bff1):
+
+| Figure | tt 27 C, 1.8 V | ff 70 C, 1.98 V | ss 0 C, 1.62 V |
+|---|---|---|---|
+| VDDH, 16 shifters, 8 holding each level, regular MPINV2 | 3.24 nA | 352 nA | 0.027 nA |
+| VDDH, 16 shifters, hvt MPINV2 | 0.495 nA | 64.7 nA | 0.016 nA |
+| DL/DLB to Q rising, regular | 8.23 ns | 3.82 ns | 84.58 ns |
+| DL/DLB to Q rising, hvt | 8.26 ns | 3.83 ns | 85.13 ns |
+
+The hvt device adds 0.55 ns to the slowest shifter edge at ss 0 C, against 274 ns of room in the read access. The mirror's own devices (MPREF, MPCUT, MPDIODE, MPOUT and the lvt inputs) now take most of the rest, about 2 nA each at ff 70 C.
+
+### Failures and fixes
+
+- **A `let` with `>` wrote a file.** The drowsy bench's `let errors = (q_entry > half) + ...` made ngspice take `> half)` as an output redirect (a file named `half)` appeared in the run folder) and the run stopped with "ambiguous output redirect". The comparisons are now ngspice's `gt` and `lt`.
+- **The cells' start values pumped VRET to VDDL.** The first drowsy run included benches/ic/retention.spice, whose `.ic` values are `{vdd}`, here VDDL at 0.55 V. The operating point, taken in drowsy mode, held the cells' high nodes at 0.55 V, which fed VDDA and VRET through the pull-ups, and VRET, which cannot sink, started at 0.55 V. scripts/generate/gen_ic.tcl takes `--level NAME`, and benches/ic/drowsy.spice starts the cells at `{vret}`.
+- **The bench's diode became a short at 70 C.** The first retention supply was a diode of n = 0.02. The kit's temperature scaling of its saturation current, exp(Eg / (n Vt) (T / Tnom - 1)), grew by about e^268 at 70 C, so at ff and fs VRET sat at the feed and never rose at entry (vret_rise_mv = 0). The diode now has eg = 0 and xti = 0.
+- **So steep a diode made every operating point slow.** With VRET in the benches the operating point went into gmin stepping: about 36 s of the entry bench's 70 s a run, and the macro and standby benches at tt stepped as well. A behavioural one-way conductance of 10 mS was worse: the drowsy bench's operating point at ss 0 C took 237 s (dynamic gmin stepping failed, then true gmin stepping), and a linear conductance in the same behavioural source stepped too, while a plain 100 ohm resistor in its place solved in 18 s (copies of the run decks with tran cut to the first nanoseconds, ngspice with the start-up lines that signoff writes but numdgt and sourcepath). The diode is back, with a 100 ohm switch across it that is closed for the operating point and opens 10 ns into the transient, before any transition. The same copy of the drowsy deck at ss 0 C then solved its operating point and 0.3 us in 20.5 s. Nodesets put VRET and VDDA near their levels in every bench with VRET. This is not a full cure: in the sign-off runs the drowsy bench at tt and sf and the entry bench at tt, ff and sf still step gmin, and a copy of the entry deck stepped with the switch alone and no diode, but not with a plain resistor in its place.
+- **The drowsy power first left out the array's draw from the decoupling.** The standby bench first took VRET's current from the supply's feed. After an entry the 40 pF capacitor returns the entry charge to the array for about 10 us at tt, so the feed delivered less than the array drew: 13.4 nA in the window against about 28 nA for 16 columns in `make drowsy-options`. The bench now measures the current into the macro's VRET pin through a zero-volt source.
+- **The entry charge counted the array's draw.** Integrated over 1 us, the retention switch's net current included the array's drowsy current out of VRET, 2.2 uA at ff 70 C. The bench now integrates only the current toward VRET.
+- **The first switch sizes were simulated from a stale netlist.** The widened switch changed nothing until `make netlist` ran, since signoff reads build/netlist. The figures above come from runs after it.
+
+### CPU
+
+The first cut judged every drowsy row on the drowsy bench, so the planted fault ran it again at five corners: 967 CPU s for the five corners (commit 6617eb1, about 180 s a run), about 32 core-minutes with the fault, against the 10 core-minutes that the mode may add to the whole run. The rows on the switch sequence then moved to the drowsy entry bench, which the fault runs alone: 428 CPU s for its five corners with the diode, whose operating point stepped gmin. The start switch across the diode cut the drowsy bench's operating point at ss 0 C. The whole run's figures are in the README's bench table.
