@@ -34,8 +34,12 @@ vrbl rbl 0 pwl(0 {vdd} 300n {vdd} {300n + vdd / 2 / rbl_slope} {vdd / 2}
 
 * CONTROL AND DECODER
 * Wordlines carry the drawn array's wordline capacitance.
-xcontrol clk ce we a0 a1 a2 a3 rbl dopen wlen pch wen rden write
-+ a0t a0c a1t a1c a2t a2c a3t a3c pass hdr sae saed rst vddl vddh vss control
+* DROWSY is held low; ACTIVE and RETAIN carry the wire to the supply
+* switches, as in spice/woonap.spice.
+xcontrol clk ce we a0 a1 a2 a3 vss rbl dopen wlen pch wen rden write
++ a0t a0c a1t a1c a2t a2c a3t a3c pass hdr sae saed rst active retain vddl vddh vss control
+cactive active vss 2f
+cretain retain vss 2f
 xdecoder a0t a0c a1t a1c a2t a2c a3t a3c wlen rden write
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddl vddh vss row_decoder
 cwl0 wl0 vss {c_wl}

@@ -81,7 +81,7 @@ make macro    # netlists the leaf cells, draws and extracts the array, then the 
 make test     # the tests of the measurement scripts (after make extract)
 ```
 
-`make macro` prints `errors`, `access_ns` and `write_ns` for the typical corner and for tt at 0.5 V and both temperature ends. `make sim BENCH=column CORNER=ss` runs one bench at one corner while working, and `make signoff` runs the whole sign-off. `make layout`, `make extract` and `make picture` draw the array, extract it and render doc/array.png. `make bist`, `make reset-test` and `make flow` run the self-test controller's bench, its reset test and its flow by hand. The recorded studies outside CI are `make cell-study` (bitcell and generator sizing), `make energy-split`, `make standby-split`, `make bipolar`, `make sense-offset`, `make sense-circle`, `make crossings` and `make flipflop-standby` (256 kit flip-flops at every corner). `make plots` draws the datasheet's plots from the sign-off run in build/signoff/woonap and the studies' outputs. `.ci/run` is what CI runs: it installs what is missing, builds everything from source, draws and extracts the array, runs the tests and the whole sign-off of both configurations, and prints the pending list.
+`make macro` prints `errors`, `access_ns` and `write_ns` for the typical corner and for tt at 0.5 V and both temperature ends. `make sim BENCH=column CORNER=ss` runs one bench at one corner while working, and `make signoff` runs the whole sign-off. `make layout`, `make extract` and `make picture` draw the array, extract it and render doc/array.png. `make bist`, `make reset-test` and `make flow` run the self-test controller's bench, its reset test and its flow by hand. The recorded studies outside CI are `make cell-study` (bitcell and generator sizing), `make energy-split`, `make standby-split`, `make bipolar`, `make sense-offset`, `make sense-circle`, `make crossings`, `make flipflop-standby` (256 kit flip-flops at every corner), `make drowsy-options` (generators and bitlines in drowsy mode) and `make shifter-idle` (each level shifter device's VDDH current). `make plots` draws the datasheet's plots from the sign-off run in build/signoff/woonap and the studies' outputs. `.ci/run` is what CI runs: it installs what is missing, builds everything from source, draws and extracts the array, runs the tests and the whole sign-off of both configurations, and prints the pending list.
 
 ## Benches
 
