@@ -144,12 +144,12 @@ shown to hold at every corner.
    * - 26
      - The drowsy mode leaves the macro above the flip-flops' power at tt: at 0.4 V the off lvt pull-ups and the generator PMOS still draw from VRET, and the shifters from VDDH, against 4.9 nW for 256 dfxtp_1.
      - Low
-     - The level shifters' output PMOS are high-threshold devices (the shifters' VDDH current from 3.2 to 0.5 nA at tt, `make shifter-idle`). The generators stay on, since cutting them raised the array's drowsy current and weakened the hold at fs 70 C (`make drowsy-options`). Open: the macro in drowsy mode still draws more than the flip-flops at tt; the datasheet states the comparison in power.
-     - drowsy_power row at tt (20 nW) on the standby bench's drowsy window, and the datasheet's drowsy power table from the whole run
+     - The level shifters' output PMOS are high-threshold devices (the shifters' VDDH current from 3.2 to 0.5 nA at tt, `make shifter-idle`). The generators stay on, since cutting them raised the array's drowsy current and weakened the hold at fs 70 C (`make drowsy-options`). Open: in drowsy mode the macro draws 18.3 nW at tt (11.2 nW from VRET, 6.5 nW from VDDH), 2.7 times less than in active standby but 3.7 times the flip-flops' 4.9 nW; the datasheet states the comparison in power.
+     - drowsy_power row at tt (20 nW; 18.27 nW) on the standby bench's drowsy window, and the datasheet's drowsy power table, whole run of .ci/run on a clean clone of 2c125c9
    * - 27
      - The SPICE levels above the leaves and the harness carry no wire load, so the five sense lines across 16 columns (about 103 um, 10 to 15 fF each), PCH, WEN, the sense nodes, DL, DLB and the shifters' nodes are simulated without it. Read energy would rise from 3.49 to about 4.0 pJ against 4 pJ, and the model row has 2 to 13 ns of room at the five corners.
      - High
-     - Estimated wire loads beside every instance in the SPICE above the leaves, and the same loads in the model bench's read-path deck. They give way to the extraction's own where a block is drawn. The loads took read energy to 3.96 pJ. The data latches now open only ahead of a write, the shifter's LEVEL pull-up is minimum and the precharge devices are 0.6 um wide. Open: the read energy target of 3.6 pJ is missed at 3.78 pJ once the output latch's kick is cancelled (signoff/pending), while row 7 is met.
+     - Estimated wire loads beside every instance in the SPICE above the leaves, and the same loads in the model bench's read-path deck. They give way to the extraction's own where a block is drawn. The loads took read energy to 3.96 pJ. The data latches now open only ahead of a write, the shifter's LEVEL pull-up is minimum and the precharge devices are 0.6 um wide. Open: the read energy target of 3.6 pJ is missed, at 3.78 pJ once the output latch's kick was cancelled and 3.73 pJ with the shifters' high-threshold output PMOS (run of 2c125c9, signoff/pending), while row 7 is met.
      - read_access, read_energy and model_agreement rows with the loads in place, whole run of .ci/run on a clean clone of 671526d (576.3 ns at ss 0 C, 3.78 pJ at tt, 2.5 to 13.1%)
    * - 28
      - The drawn slice would be checked apart from the array it abuts: the array's supply bus becomes VDDA with the drowsy mode, and a column slice that takes VDDL from it would short VDDL to VDDA, and to VRET in drowsy mode, which neither block's own LVS sees.

@@ -32,17 +32,17 @@ The ports, the operation, the results at every corner, the body-bias generator, 
 
 ## Results
 
-Unless a row says otherwise, the figures come from the whole run of `.ci/run` on a clean clone of commit c226927 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), in which every row was met and every planted fault was caught. The macro, energy, standby, start-up and retention benches simulate the drawn array with the periphery on the schematic, which carries an estimated wire load on every net above its leaf cells (doc/design_notes.md, Periphery with wire loads). Their array netlist is the project's own (build/extracted/array_grounded.spice from `make extract`): Magic's extraction with every coupling under 0.25 fF merged to ground on both its nets, which signoff matches to the schematic and which keeps 1921.6 fF of capacitance against Magic's 1649.8 fF. It is faster than Magic's netlist (252 against 303 CPU s for one macro run at sf 0 C), so every bench uses it. The cell and column benches simulate their cells' schematics. The model rows compare the timed model with one read of the whole macro on the extracted array. Worst means the worst over the corners and temperatures that the row names.
+Unless a row says otherwise, the figures come from the whole run of `.ci/run` on a clean clone of commit 2c125c9 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), in which every row was met but the model bench's two rows, which failed to run because the bench's read-path deck still had the control's ports from before the drowsy mode. That deck is fixed on commit 16efb89, whose whole run is described under Benches; the model rows below are from the run of c226927. The macro, energy, standby, start-up and retention benches simulate the drawn array with the periphery on the schematic, which carries an estimated wire load on every net above its leaf cells (doc/design_notes.md, Periphery with wire loads). Their array netlist is the project's own (build/extracted/array_grounded.spice from `make extract`): Magic's extraction with every coupling under 0.25 fF merged to ground on both its nets, which signoff matches to the schematic and which keeps 1921.6 fF of capacitance against Magic's 1649.8 fF. It is faster than Magic's netlist (252 against 303 CPU s for one macro run at sf 0 C), so every bench uses it. The cell and column benches simulate their cells' schematics. The model rows compare the timed model with one read of the whole macro on the extracted array. Worst means the worst over the corners and temperatures that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | 1. Checkerboard and inverse, words 0 and 15 | 0 bits | 0 bits | every corner, 0.5 V, 0 and 70 C | met (extracted array) |
-| 2. Read access, CLK to latched Q | 1000 ns | 576.3 ns | ss, 0 C, 0.5 V, on ngspice's own time points | met (extracted array) |
+| 2. Read access, CLK to latched Q | 1000 ns | 576.8 ns | ss, 0 C, 0.5 V, on ngspice's own time points | met (extracted array) |
 | 3. Write time, wordline to cell flip | 500 ns | 0.65 ns | ss, 0 C, 0.5 V | met (extracted array) |
 | 4. Read SNM, mean - 4 sigma, 100 samples | 25 mV | 41.6 mV | mean 76.3 mV at sf 0 C, sigma 8.7 mV | met (schematic) |
 | 5. Bitline write margin, mean - 4 sigma | 50 mV | 490.0 mV | mean 498.6 mV at sf 70 C, sigma 2.2 mV | met (schematic), see below |
-| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.085 uA | CLK parked low and high | met (extracted array) |
-| 7. Read energy, tt, 0.55 V | 4 pJ | 3.78 pJ | 5% under the limit, over the target of 3.6 pJ | met (extracted array) |
+| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.083 uA | CLK parked low and high | met (extracted array) |
+| 7. Read energy, tt, 0.55 V | 4 pJ | 3.73 pJ | 7% under the limit, over the target of 3.6 pJ | met (extracted array) |
 | Function at tt | 0 bits | 0 bits | tt, 27 C, 0.55 V | met (extracted array) |
 | Function at every corner | 0 bits | 0 bits | tt and ff at their own supply and temperature | met (extracted array) |
 | Well bias start-up | 2000 us | 350.6 us | ss, 0 C | met (extracted array) |
@@ -54,8 +54,8 @@ Unless a row says otherwise, the figures come from the whole run of `.ci/run` on
 | Flow, router violations | 0 | 0 | | met (routed controller) |
 | Flow, setup slack, 5% derate | 0 ns | 3.466 ns | slow and fast libraries, 20 ns clock | met (routed controller) |
 | Flow, hold slack, 5% derate | 0 ns | 0.108 ns | slow and fast libraries | met (routed controller) |
-| Standby budget before margin (project row) | 0.3 uA | 0.085 uA | tt | met (extracted array) |
-| Output latch kick (project row) | 25 mV | 22.4 mV | tt, 0.5 V, 20 samples | met (schematic) |
+| Standby budget before margin (project row) | 0.3 uA | 0.083 uA | tt | met (extracted array) |
+| Output latch kick (project row) | 25 mV | 22.1 mV | tt, 0.5 V, 20 samples | met (schematic) |
 | Output latch hold after 20 us (project row) | 50 mV | 0.60 mV | fs | met (schematic) |
 | Drowsy hold, 20 us at VRET, cells and Q (project row) | 0 bits | 0 bits | every corner | met (extracted array) |
 | Drowsy wake, first reads 2 us after DROWSY falls (project row) | 0 bits | 0 bits | every corner | met (extracted array) |
@@ -64,9 +64,9 @@ Unless a row says otherwise, the figures come from the whole run of `.ci/run` on
 | Switch overlap charge (project row) | 0.01 pC | 6.9e-5 pC | ff, 70 C | met (extracted array) |
 | Drowsy power from every rail, tt (project row) | 20 nW | 18.27 nW | VRET 0.4 V | met (extracted array) |
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | met (extracted array) |
-| Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.86 uA | ff | missed (extracted array) |
+| Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.57 uA | ff | missed (extracted array) |
 
-With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS. All four planted faults are caught: the generator's PMOS gate on VB by the standby budget row, the deep n-well drawn one column short by the array's LVS, a wordline driver drawn with a regular-threshold PMOS by the model's read access (above 1 us at tt, ss, sf and fs, where the wordline never comes within 10% of VDDL in the model bench's window), and a March C- element run upward by the self-test bench. Outside CI, `make sense-offset` (commit 08e9e0b, with the quiet output latch) measures an offset sigma of 10.97 mV at most with a mean within 1.16 mV of zero, `make sense-circle` (commit 3495962) reads every point of the joint 4 sigma circle at ss 0 C, tt 27 C and fs 70 C, and the column bench reads every bit at every crossing of the specification's ranges (commit 16ae449). `make crossings` last found every block working at every crossing before the sense path regenerated from VDDH. The macro draws more standby power than the 256 flip-flops that it would replace, 11 times at tt and 93 times at ff 70 C (doc/datasheet.md). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
+With the wordline at VDDH the pass gates outpull the cell, so every cell writes at the first millivolts of bitline split, and the figure of row 5 is close to VDDL at every corner. The drawn array passes Magic's and the kit's KLayout DRC, LVS and extraction in `signoff run signoff/array.toml`, which ends SIGNOFF PASS. All five planted faults were caught in the run of c226927 or, for the switch overlap, on a patched copy (the entry bench at tt: 1.93 pC, against 0.01): the generator's PMOS gate on VB by the standby budget row, the deep n-well drawn one column short by the array's LVS, a wordline driver drawn with a regular-threshold PMOS by the model's read access (above 1 us at tt, ss, sf and fs, where the wordline never comes within 10% of VDDL in the model bench's window), a March C- element run upward by the self-test bench, and the supply switches made to overlap at drowsy entry by the overlap row. Outside CI, `make sense-offset` (commit 08e9e0b, with the quiet output latch) measures an offset sigma of 10.97 mV at most with a mean within 1.16 mV of zero, `make sense-circle` (commit 3495962) reads every point of the joint 4 sigma circle at ss 0 C, tt 27 C and fs 70 C, and the column bench reads every bit at every crossing of the specification's ranges (commit 16ae449). `make crossings` last found every block working at every crossing before the sense path regenerated from VDDH. The macro draws more standby power than the 256 flip-flops that it would replace, 10 times at tt and 82 times at ff 70 C, and in drowsy mode 3.7 and 26 times (doc/datasheet.md). All of these are in doc/design_notes.md, and everything unmet is in [signoff/pending](signoff/pending).
 
 ## Sign-off
 
@@ -85,22 +85,24 @@ make test     # the tests of the measurement scripts (after make extract)
 
 ## Benches
 
-Times of each run from the file times of its command and log in the whole run of `.ci/run` on a clean clone of commit c226927, on 8 cores with up to 8 simulations at once, so each includes sharing the machine. Core-minutes are the sum of a bench's run times, each run on one core, except the model bench, which runs two decks at once for most of a run. Peak memory is the largest resident set of one ngspice process of the bench, sampled every 5 s with ps during the same run (outside `.ci/run`).
+Times of each run from the file times of its command and log in the whole run of `.ci/run` on a clean clone of commit 2c125c9 (the model bench's from c226927, since it failed to run on 2c125c9), on 8 cores with up to 8 simulations at once, so each includes sharing the machine. Core-minutes are the sum of a bench's run times, each run on one core, except the model bench, which runs two decks at once for most of a run. Peak memory is the largest resident set of one ngspice process of the bench, sampled every 5 s with ps during the same run (outside `.ci/run`).
 
 | Bench | Circuit and stimulus | Prints | Runs | Time a run | Core-minutes | Peak memory |
 |---|---|---|---|---|---|---|
-| cell | one column of 16 cells with its generator, butterfly with the wordline at VDDL, BL sweep with it at VDDH (schematic) | read_snm_mv, write_margin_mv | 1000 (100 samples at 10 conditions) | 2.2 s (2.8 s at most) | 36.5 | 0.06 GB |
-| column | one column with its replica column, reads of a 1 and a 0, then again with the wordline 33 mV low and 14.3 mV of sense offset against the read, breakpoints across each sense window (schematic) | errors, split_mv, latch_kick_mv | 60 (20 samples at 3 corners) | 15.7 s (18.2 s at most) | 15.7 | 0.20 GB |
-| latch | one column reads a 1 and a 0 and holds each for 20 us (schematic) | latch_hold_mv | 5 | 21.1 s (22.3 s at most) | 1.8 | 0.19 GB |
-| macro | whole macro with the extracted array, inputs from dfxtp_1 flip-flops on the falling edge, W0 = C, W15 = ~C, R0, R15, W0 = ~C, W15 = C, R0, R15, a CE-low cycle and R0, Q checked at every rising edge, crossings timed on ngspice's own time points | errors, access_ns, write_ns | 12 | 836 s (932 s at most) | 167.2 | 2.14 GB |
-| energy | whole macro reading words 0 and 15 alternately at a 2 us period, eight reads, of which the fourth to the seventh are measured, breakpoints across each sense window | read_pj | 1 | 1164 s | 19.4 | 2.13 GB |
-| standby | whole macro with CLK parked low, then high, each followed by a read whose Q is checked, breakpoints across each sense window | idd_ua, errors | 2 (tt, and ff for the stretch row) | 672 s (731 s at most) | 22.4 | 2.14 GB |
-| startup | two copies of the extracted array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 45.9 s (53.9 s at most) | 7.6 | 1.49 GB |
-| retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 13.1 s (14.5 s at most) | 1.1 | 0.75 GB |
+| cell | one column of 16 cells with its generator, butterfly with the wordline at VDDL, BL sweep with it at VDDH (schematic) | read_snm_mv, write_margin_mv | 1000 (100 samples at 10 conditions) | 2.1 s (2.7 s at most) | 35.7 | 0.06 GB |
+| column | one column with its replica column, reads of a 1 and a 0, then again with the wordline 33 mV low and 14.3 mV of sense offset against the read, breakpoints across each sense window (schematic) | errors, split_mv, latch_kick_mv | 60 (20 samples at 3 corners) | 16.4 s (18.6 s at most) | 16.4 | 0.20 GB |
+| latch | one column reads a 1 and a 0 and holds each for 20 us (schematic) | latch_hold_mv | 5 | 19.6 s (20.3 s at most) | 1.6 | 0.19 GB |
+| macro | whole macro with the extracted array, inputs from dfxtp_1 flip-flops on the falling edge, W0 = C, W15 = ~C, R0, R15, W0 = ~C, W15 = C, R0, R15, a CE-low cycle and R0, Q checked at every rising edge, crossings timed on ngspice's own time points | errors, access_ns, write_ns | 12 | 820 s (935 s at most) | 164.0 | 2.16 GB |
+| energy | whole macro reading words 0 and 15 alternately at a 2 us period, eight reads, of which the fourth to the seventh are measured, breakpoints across each sense window | read_pj | 1 | 1141 s | 19.0 | 2.16 GB |
+| standby | whole macro with CLK parked low, then high, each followed by a read whose Q is checked, then 20 us in drowsy mode and a read, breakpoints across each sense window | idd_ua, errors, drowsy_nw | 2 (tt, and ff for the stretch row) | 768 s (798 s at most) | 25.6 | 2.16 GB |
+| startup | two copies of the extracted array with their generators, wells starting at VSS and at VDDL | settle_us, vb_mv | 10 | 47.1 s (55.2 s at most) | 7.8 | 1.49 GB |
+| retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 13.4 s (15.8 s at most) | 1.1 | 0.75 GB |
+| drowsy | extracted array, control, decoder, supply switches, one column and the other columns' precharge, starting in drowsy mode: exit, entry, 20 us at VRET with a blocked write, exit and reads of words 0 and 15 2 us later | errors, wake_errors, wake_access_ns | 5 | 218 s (241 s at most) | 18.2 | 1.15 GB |
+| drowsy entry | the same circuit started active with no access, DROWSY raised at 0.2 us and lowered at 1.2 us | vret_rise_mv, overlap_pc, entry_pc | 5 | 63.5 s (79.1 s at most) | 5.3 | 1.10 GB |
 | model | the array's lines and the read path's blocks at the corner, the timed model in Icarus with their figures, and one read of the whole macro with the extracted array as its reference, breakpoints across its sense window | access_ns, transistor_access_ns, access_error_pct and the model's parameters | 5 | 421 s (483 s at most) | 35.1 | 2.13 GB |
 | bist | March C- controller against the timed model in Icarus, a good memory and eleven faulty ones at two read timings | failures | 1 | 0.8 s | 0.0 |  |
 | reset | the controller's reset in Icarus | unknown_outputs | 1 | 0.0 s | 0.0 |  |
-| flow | stock OpenROAD flow of the controller on sky130hd, slack read at the slow and fast libraries | router_violations, setup_slack_ns, hold_slack_ns | 1 | 169 s | 2.8 | not sampled (openroad) |
+| flow | stock OpenROAD flow of the controller on sky130hd, slack read at the slow and fast libraries | router_violations, setup_slack_ns, hold_slack_ns | 1 | 154 s | 2.6 | not sampled (openroad) |
 | generator gate fault | `make netlist extract` on the patched copy, then the standby bench at tt | standby_budget | 1 | 667 s | 11.1 | 2.14 GB |
 | wordline driver fault | the model bench at five corners on the patched copy, two decks at a time | model_read_access | 5 | 252 s (330 s at most) | 21.0 | 2.14 GB |
 | march order fault | the bist bench on the patched copy | bist_bench | 1 | 0.5 s | 0.0 | |

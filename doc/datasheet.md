@@ -51,24 +51,24 @@ Q        ==== previous read =================X=========== this read ============
 | Clock period | 2 us or more | 500 kHz at most, at 0.5 V |
 | CLK high, CLK low | 1 us or more each | a read needs SAE to fire within the high phase |
 | CE, WE, A, D | launched on the falling edge before the access | held until the falling edge that ends it |
-| Read access, CLK to Q | 576.3 ns worst (ss, 0 C, 0.5 V) | Q is sampled at the next rising edge |
+| Read access, CLK to Q | 576.8 ns worst (ss, 0 C, 0.5 V) | Q is sampled at the next rising edge |
 | Write, wordline to cell flip | 0.65 ns worst | |
 | DROWSY, rise or fall | only while CE is low | CE is held low inside the macro while DROWSY is high |
 | DROWSY fall to the first CLK rise | 2 us or more | VB from its drowsy equilibrium |
 
 ## Results
 
-The figures come from the whole sign-off run in `.ci/run` on a clean clone of commit 671526d (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic, with couplings under 0.25 fF merged to ground, and the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
+The figures come from the whole sign-off run in `.ci/run` on a clean clone of commit 2c125c9 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. In that run the model bench failed, since its read-path deck still had the control's ports from before the drowsy mode; the model rows below are from the run of 671526d, and the bench is fixed on commit 16efb89. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic, with couplings under 0.25 fF merged to ground, and the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | 1. Checkerboard and inverse, words 0 and 15 | 0 bits | 0 bits | every corner, 0.5 V, 0 and 70 C | extracted array |
-| 2. Read access, CLK to latched Q | 1000 ns | 576.3 ns | ss, 0 C, 0.5 V | extracted array |
+| 2. Read access, CLK to latched Q | 1000 ns | 576.8 ns | ss, 0 C, 0.5 V | extracted array |
 | 3. Write time, wordline to cell flip | 500 ns | 0.65 ns | ss, 0 C, 0.5 V | extracted array |
 | 4. Read SNM, mean - 4 sigma, 100 samples | 25 mV | 41.6 mV | mean 76.3 mV, sigma 8.7 mV, sf 0 C | schematic |
 | 5. Bitline write margin, mean - 4 sigma | 50 mV | 490.0 mV | mean 498.6 mV, sigma 2.2 mV, sf 70 C | schematic |
-| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.085 uA | CLK parked low and high | extracted array |
-| 7. Read energy, tt, 0.55 V | 4 pJ | 3.78 pJ | word and inverse alternately, 2 us period | extracted array |
+| 6. Standby current, tt, 0.55 V | 0.5 uA | 0.083 uA | CLK parked low and high | extracted array |
+| 7. Read energy, tt, 0.55 V | 4 pJ | 3.73 pJ | word and inverse alternately, 2 us period | extracted array |
 | Function at tt | 0 bits | 0 bits | tt, 27 C, 0.55 V | extracted array |
 | Function at every corner | 0 bits | 0 bits | tt and ff at their own supply and temperature, the rest under row 1 | extracted array |
 | Well bias start-up | 2000 us | 350.6 us | ss, 0 C | extracted array |
@@ -80,8 +80,8 @@ The figures come from the whole sign-off run in `.ci/run` on a clean clone of co
 | Flow, router violations | 0 | 0 | | routed controller |
 | Flow, setup slack with a 5% derate | 0 ns | 3.466 ns | slow and fast corners | routed controller |
 | Flow, hold slack with a 5% derate | 0 ns | 0.108 ns | slow and fast corners | routed controller |
-| Standby budget before margin (project row) | 0.3 uA | 0.085 uA | tt | extracted array |
-| Output latch kick (project row) | 25 mV | 22.4 mV | tt, 0.5 V, 20 samples | schematic |
+| Standby budget before margin (project row) | 0.3 uA | 0.083 uA | tt | extracted array |
+| Output latch kick (project row) | 25 mV | 22.1 mV | tt, 0.5 V, 20 samples | schematic |
 | Output latch hold after 20 us (project row) | 50 mV | 0.60 mV | fs | schematic |
 | Drowsy hold, 20 us at VRET, cells and Q (project row) | 0 bits | 0 bits | every corner | extracted array |
 | Drowsy wake, first reads 2 us after DROWSY falls (project row) | 0 bits | 0 bits | every corner | extracted array |
@@ -90,17 +90,17 @@ The figures come from the whole sign-off run in `.ci/run` on a clean clone of co
 | Switch overlap charge (project row) | 0.01 pC | 6.9e-5 pC | ff, 70 C | extracted array |
 | Drowsy power from every rail, tt (project row) | 20 nW | 18.27 nW | VRET 0.4 V | extracted array |
 | Retention at 0.4 V for 10 us (stretch) | 0 bits | 0 bits | every corner | extracted array |
-| Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.86 uA | ff | extracted array |
+| Standby at ff, 70 C, 0.6 V (stretch) | 2 uA | 6.57 uA | ff | extracted array |
 
 Read access and write time at every corner, 0.5 V:
 
 | Corner | Access, 0 C | Access, 70 C | Write, 0 C | Write, 70 C |
 |---|---|---|---|---|
 | tt | 118.8 ns | 54.2 ns | 0.38 ns | 0.40 ns |
-| ss | 576.3 ns | 151.3 ns | 0.65 ns | 0.64 ns |
+| ss | 576.8 ns | 151.5 ns | 0.65 ns | 0.64 ns |
 | ff | 38.4 ns | 26.6 ns | 0.25 ns | 0.28 ns |
-| sf | 198.4 ns | 55.1 ns | 0.53 ns | 0.52 ns |
-| fs | 549.3 ns | 156.8 ns | 0.31 ns | 0.34 ns |
+| sf | 198.9 ns | 55.2 ns | 0.53 ns | 0.52 ns |
+| fs | 549.4 ns | 157.1 ns | 0.31 ns | 0.34 ns |
 
 The macro bench times its crossings on ngspice's own time points, which lie at most 0.53 ns apart around a Q edge. The figures before commit 7b3a2d9 were read from waveforms resampled every 5 ns, which placed a cell's flip up to 5 ns late, so the write times above are a fraction of those published earlier. At their own supply and temperature, tt reads in 47.1 ns and ff in 18.6 ns.
 
@@ -156,8 +156,8 @@ Writes cannot rest on body bias, since the NMOS to PMOS strength ratio spans abo
 
 | Corner | Macro from VDDL | Macro from VDDH | Macro in all | 256 dfxtp_1 from VDDH | Macro over flip-flops |
 |---|---|---|---|---|---|
-| tt, 27 C, 0.55 V, VDDH 1.8 V | 43.4 nW (79.0 nA) | 11.5 nW (6.38 nA) | 54.9 nW | 4.91 nW (2.73 nA) | 11.2 |
-| ff, 70 C, 0.6 V, VDDH 1.98 V | 3814 nW (6357 nA) | 999 nW (505 nA) | 4813 nW | 51.9 nW (26.2 nA) | 93 |
+| tt, 27 C, 0.55 V, VDDH 1.8 V | 43.4 nW (79.0 nA) | 6.60 nW (3.66 nA) | 50.0 nW | 4.91 nW (2.73 nA) | 10.2 |
+| ff, 70 C, 0.6 V, VDDH 1.98 V | 3810 nW (6350 nA) | 429 nW (217 nA) | 4240 nW | 51.9 nW (26.2 nA) | 82 |
 
 The macro's figures are each rail's average current in the standby bench's window with CLK parked high at tt and low at ff, the window of its idd_ua, times the rail's voltage, on the extracted array from the sign-off run above. The flip-flops' figure is 256 times the mean of one dfxtp_1 holding 0 and holding 1 with CLK parked high, the worse level at every corner (`make flipflop-standby`, the kit's netlist with junction areas from its extracted layout), times VDDH.
 
@@ -165,9 +165,9 @@ The macro's figures are each rail's average current in the standby bench's windo
 
 | Corner | Macro (VDDL and VDDH) | 256 dfxtp_1 on VDDH | Macro over flip-flops |
 |---|---|---|---|
-| tt, 27 C, 0.55 V, VDDH 1.8 V | 85.3 nA | 2.73 nA | 31 |
+| tt, 27 C, 0.55 V, VDDH 1.8 V | 82.6 nA | 2.73 nA | 30 |
 | ss, 0 C, 0.5 V, VDDH 1.62 V | 2.82 nA | 1.03 nA | 2.7 |
-| ff, 70 C, 0.6 V, VDDH 1.98 V | 6862 nA | 26.2 nA | 262 |
+| ff, 70 C, 0.6 V, VDDH 1.98 V | 6567 nA | 26.2 nA | 251 |
 | sf, 0 C, 0.5 V, VDDH 1.62 V | 6.49 nA | 1.05 nA | 6.2 |
 | fs, 70 C, 0.5 V, VDDH 1.98 V | 9264 nA | 20.1 nA | 461 |
 
@@ -204,15 +204,23 @@ VRET    ----------/\___ entry charge returns to the array ______________________
 
 VRET must come from a supply that holds it within the retention range while the entry charge flows in. A retention regulator sources current and sinks none, so that charge is held by its decoupling: the largest entry charge, 0.375 pC at ff 70 C, over 10 mV is 37.5 pF, and the benches use 40 pF. With a supply that can sink, no decoupling is needed beyond its own. The switches conduct together for under 1e-4 pC at every corner, their leakage, so no current flows from VDDL into VRET at either transition.
 
-The figures come from `signoff sim signoff/woonap.toml drowsy` and `drowsy_entry` at every corner (extracted array, the periphery on its schematic, the first read from one column), run on the commit that this datasheet describes before its whole sign-off run. In the drowsy bench every cell and Q held through 20 us at VRET and a write clocked in drowsy mode, and the first reads of words 0 and 15 after DROWSY fell were right, at every corner.
+The figures come from `signoff sim signoff/woonap.toml drowsy` and `drowsy_entry` at every corner (extracted array, the periphery on its schematic, the first read from one column), run on commit 2c125c9 before its whole sign-off run, which gave the same figures. In the drowsy bench every cell and Q held through 20 us at VRET and a write clocked in drowsy mode, and the first reads of words 0 and 15 after DROWSY fell were right, at every corner.
 
 ![Drowsy transitions at tt](drowsy_transitions.png)
 
 Power in drowsy mode against active standby and the flip-flops, from the standby bench (extracted array), whose third window holds the macro in drowsy mode with VRET at 0.4 V. Each rail's power is its average current over the window, from 5 us after entry, times its voltage; VRET's current is the one into the macro's pin.
 
-DROWSY_POWER_TABLE
+| Rail | tt, 27 C, drowsy | tt, active standby | ff, 70 C, drowsy | ff, active standby |
+|---|---|---|---|---|
+| VDDL (0.55 / 0.6 V) | 0.61 nW (1.10 nA) | 43.4 nW (79.0 nA) | 19.9 nW (33.1 nA) | 3810 nW (6350 nA) |
+| VDDH (1.8 / 1.98 V) | 6.47 nW (3.59 nA) | 6.60 nW (3.66 nA) | 429 nW (217 nA) | 429 nW (217 nA) |
+| VRET (0.405 / 0.400 V) | 11.20 nW (27.7 nA) | | 890 nW (2223 nA) | |
+| All rails | 18.27 nW | 50.0 nW | 1339 nW | 4240 nW |
+| Against 256 dfxtp_1 (4.91 / 51.9 nW) | 3.7 times | 10.2 times | 25.8 times | 82 times |
 
-The generators stay on and the bitlines stay precharged in drowsy mode (doc/design_notes.md, Drowsy retention mode): cutting the generators lets VB fall, which raises the cells' pull-up leakage, about twice as much current at tt and ff and a weaker hold at fs 70 C, and floating bitlines would save under 4% of the array's drowsy power. The level shifters' output PMOS are high-threshold devices, which took the shifters' VDDH current from 3.2 to 0.5 nA at tt and from 352 to 65 nA at ff 70 C (`make shifter-idle`).
+Drowsy mode takes the macro's sleep power down 2.7 times at tt and 3.2 times at ff 70 C, from the standby bench in the whole run of 2c125c9 (the drowsy window from 5 us after entry; active standby with CLK parked high at tt and low at ff, as the standby figures above). It meets the drowsy power row (20 nW at tt) but stays above the 256 flip-flops that it would replace, 3.7 times at tt. What remains is the array on VRET (the cells' off lvt pull-ups and the generators at 0.4 V) and the VDDH logic, whose leakage drowsy mode leaves as it is.
+
+The generators stay on and the bitlines stay precharged in drowsy mode (doc/design_notes.md, Drowsy retention mode): cutting the generators lets VB fall, which raises the cells' pull-up leakage, about twice as much current at tt and ff and a weaker hold at fs 70 C, and floating bitlines would save under 4% of the array's drowsy power. The level shifters' output PMOS are high-threshold devices, which took the shifters' VDDH current from 3.2 to 0.5 nA at tt and from 352 to 65 nA at ff 70 C (`make shifter-idle`); the macro's VDDH standby fell from 6.38 to 3.66 nA at tt.
 
 ## Parasitic bipolars
 
