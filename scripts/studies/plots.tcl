@@ -345,7 +345,7 @@ proc plots::drowsy_transitions {work out path} {
     }]
     set script {set multiplot layout 2,1 title 'Drowsy bench at tt, 27 C, VDDL 0.55 V, VRET 0.4 V'
 set grid
-set key outside right
+set key below horizontal
 set lmargin 9
 set rmargin 16
 set xlabel 'Time (us)'
@@ -359,6 +359,7 @@ plot 'drowsy.dat' using 1:5 with lines lw 2 title 'VDDA', \
 unset y2label
 unset y2tics
 set ytics mirror
+set key outside right
 set xrange [2.99:3.08]
 set xlabel 'Time (us), drowsy entry'
 plot 'drowsy.dat' using 1:2 with lines lw 2 title 'DROWSY', \

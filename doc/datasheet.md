@@ -208,6 +208,8 @@ The figures come from `signoff sim signoff/woonap.toml drowsy` and `drowsy_entry
 
 ![Drowsy transitions at tt](drowsy_transitions.png)
 
+VDDA, VB and VRET over the drowsy bench at tt, and the switch gates at entry: the drowsy bench in the whole run of 2c125c9 (extracted array), drawn by `tclsh scripts/studies/plots.tcl drowsy_transitions`. VB starts at its drowsy equilibrium, 0.299 V, and VRET carries the entry charge at 3 us back to the array over about 12 us.
+
 Power in drowsy mode against active standby and the flip-flops, from the standby bench (extracted array), whose third window holds the macro in drowsy mode with VRET at 0.4 V. Each rail's power is its average current over the window, from 5 us after entry, times its voltage; VRET's current is the one into the macro's pin.
 
 | Rail | tt, 27 C, drowsy | tt, active standby | ff, 70 C, drowsy | ff, active standby |
