@@ -792,4 +792,4 @@ The hvt device adds 0.55 ns to the slowest shifter edge at ss 0 C, against 274 n
 
 ### CPU
 
-The first cut judged every drowsy row on the drowsy bench, so the planted fault ran it again at five corners: 967 CPU s for the five corners (commit 6617eb1, about 180 s a run), about 32 core-minutes with the fault, against the 10 core-minutes that the mode may add to the whole run. The rows on the switch sequence then moved to the drowsy entry bench, which the fault runs alone: 428 CPU s for its five corners with the diode, whose operating point stepped gmin. The start switch across the diode cut the drowsy bench's operating point at ss 0 C. The whole run's figures are in the README's bench table.
+The first cut judged every drowsy row on the drowsy bench, so the planted fault ran it again at five corners: 967 CPU s for the five corners (commit 6617eb1, about 180 s a run), about 32 core-minutes with the fault, against the 10 core-minutes that the mode may add to the whole run. The rows on the switch sequence then moved to the drowsy entry bench, which the fault runs alone: 428 CPU s for its five corners with the diode, whose operating point stepped gmin. The start switch across the diode cut the drowsy bench's operating point at ss 0 C. In the whole run of 2c125c9 the drowsy bench took 18.2 core-minutes at five corners, the entry bench 5.3, and the standby bench's drowsy window added about 3.2 to its two runs (25.6 against 22.4 core-minutes in the run of c226927); the planted fault runs the entry bench again at five corners. The whole run's figures are in the README's bench table.
