@@ -32,7 +32,7 @@ The ports, the operation, the results at every corner, the body-bias generator, 
 
 ## Results
 
-Unless a row says otherwise, the figures come from the whole run of `.ci/run` on a clean clone of commit 2c125c9 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), in which every row was met but the model bench's two rows, which failed to run because the bench's read-path deck still had the control's ports from before the drowsy mode. That deck is fixed on commit 16efb89, whose whole run is described under Benches; the model rows below are from the run of c226927. The macro, energy, standby, start-up and retention benches simulate the drawn array with the periphery on the schematic, which carries an estimated wire load on every net above its leaf cells (doc/design_notes.md, Periphery with wire loads). Their array netlist is the project's own (build/extracted/array_grounded.spice from `make extract`): Magic's extraction with every coupling under 0.25 fF merged to ground on both its nets, which signoff matches to the schematic and which keeps 1921.6 fF of capacitance against Magic's 1649.8 fF. It is faster than Magic's netlist (252 against 303 CPU s for one macro run at sf 0 C), so every bench uses it. The cell and column benches simulate their cells' schematics. The model rows compare the timed model with one read of the whole macro on the extracted array. Worst means the worst over the corners and temperatures that the row names.
+Unless a row says otherwise, the figures come from the whole run of `.ci/run` on a clean clone of commit 2c125c9 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/report.json), in which every row was met but the model bench's two rows, which failed to run because the bench's read-path deck still had the control's ports from before the drowsy mode. That deck is fixed on commit 16efb89, whose whole run is described under Benches and gives the model rows below. The macro, energy, standby, start-up and retention benches simulate the drawn array with the periphery on the schematic, which carries an estimated wire load on every net above its leaf cells (doc/design_notes.md, Periphery with wire loads). Their array netlist is the project's own (build/extracted/array_grounded.spice from `make extract`): Magic's extraction with every coupling under 0.25 fF merged to ground on both its nets, which signoff matches to the schematic and which keeps 1921.6 fF of capacitance against Magic's 1649.8 fF. It is faster than Magic's netlist (252 against 303 CPU s for one macro run at sf 0 C), so every bench uses it. The cell and column benches simulate their cells' schematics. The model rows compare the timed model with one read of the whole macro on the extracted array. Worst means the worst over the corners and temperatures that the row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ Unless a row says otherwise, the figures come from the whole run of `.ci/run` on
 | Well bias start-up | 2000 us | 350.6 us | ss, 0 C | met (extracted array) |
 | Sense under mismatch, 20 samples | 0 bits | 0 bits | tt, ss and fs, 0.5 V, every sample | met (schematic) |
 | Model read access against the transistors | 15% | 13.08% | ss, 0 C; 2.5 to 13.1% over the five corners | met (model against extracted array) |
-| Model read access (project row) | 1000 ns | 501.7 ns | ss, 0 C | met (model) |
+| Model read access (project row) | 1000 ns | 502.1 ns | ss, 0 C | met (model) |
 | Self-test bench, wrong verdicts | 0 | 0 | twelve memories at two read timings | met (RTL with the model) |
 | Reset test, unknown outputs | 0 | 0 | | met (RTL) |
 | Flow, router violations | 0 | 0 | | met (routed controller) |
@@ -85,7 +85,7 @@ make test     # the tests of the measurement scripts (after make extract)
 
 ## Benches
 
-Times of each run from the file times of its command and log in the whole run of `.ci/run` on a clean clone of commit 2c125c9 (the model bench's from c226927, since it failed to run on 2c125c9), on 8 cores with up to 8 simulations at once, so each includes sharing the machine. Core-minutes are the sum of a bench's run times, each run on one core, except the model bench, which runs two decks at once for most of a run. Peak memory is the largest resident set of one ngspice process of the bench, sampled every 5 s with ps during the same run (outside `.ci/run`).
+Times of each run from the file times of its command and log in the whole run of `.ci/run` on a clean clone of commit 2c125c9 (the model bench's and the planted faults' from the run of 16efb89), on 8 cores with up to 8 simulations at once, so each includes sharing the machine. Core-minutes are the sum of a bench's run times, each run on one core, except the model bench, which runs two decks at once for most of a run. Peak memory is the largest resident set of one ngspice process of the bench, sampled every 5 s with ps during the same run (outside `.ci/run`).
 
 | Bench | Circuit and stimulus | Prints | Runs | Time a run | Core-minutes | Peak memory |
 |---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Times of each run from the file times of its command and log in the whole run of
 | retention | extracted array with its generators at 0.4 V for 10 us | errors | 5 | 13.4 s (15.8 s at most) | 1.1 | 0.75 GB |
 | drowsy | extracted array, control, decoder, supply switches, one column and the other columns' precharge, starting in drowsy mode: exit, entry, 20 us at VRET with a blocked write, exit and reads of words 0 and 15 2 us later | errors, wake_errors, wake_access_ns | 5 | 218 s (241 s at most) | 18.2 | 1.15 GB |
 | drowsy entry | the same circuit started active with no access, DROWSY raised at 0.2 us and lowered at 1.2 us | vret_rise_mv, overlap_pc, entry_pc | 5 | 63.5 s (79.1 s at most) | 5.3 | 1.10 GB |
-| model | the array's lines and the read path's blocks at the corner, the timed model in Icarus with their figures, and one read of the whole macro with the extracted array as its reference, breakpoints across its sense window | access_ns, transistor_access_ns, access_error_pct and the model's parameters | 5 | 421 s (483 s at most) | 35.1 | 2.13 GB |
+| model | the array's lines and the read path's blocks at the corner, the timed model in Icarus with their figures, and one read of the whole macro with the extracted array as its reference, breakpoints across its sense window | access_ns, transistor_access_ns, access_error_pct and the model's parameters | 5 | 404 s (472 s at most) | 33.7 | 2.16 GB |
 | bist | March C- controller against the timed model in Icarus, a good memory and eleven faulty ones at two read timings | failures | 1 | 0.8 s | 0.0 |  |
 | reset | the controller's reset in Icarus | unknown_outputs | 1 | 0.0 s | 0.0 |  |
 | flow | stock OpenROAD flow of the controller on sky130hd, slack read at the slow and fast libraries | router_violations, setup_slack_ns, hold_slack_ns | 1 | 154 s | 2.6 | not sampled (openroad) |

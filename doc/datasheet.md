@@ -58,7 +58,7 @@ Q        ==== previous read =================X=========== this read ============
 
 ## Results
 
-The figures come from the whole sign-off run in `.ci/run` on a clean clone of commit 2c125c9 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. In that run the model bench failed, since its read-path deck still had the control's ports from before the drowsy mode; the model rows below are from the run of 671526d, and the bench is fixed on commit 16efb89. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic, with couplings under 0.25 fF merged to ground, and the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
+The figures come from the whole sign-off run in `.ci/run` on a clean clone of commit 2c125c9 (`signoff run signoff/woonap.toml`, report in build/signoff/woonap/spec/table.md), unless a row says otherwise. In that run the model bench failed, since its read-path deck still had the control's ports from before the drowsy mode; the bench is fixed on commit 16efb89, and the model rows and the model's table below are from the whole run of 16efb89. The macro, energy, standby, start-up and retention benches simulate the drawn array extracted by Magic, with couplings under 0.25 fF merged to ground, and the periphery on its schematic. The cell and column benches simulate their cells' schematics. The model rows come from the timed model, whose parameters are simulated on the extracted array and the periphery's schematic at the same corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The figures come from the whole sign-off run in `.ci/run` on a clean clone of co
 | Well bias start-up | 2000 us | 350.6 us | ss, 0 C | extracted array |
 | Sense under mismatch, 20 samples | 0 bits | 0 bits | tt, ss and fs, 0.5 V | schematic |
 | Model read access against the transistors | 15% | 13.08% | ss, 0 C | model against extracted array |
-| Model read access (project row) | 1000 ns | 501.7 ns | ss, 0 C | model |
+| Model read access (project row) | 1000 ns | 502.1 ns | ss, 0 C | model |
 | Self-test bench, wrong verdicts | 0 | 0 | two read timings, twelve memories | model and RTL |
 | Reset test, unknown outputs | 0 | 0 | | RTL |
 | Flow, router violations | 0 | 0 | | routed controller |
@@ -257,13 +257,13 @@ model/woonap.sv is a behavioural SystemVerilog model with the macro's ports, DRO
 
 | Corner | Model | Transistors | Error |
 |---|---|---|---|
-| tt, 27 C, 0.55 V | 42.57 ns | 47.17 ns | 9.76% |
-| ss, 0 C, 0.5 V | 501.68 ns | 577.14 ns | 13.08% |
-| ff, 70 C, 0.6 V | 17.47 ns | 18.63 ns | 6.23% |
-| sf, 0 C, 0.5 V | 193.92 ns | 198.83 ns | 2.47% |
-| fs, 70 C, 0.5 V | 137.65 ns | 155.96 ns | 11.74% |
+| tt, 27 C, 0.55 V | 42.59 ns | 47.19 ns | 9.75% |
+| ss, 0 C, 0.5 V | 502.14 ns | 577.69 ns | 13.08% |
+| ff, 70 C, 0.6 V | 17.46 ns | 18.64 ns | 6.31% |
+| sf, 0 C, 0.5 V | 194.45 ns | 199.34 ns | 2.46% |
+| fs, 70 C, 0.5 V | 137.69 ns | 156.07 ns | 11.78% |
 
-Read access of one read of word 0 after word 15, model in Icarus against the whole macro with the extracted array, from the model bench in the same sign-off run. The latch regenerates in well under a nanosecond at every corner (τ from 0.08 ns at ff to 0.40 ns at ss), so the access is set by the split to SAE and the shifter. The model errs most on the split to SAE, where SAE comes 75 ns early at ss. The parameters of each corner are printed by the bench (build/signoff/woonap/spec/model/CORNER/command.log) and can be passed to the model as parameter overrides.
+Read access of one read of word 0 after word 15, model in Icarus against the whole macro with the extracted array, from the model bench in the whole run of 16efb89. The latch regenerates in well under a nanosecond at every corner (τ from 0.08 ns at ff to 0.40 ns at ss), so the access is set by the split to SAE and the shifter. The model errs most on the split to SAE, where SAE comes 75 ns early at ss. The parameters of each corner are printed by the bench (build/signoff/woonap/spec/model/CORNER/command.log) and can be passed to the model as parameter overrides.
 
 ## Self-test controller
 
