@@ -95,8 +95,8 @@ xpre15 bl15 blb15 pch vddl precharge
 
 * Q0 starts low, the output latch holding a 0
 .nodeset v(xcolumn0.dl)=0 v(xcolumn0.dlb)={vdd}
-* The supplies near their levels, so that the operating point needs no gmin
-* stepping
+* The supplies near their levels, as a start for the operating point, which still
+* steps gmin at some corners (doc/design_notes.md)
 .nodeset v(vret)={vret} v(vdda)={vret}
 .ic v(xcolumn0.dl)=0 v(xcolumn0.dlb)={vdd}
 

@@ -15,8 +15,8 @@ vddh vddh 0 {vddh}
 vddh_bench vddh_bench 0 {vddh}
 vss vss 0 0
 xretention vret vss retention_supply
-* VRET and the array supply near their levels, so that the operating point
-* needs no gmin stepping
+* VRET and the array supply near their levels, as a start for the operating point, which
+* still steps gmin at some corners (doc/design_notes.md, Drowsy retention mode)
 .nodeset v(vret)=0.4 v(xdut.vdda)={vdd}
 
 xbench clk_src ce_in we_in a0_in a1_in a2_in a3_in d0_in d1_in d2_in d3_in d4_in d5_in d6_in d7_in d8_in d9_in d10_in d11_in d12_in d13_in d14_in d15_in
